@@ -1,0 +1,32 @@
+* feltap output noise at code 32, 1 kHz to 10 MHz
+.include ip/feltap.sp
+.include bench/fixture.sp
+
+* macro and slicer load
+xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 pd out feltap
+cload out 0 {cload}
+
+* code 32, word 16
+vd5 d5_drive 0 {vdd}
+vd4 d4_drive 0 0
+vd3 d3_drive 0 0
+vd2 d2_drive 0 0
+vd1 d1_drive 0 0
+vd0 d0_drive 0 0
+vtrim4 trim4_drive 0 {vdd}
+vtrim3 trim3_drive 0 0
+vtrim2 trim2_drive 0 0
+vtrim1 trim1_drive 0 0
+vtrim0 trim0_drive 0 0
+vpd pd_drive 0 0
+
+* KLU gives wrong .noise results in this ngspice
+.option sparse
+
+.control
+noise v(out) vrefh_source dec 20 1k 10meg
+setplot noise2
+let vn_rms_uv = onoise_total * 1e6
+print vn_rms_uv
+.endc
+.end

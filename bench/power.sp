@@ -1,0 +1,42 @@
+* feltap supply currents, active window then power-down window, fixed code 32 and trim word 16
+.include ip/feltap.sp
+.include bench/fixture.sp
+
+* macro and slicer load
+xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 pd out feltap
+cload out 0 {cload}
+
+* code 32, word 16
+vd5 d5_drive 0 {vdd}
+vd4 d4_drive 0 0
+vd3 d3_drive 0 0
+vd2 d2_drive 0 0
+vd1 d1_drive 0 0
+vd0 d0_drive 0 0
+vtrim4 trim4_drive 0 {vdd}
+vtrim3 trim3_drive 0 0
+vtrim2 trim2_drive 0 0
+vtrim1 trim1_drive 0 0
+vtrim0 trim0_drive 0 0
+
+* power-down from 4 us, leakage read from 8 us
+vpd pd_drive 0 pwl(0 0 4u 0 4.0005u {vdd})
+
+.control
+save v(vdd) i(vdd) i(vibias)
+tran 2n 12u
+meas tran supply avg v(vdd) from=2u to=4u
+meas tran active_vdd avg i(vdd) from=2u to=4u
+meas tran active_ibias avg i(vibias) from=2u to=4u
+meas tran pd_vdd avg i(vdd) from=8u to=12u
+meas tran pd_ibias avg i(vibias) from=8u to=12u
+
+* the VDD source sinks the macro current, so its own current is negative
+let active_vdd_ua = -active_vdd * 1e6
+let active_ibias_ua = active_ibias * 1e6
+let active_uw = supply * (active_vdd_ua + active_ibias_ua)
+let pd_current_ua = -pd_vdd * 1e6
+let pd_ibias_ua = pd_ibias * 1e6
+print active_vdd_ua active_ibias_ua active_uw pd_current_ua pd_ibias_ua
+.endc
+.end

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Trim bench: tester readings, the production trim procedure and the trimmed part, in one ngspice session."""
+
+import ctypes
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from feltap import trim  # noqa: E402
+
+TESTER_VDD = 1.2
+TESTER_TEMP = 27.0
+BITS = 6
+TRIM_BITS = 5
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+                   r"no such vector|unable to open|undefined parameter|too (few|many) parameters", re.I)
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+class Session:
+    """One shared ngspice, so the mismatch draw holds from the tester readings to the trimmed part."""
+
+    def __init__(self, deck):
+        self.lines = []
+        self.library = ctypes.CDLL("libngspice.so.0")
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leaving = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        self.callbacks = (printer(self._print), status(lambda *_: 0), leaving(self._exit), running(lambda *_: 0))
+        self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, self.callbacks[3], None)
+        self.command(f"source {deck}")
+
+    def _print(self, text, _identity, _user):
+        line = text.decode(errors="replace")
+        line = line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
+        self.lines.append(line)
+        print(line, file=sys.stderr)
+        return 0
+
+    def _exit(self, status, _unload, _quit, _identity, _user):
+        self.lines.append(f"Error: ngspice quit with status {status}")
+        return 0
+
+    def command(self, text):
+        start = len(self.lines)
+        self.library.ngSpice_Command(text.encode())
+        found = [line for line in self.lines[start:] if ERROR.search(line)]
+        if found:
+            raise RuntimeError(f"ngspice failed on '{text}': {found[0].strip()}")
+
+    def voltage(self, node):
+        info = self.library.ngGet_Vec_Info(f"v({node})".encode())
+        if not info or info.contents.length < 1:
+            raise RuntimeError(f"no vector v({node}) after the operating point")
+        return info.contents.real[info.contents.length - 1]
+
+
+def deck_text(header, netlist):
+    sources = [f"vd{bit} d{bit}_drive 0 0" for bit in range(BITS)]
+    sources += [f"vtrim{bit} trim{bit}_drive 0 0" for bit in range(TRIM_BITS)]
+    return "\n".join([
+        "* feltap trim bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/ip/feltap.sp",
+        f".include {ROOT}/bench/fixture.sp",
+        "xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 pd out feltap",
+        "cload out 0 {cload}",
+        *sources,
+        "vpd pd_drive 0 0",
+        ".end",
+        "",
+    ])
+
+
+def settle(session, supply, temperature, code, word):
+    """Operating point at one supply, temperature, code and trim word. Returns V(OUT)."""
+    session.command(f"alter vdd dc = {supply}")
+    session.command(f"alter vbench dc = {supply}")
+    for bit in range(BITS):
+        session.command(f"alter vd{bit} dc = {supply * ((code >> bit) & 1)}")
+    for bit in range(TRIM_BITS):
+        session.command(f"alter vtrim{bit} dc = {supply * ((word >> bit) & 1)}")
+    session.command(f"option temp = {temperature}")
+    session.command("op")
+    return session.voltage("out")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    vrefl, vrefh = float(os.environ["SIGNOFF_VREFL"]), float(os.environ["SIGNOFF_VREFH"])
+    lsb = (vrefh - vrefl) / 64
+
+    deck = folder / "trim_deck.sp"
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    session = Session(deck)
+
+    # tester readings at mid-scale word
+    code_0 = settle(session, TESTER_VDD, TESTER_TEMP, 0, trim.WORD_MID)
+    code_63 = settle(session, TESTER_VDD, TESTER_TEMP, 63, trim.WORD_MID)
+    tester = folder / "tester.txt"
+    tester.write_text(
+        "# feltap tester readings\n"
+        f"part = seed{os.environ.get('SIGNOFF_SEED') or 'none'}\n"
+        f"temp_c = {TESTER_TEMP:.1f}\nvdd_v = {TESTER_VDD:.3f}\ntrim_word = {trim.WORD_MID}\n"
+        f"vrefl_v = {vrefl:.6f}\nvrefh_v = {vrefh:.6f}\n"
+        f"code_0_v = {code_0:.7f}\ncode_63_v = {code_63:.7f}\n"
+    )
+    word = trim.trim_word(trim.read_tester_file(tester))
+
+    # part at the corner's supply and temperature
+    untrimmed = settle(session, supply, temperature, 0, trim.WORD_MID)
+    trimmed_0 = settle(session, supply, temperature, 0, word)
+    trimmed_63 = settle(session, supply, temperature, 63, word)
+
+    print(f"tester_zero_error_mv = {(code_0 - vrefl) * 1e3:.6g}")
+    print(f"trim_word = {word}")
+    print(f"zero_error_untrimmed_mv = {(untrimmed - vrefl) * 1e3:.6g}")
+    print(f"zero_error_trimmed_mv = {(trimmed_0 - vrefl) * 1e3:.6g}")
+    print(f"full_scale_error_trimmed_lsb = {(trimmed_63 - vrefl - 63 * lsb) / lsb:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)

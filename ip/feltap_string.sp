@@ -1,0 +1,137 @@
+* feltap_string, typed out by ip/generate.py
+.subckt feltap_string VREFH VREFL T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VSS
+
+* T0 is the VREFL end itself, so the top level joins the two ports
+
+* 500 ohm units, 2 um wide for about 1.5% matching
+xunit1 VREFL T1 VSS rppd w=2u l=3.6u
+xunit2 T1 T2 VSS rppd w=2u l=3.6u
+xunit3 T2 T3 VSS rppd w=2u l=3.6u
+xunit4 T3 T4 VSS rppd w=2u l=3.6u
+xunit5 T4 T5 VSS rppd w=2u l=3.6u
+xunit6 T5 T6 VSS rppd w=2u l=3.6u
+xunit7 T6 T7 VSS rppd w=2u l=3.6u
+xunit8 T7 T8 VSS rppd w=2u l=3.6u
+xunit9 T8 T9 VSS rppd w=2u l=3.6u
+xunit10 T9 T10 VSS rppd w=2u l=3.6u
+xunit11 T10 T11 VSS rppd w=2u l=3.6u
+xunit12 T11 T12 VSS rppd w=2u l=3.6u
+xunit13 T12 T13 VSS rppd w=2u l=3.6u
+xunit14 T13 T14 VSS rppd w=2u l=3.6u
+xunit15 T14 T15 VSS rppd w=2u l=3.6u
+xunit16 T15 T16 VSS rppd w=2u l=3.6u
+xunit17 T16 T17 VSS rppd w=2u l=3.6u
+xunit18 T17 T18 VSS rppd w=2u l=3.6u
+xunit19 T18 T19 VSS rppd w=2u l=3.6u
+xunit20 T19 T20 VSS rppd w=2u l=3.6u
+xunit21 T20 T21 VSS rppd w=2u l=3.6u
+xunit22 T21 T22 VSS rppd w=2u l=3.6u
+xunit23 T22 T23 VSS rppd w=2u l=3.6u
+xunit24 T23 T24 VSS rppd w=2u l=3.6u
+xunit25 T24 T25 VSS rppd w=2u l=3.6u
+xunit26 T25 T26 VSS rppd w=2u l=3.6u
+xunit27 T26 T27 VSS rppd w=2u l=3.6u
+xunit28 T27 T28 VSS rppd w=2u l=3.6u
+xunit29 T28 T29 VSS rppd w=2u l=3.6u
+xunit30 T29 T30 VSS rppd w=2u l=3.6u
+xunit31 T30 T31 VSS rppd w=2u l=3.6u
+xunit32 T31 T32 VSS rppd w=2u l=3.6u
+xunit33 T32 T33 VSS rppd w=2u l=3.6u
+xunit34 T33 T34 VSS rppd w=2u l=3.6u
+xunit35 T34 T35 VSS rppd w=2u l=3.6u
+xunit36 T35 T36 VSS rppd w=2u l=3.6u
+xunit37 T36 T37 VSS rppd w=2u l=3.6u
+xunit38 T37 T38 VSS rppd w=2u l=3.6u
+xunit39 T38 T39 VSS rppd w=2u l=3.6u
+xunit40 T39 T40 VSS rppd w=2u l=3.6u
+xunit41 T40 T41 VSS rppd w=2u l=3.6u
+xunit42 T41 T42 VSS rppd w=2u l=3.6u
+xunit43 T42 T43 VSS rppd w=2u l=3.6u
+xunit44 T43 T44 VSS rppd w=2u l=3.6u
+xunit45 T44 T45 VSS rppd w=2u l=3.6u
+xunit46 T45 T46 VSS rppd w=2u l=3.6u
+xunit47 T46 T47 VSS rppd w=2u l=3.6u
+xunit48 T47 T48 VSS rppd w=2u l=3.6u
+xunit49 T48 T49 VSS rppd w=2u l=3.6u
+xunit50 T49 T50 VSS rppd w=2u l=3.6u
+xunit51 T50 T51 VSS rppd w=2u l=3.6u
+xunit52 T51 T52 VSS rppd w=2u l=3.6u
+xunit53 T52 T53 VSS rppd w=2u l=3.6u
+xunit54 T53 T54 VSS rppd w=2u l=3.6u
+xunit55 T54 T55 VSS rppd w=2u l=3.6u
+xunit56 T55 T56 VSS rppd w=2u l=3.6u
+xunit57 T56 T57 VSS rppd w=2u l=3.6u
+xunit58 T57 T58 VSS rppd w=2u l=3.6u
+xunit59 T58 T59 VSS rppd w=2u l=3.6u
+xunit60 T59 T60 VSS rppd w=2u l=3.6u
+xunit61 T60 T61 VSS rppd w=2u l=3.6u
+xunit62 T61 T62 VSS rppd w=2u l=3.6u
+xunit63 T62 T63 VSS rppd w=2u l=3.6u
+xunit64 T63 VREFH VSS rppd w=2u l=3.6u
+
+* estimated wire loads until layout, tap strap and pin
+cwire_t0 T0 VSS 5f
+cwire_t1 T1 VSS 5f
+cwire_t2 T2 VSS 5f
+cwire_t3 T3 VSS 5f
+cwire_t4 T4 VSS 5f
+cwire_t5 T5 VSS 5f
+cwire_t6 T6 VSS 5f
+cwire_t7 T7 VSS 5f
+cwire_t8 T8 VSS 5f
+cwire_t9 T9 VSS 5f
+cwire_t10 T10 VSS 5f
+cwire_t11 T11 VSS 5f
+cwire_t12 T12 VSS 5f
+cwire_t13 T13 VSS 5f
+cwire_t14 T14 VSS 5f
+cwire_t15 T15 VSS 5f
+cwire_t16 T16 VSS 5f
+cwire_t17 T17 VSS 5f
+cwire_t18 T18 VSS 5f
+cwire_t19 T19 VSS 5f
+cwire_t20 T20 VSS 5f
+cwire_t21 T21 VSS 5f
+cwire_t22 T22 VSS 5f
+cwire_t23 T23 VSS 5f
+cwire_t24 T24 VSS 5f
+cwire_t25 T25 VSS 5f
+cwire_t26 T26 VSS 5f
+cwire_t27 T27 VSS 5f
+cwire_t28 T28 VSS 5f
+cwire_t29 T29 VSS 5f
+cwire_t30 T30 VSS 5f
+cwire_t31 T31 VSS 5f
+cwire_t32 T32 VSS 5f
+cwire_t33 T33 VSS 5f
+cwire_t34 T34 VSS 5f
+cwire_t35 T35 VSS 5f
+cwire_t36 T36 VSS 5f
+cwire_t37 T37 VSS 5f
+cwire_t38 T38 VSS 5f
+cwire_t39 T39 VSS 5f
+cwire_t40 T40 VSS 5f
+cwire_t41 T41 VSS 5f
+cwire_t42 T42 VSS 5f
+cwire_t43 T43 VSS 5f
+cwire_t44 T44 VSS 5f
+cwire_t45 T45 VSS 5f
+cwire_t46 T46 VSS 5f
+cwire_t47 T47 VSS 5f
+cwire_t48 T48 VSS 5f
+cwire_t49 T49 VSS 5f
+cwire_t50 T50 VSS 5f
+cwire_t51 T51 VSS 5f
+cwire_t52 T52 VSS 5f
+cwire_t53 T53 VSS 5f
+cwire_t54 T54 VSS 5f
+cwire_t55 T55 VSS 5f
+cwire_t56 T56 VSS 5f
+cwire_t57 T57 VSS 5f
+cwire_t58 T58 VSS 5f
+cwire_t59 T59 VSS 5f
+cwire_t60 T60 VSS 5f
+cwire_t61 T61 VSS 5f
+cwire_t62 T62 VSS 5f
+cwire_t63 T63 VSS 5f
+.ends feltap_string

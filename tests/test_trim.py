@@ -1,0 +1,132 @@
+"""Tests for feltap.trim."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from feltap import trim
+from feltap.trim import STEP_V, read_tester_file, round_half_away, trim_word
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SPAN_V = 63 / 64 * 0.3
+
+
+def readings(zero_error_v=0.0, **changes):
+    values = {
+        "part": "S0001",
+        "temp_c": 27.0,
+        "vdd_v": 1.2,
+        "trim_word": 16,
+        "vrefl_v": 0.1,
+        "vrefh_v": 0.4,
+        "code_0_v": 0.1 + zero_error_v,
+        "code_63_v": 0.1 + zero_error_v + SPAN_V,
+    }
+    values.update(changes)
+    return values
+
+
+def run_trim(path):
+    return subprocess.run(
+        [sys.executable, "-m", "feltap.trim", str(path)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+# word from offset
+
+@pytest.mark.parametrize(
+    "steps, word",
+    [(0, 16), (3, 13), (-3, 19), (0.49, 16), (0.51, 15), (-0.49, 16), (-0.51, 17), (2.51, 13), (-2.49, 18)],
+)
+def test_word_for_known_offset(steps, word):
+    assert trim_word(readings(steps * STEP_V)) == word
+
+
+@pytest.mark.parametrize("steps, word", [(20, 0), (-20, 31)])
+def test_large_offset_clamps(steps, word):
+    assert trim_word(readings(steps * STEP_V)) == word
+
+
+# A binary step keeps the reading exactly half-way between two words, which
+# the ordinary nearest-word checks above can never reach.
+@pytest.mark.parametrize("steps, word", [(2.5, 13), (-2.5, 19)])
+def test_exact_half_rounds_away_from_mid_scale(monkeypatch, steps, word):
+    monkeypatch.setattr(trim, "STEP_V", 2**-9)
+    assert trim_word(readings(steps * 2**-9)) == word
+
+
+def test_round_half_away_from_zero():
+    assert [round_half_away(x) for x in (0.5, 1.5, 2.5, -0.5, -2.5, 0.49)] == [1, 2, 3, -1, -3, 0]
+
+
+# refusals from readings
+
+@pytest.mark.parametrize(
+    "changes",
+    [
+        {"trim_word": 0},
+        {"temp_c": 85.0},
+        {"temp_c": 28.2},
+        {"vdd_v": 1.21},
+        {"vrefh_v": 0.405},
+        {"code_0_v": 0.145},
+        {"code_63_v": 0.1 + 0.9 * SPAN_V},
+        {"part": ""},
+        {"vdd_v": float("nan")},
+    ],
+)
+def test_readings_refused(changes):
+    with pytest.raises(trim.TesterFileError):
+        trim_word(readings(**changes))
+
+
+def test_limits_are_inclusive():
+    assert trim_word(readings(temp_c=28.0, vdd_v=1.206)) == 16
+
+
+def test_missing_word_refused():
+    values = readings()
+    del values["trim_word"]
+    with pytest.raises(trim.TesterFileError):
+        trim_word(values)
+
+
+# tester files
+
+def test_good_file():
+    values = read_tester_file(CASES / "tester_good.txt")
+    assert values["part"] == "S0001"
+    assert values["code_0_v"] == pytest.approx(0.10213)
+    # The file reads 2.13 mV high, which is 14 at the nominal 1.29 mV step.
+    # The word is taken from STEP_V so this test follows the extracted step.
+    assert trim_word(values) == 16 - round_half_away(2.13e-3 / STEP_V)
+
+
+@pytest.mark.parametrize(
+    "name",
+    ["tester_word0.txt", "tester_no_word.txt", "tester_hot.txt", "tester_garbled.txt", "tester_repeated.txt", "missing.txt", "ramp.txt"],
+)
+def test_file_refused(name):
+    with pytest.raises(trim.TesterFileError):
+        read_tester_file(CASES / name)
+
+
+# command line
+
+def test_cli_good_file():
+    result = run_trim(CASES / "tester_good.txt")
+    assert result.returncode == 0, result.stderr
+    word = 16 - round_half_away(2.13e-3 / STEP_V)
+    assert result.stdout.splitlines() == [f"trim_word = {word}", "zero_error_mv = 2.13"]
+
+
+@pytest.mark.parametrize("name", ["tester_garbled.txt", "tester_word0.txt", "missing.txt"])
+def test_cli_refuses(name):
+    result = run_trim(CASES / name)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.strip()
