@@ -24,6 +24,8 @@ vpd pd_drive 0 0
 .option sparse
 
 .control
+* input source only names the gain reference, output noise is the figure
+alter vrefh_source ac = 1
 noise v(out) vrefh_source dec 20 1k 10meg
 setplot noise2
 let vn_rms_uv = onoise_total * 1e6

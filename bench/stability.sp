@@ -38,8 +38,9 @@ vpd pd_drive 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+let supply = 0
 op
-let supply = v(vdd)
+let const.supply = v(vdd)
 
 * code 0
 ac dec 20 1k 1g
@@ -48,18 +49,18 @@ let phase_deg = 180 / pi * cph(-v(out) / v(inm))
 wrdata loop_c0.txt gain_db phase_deg
 
 * code 32
-alter vd5 dc = $&supply
+alter vd5 dc = $&const.supply
 ac dec 20 1k 1g
 let gain_db = db(-v(out) / v(inm))
 let phase_deg = 180 / pi * cph(-v(out) / v(inm))
 wrdata loop_c32.txt gain_db phase_deg
 
 * code 63
-alter vd4 dc = $&supply
-alter vd3 dc = $&supply
-alter vd2 dc = $&supply
-alter vd1 dc = $&supply
-alter vd0 dc = $&supply
+alter vd4 dc = $&const.supply
+alter vd3 dc = $&const.supply
+alter vd2 dc = $&const.supply
+alter vd1 dc = $&const.supply
+alter vd0 dc = $&const.supply
 ac dec 20 1k 1g
 let gain_db = db(-v(out) / v(inm))
 let phase_deg = 180 / pi * cph(-v(out) / v(inm))

@@ -38,6 +38,12 @@ class Session:
         running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
         self.callbacks = (printer(self._print), status(lambda *_: 0), leaving(self._exit), running(lambda *_: 0))
         self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, self.callbacks[3], None)
+
+        # the shared library reads no .spiceinit, so the kit's compiled models are loaded here
+        self.command("set num_threads=1")
+        self.command("set ng_nomodcheck")
+        for model in sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")):
+            self.command(f"osdi {model}")
         self.command(f"source {deck}")
 
     def _print(self, text, _identity, _user):

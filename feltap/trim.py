@@ -6,7 +6,7 @@ import re
 import sys
 
 # nominal offset move per trim word in V, sign and value set by the circuit
-STEP_V = 1.29e-3
+STEP_V = 1.28e-3
 
 WORD_MIN = 0
 WORD_MAX = 31

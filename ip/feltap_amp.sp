@@ -5,12 +5,13 @@
 xtail TAIL BP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 
 * input pair in its own well, bulk on TAIL
-* 5u fingers keep VSG low for headroom at both ends of the range
-xpair_p LA INP TAIL TAIL sg13_lv_pmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
-xpair_m LB INM TAIL TAIL sg13_lv_pmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+* 5u fingers keep the VSG low for tail headroom at slow_cold, and the 1u length
+* lifts it enough for the pair VSD at code 0 at fast_hot
+xpair_p LA INP TAIL TAIL sg13_lv_pmos w=40u l=1u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+xpair_m LB INM TAIL TAIL sg13_lv_pmos w=40u l=1u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
 
 * mirror load, LA is the first-stage output (INP side), LB the diode (INM side)
-* long channel at IC below 1 for low VGS, which DR4 needs at code 0
+* long channel at IC below 1 for a low VGS at code 0, both drains also take the trim sinks
 xload_a LA LB VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xload_b LB LB VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
@@ -18,9 +19,10 @@ xload_b LB LB VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=16.58u pd
 xdrive OUT LA VSS VSS sg13_lv_nmos w=80u l=1u ng=20 as=23.2p ad=23.2p ps=160.58u pd=160.58u
 xsource OUT BP VDD VDD sg13_lv_pmos w=80u l=1u ng=16 as=23.2p ad=23.2p ps=160.58u pd=160.58u
 
-* Miller capacitor and nulling resistor
-xcomp OUT ZERO cap_cmim w=28u l=28u
-xnull ZERO LA VSS rppd w=1u l=7u
+* Miller capacitor, about 1 pF
+* nulling resistor, about 3.2 kohm, puts the zero in the left half plane
+xcomp OUT ZERO cap_cmim w=25.8u l=25.8u
+xnull ZERO LA VSS rppd w=1u l=12u
 
 * power-down, first-stage output held low so the output stage is off
 * PDB is not needed here, BP is pulled to VDD by the bias block

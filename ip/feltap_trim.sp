@@ -1,7 +1,7 @@
 * feltap_trim, binary sink array steering current between LA and LB
 .subckt feltap_trim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LA LB BN VDD VSS
 
-* local inverters for the LB side
+* local inverters for the LB side, minimum size as they are static
 xinv0_n TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xinv0_p TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xinv1_n TB1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -14,6 +14,7 @@ xinv4_n TB4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.1
 xinv4_p TB4 TRIM4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
 * steering switches, bit high sends the group to LA
+* a raised word therefore raises OUT, by about 1.28 mV a word at typical
 xsteer0_a LA TRIM0 G0 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsteer0_b LB TB0 G0 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsteer1_a LA TRIM1 G1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -25,9 +26,10 @@ xsteer3_b LB TB3 G3 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u
 xsteer4_a LA TRIM4 G4 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsteer4_b LB TB4 G4 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* sink units, 0.4u x 14u for a 2.2 % current sigma at typical
+* sink units, about 74 nA each at typical
+* 0.4u x 14u by Pelgrom area for a 2.2 % current sigma at typical, 2.6 % at slow_cold
 * each unit is its own instance so every one draws its own mismatch
-* group 0, 1 units
+* group 0, 1 unit
 xunit1 G0 BN VSS VSS sg13_lv_nmos w=0.4u l=14u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
 
 * group 1, 2 units
