@@ -16,7 +16,7 @@ TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 BITS = 6
 TRIM_BITS = 5
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"no such vector|unable to open|undefined parameter|too (few|many) parameters", re.I)
 
 

@@ -215,7 +215,10 @@ def phase_margin_deg(freq, gain_db, phase_deg):
 
     fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
     crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(180.0 + crossing_phase)
+
+    # Distance from the -1 point, so a loop whose phase leads past +180 is not read as a wide margin.
+    wrapped = (crossing_phase + 180.0) % 360.0 - 180.0
+    return float(180.0 - abs(wrapped))
 
 
 # summaries

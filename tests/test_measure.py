@@ -168,6 +168,14 @@ def test_phase_margin_ignores_phase_wrap():
     assert phase_margin_deg(freq, gain_db, wrapped) == pytest.approx(45.0573, abs=0.2)
 
 
+def test_phase_margin_of_leading_loop_is_small():
+    # phase leading to +160 deg at the crossing lies 20 deg from the -1 point
+    freq = np.logspace(3, 9, 61)
+    gain_db = 60 - 20 * np.log10(freq / 1e3)
+    phase_deg = 160 * np.log10(freq / 1e3) / 3
+    assert phase_margin_deg(freq, gain_db, phase_deg) == pytest.approx(20.0, abs=0.5)
+
+
 def test_phase_margin_refuses_no_crossing():
     freq, gain_db, phase_deg = two_pole(1e6)
     keep = freq < 1e5

@@ -1,0 +1,27 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and fix.
+
+## Blocks
+
+**Trim unit mismatch too large.** A 1u/2u sink unit in weak inversion gave about 7 % current sigma, against the 3 % the zero-code budget allows, because its gm/Id was near 27. The unit is now 0.4u/14u at gm/Id near 13, about 2.2 % at typical by the Pelgrom estimate and 1.8 to 2.6 % over three mismatch seeds of the 31 units.
+
+**PMOS VSG grows with finger width.** A single 40 um finger of the input pair needed 0.52 V of VSG, 5 um fingers only 0.35 V. The pair is drawn as 5 um fingers to keep the tail in saturation at the top code at slow_cold.
+
+**Pair VSD at the limit at code 0.** With the pair at L = 0.5 um, pair VSD at code 0 at fast_hot and trim word 0 came to 0.150 V, exactly the DR4 limit. The output NMOS is close to triode with OUT near 0.1 V, which lifts LA. A 1 um pair brought it to 0.173 V.
+
+**Trim step and bandwidth moved with the longer pair.** The lower gm of the 1 um pair gave 1.44 mV a word and 13 MHz of GBW. The reference diode and the BP leg went from 120 to 134 unit fingers (1.28 mV a word at typical) and the Miller capacitor from 1.2 to 1.0 pF.
+
+**Phase margin at fast_hot.** With 1.0 pF the margin at fast_hot fell to 59.9 degrees. The nulling resistor went from 7 to 12 squares (about 1.9 to 3.2 kohm), which gave 64.8 degrees on the block testbench.
+
+## Benches and measurement
+
+**Settling against the ideal code voltage.** A first settling measure compared OUT with the ideal tap voltage and failed at trim words 0 and 31, which move OUT by up to 20 mV on purpose. Settling is now measured against the value at the end of each window.
+
+**Phase margin of a loop with leading phase.** With the planted Miller fault, the loop phase rose to +160 degrees at the crossing and the margin read 331 degrees, a pass. The margin is now the distance of the crossing phase from -180 degrees, so that loop reads 16.6 degrees and fails.
+
+**Shared ngspice without its start-up file.** The trim bench drives ngspice as a shared library, which read no .spiceinit and so had no PSP models (`Unknown model type pspnqs103va`). The bench now loads the kit's OSDI files itself before sourcing the deck.
+
+**Control-language vectors after an analysis.** Vectors made with `let` after `op` belong to that analysis's plot and vanish from view after the next `ac` (`&supply: no such variable`). Loop state and the supply level are kept in the const plot.
+
+**Noise input source.** `.noise` refuses an input source with no AC value. The noise bench sets `ac = 1` on the VREFH source by `alter` before the analysis, so the fixture itself carries no AC source that would upset the loop-gain bench.
