@@ -59,7 +59,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make dr2`, `make dr4` | the design-review runs at slow_cold and fast_hot, outside CI |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone took 5 min 40 s of wall time on this machine's 8 cores.
+A whole `.ci/run` on a clean clone with an empty HOME took 285 s of wall time on this machine's 8 cores (31 min of CPU time).
 
 The figures of the datasheet plots come from `python3 doc/plots.py` after a signoff run, which needs matplotlib (not used by CI).
 

@@ -22,6 +22,8 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Shared ngspice without its start-up file.** The trim bench drives ngspice as a shared library, which read no .spiceinit and so had no PSP models (`Unknown model type pspnqs103va`). The bench now loads the kit's OSDI files itself before sourcing the deck.
 
+**Singular-matrix warning taken as a failure.** The trim bench first treated ngspice's `Warning: singular matrix` as a failed operating point. At slow_cold, -40 C, sample 6 that warning came from a wild Newton step on the nulling resistor's node, and gmin stepping then converged. The bench now fails on errors and aborted analyses only, as the deck benches do.
+
 **Control-language vectors after an analysis.** Vectors made with `let` after `op` belong to that analysis's plot and vanish from view after the next `ac` (`&supply: no such variable`). Loop state and the supply level are kept in the const plot.
 
 **Noise input source.** `.noise` refuses an input source with no AC value. The noise bench sets `ac = 1` on the VREFH source by `alter` before the analysis, so the fixture itself carries no AC source that would upset the loop-gain bench.
