@@ -89,7 +89,7 @@ def deck_text(header, netlist):
     ])
 
 
-def settle(session, supply, temperature, code, word):
+def operating_point(session, supply, temperature, code, word):
     """Operating point at one supply, temperature, code and trim word. Returns V(OUT)."""
     session.command(f"alter vdd dc = {supply}")
     session.command(f"alter vbench dc = {supply}")
@@ -113,8 +113,8 @@ def main():
     session = Session(deck)
 
     # tester readings at mid-scale word
-    code_0 = settle(session, TESTER_VDD, TESTER_TEMP, 0, trim.WORD_MID)
-    code_63 = settle(session, TESTER_VDD, TESTER_TEMP, 63, trim.WORD_MID)
+    code_0 = operating_point(session, TESTER_VDD, TESTER_TEMP, 0, trim.WORD_MID)
+    code_63 = operating_point(session, TESTER_VDD, TESTER_TEMP, 63, trim.WORD_MID)
     tester = folder / "tester.txt"
     tester.write_text(
         "# feltap tester readings\n"
@@ -126,9 +126,9 @@ def main():
     word = trim.trim_word(trim.read_tester_file(tester))
 
     # part at the corner's supply and temperature
-    untrimmed = settle(session, supply, temperature, 0, trim.WORD_MID)
-    trimmed_0 = settle(session, supply, temperature, 0, word)
-    trimmed_63 = settle(session, supply, temperature, 63, word)
+    untrimmed = operating_point(session, supply, temperature, 0, trim.WORD_MID)
+    trimmed_0 = operating_point(session, supply, temperature, 0, word)
+    trimmed_63 = operating_point(session, supply, temperature, 63, word)
 
     print(f"tester_zero_error_mv = {(code_0 - vrefl) * 1e3:.6g}")
     print(f"trim_word = {word}")
