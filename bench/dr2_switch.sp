@@ -1,12 +1,14 @@
 * feltap pass switch on-resistance at the top tap, code 63
 .include bench/fixture.sp
 
-xstring VREFH VREFL T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44
-+ T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19
-+ T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VREFL 0 feltap_string
-xcore T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40
-+ T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15
-+ T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VREFL D5 D4 D3 D2 D1 D0 TOUT VDD 0 feltap_core
+* top tap from the string's Thevenin equivalent at code 63, every other tap on VREFL
+vtop top_drive 0 {vrefl + 63 * (vrefh - vrefl) / 64}
+rtop top_drive t63 492
+xcore t63 vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl
++ vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl
++ vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl
++ vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl vrefl
++ d5 d4 d3 d2 d1 d0 tout vdd 0 feltap_core
 
 * 1 uA drawn through the path, small against the string current
 itest tout 0 1u
@@ -36,6 +38,7 @@ let ron_level4_kohm = (v(xcore.n3_7) - v(xcore.n4_3)) / 1e-6 / 1e3
 let ron_level5_kohm = (v(xcore.n4_3) - v(xcore.n5_1)) / 1e-6 / 1e3
 let ron_level6_kohm = (v(xcore.n5_1) - v(tout)) / 1e-6 / 1e3
 let top_tap_v = v(t63)
-print top_tap_v ron_level1_kohm ron_level2_kohm ron_level3_kohm ron_level4_kohm ron_level5_kohm ron_level6_kohm
+let ron_max_kohm = max(ron_level1_kohm, max(ron_level2_kohm, max(ron_level3_kohm, max(ron_level4_kohm, max(ron_level5_kohm, ron_level6_kohm)))))
+print top_tap_v ron_level1_kohm ron_level2_kohm ron_level3_kohm ron_level4_kohm ron_level5_kohm ron_level6_kohm ron_max_kohm
 .endc
 .end

@@ -161,81 +161,4 @@ xs5_3 N4_3 DT4 N5_1 VSS sg13_lv_nmos w=2.0u l=0.3u as=0.580p ad=0.580p ps=4.58u 
 * level 6, D5
 xs6_0 N5_0 DB5 TOUT VSS sg13_lv_nmos w=2.0u l=0.3u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 xs6_1 N5_1 DT5 TOUT VSS sg13_lv_nmos w=2.0u l=0.3u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-
-* estimated wire loads until layout
-cwire_db0 DB0 VSS 74f
-cwire_dt0 DT0 VSS 74f
-cwire_db1 DB1 VSS 42f
-cwire_dt1 DT1 VSS 42f
-cwire_db2 DB2 VSS 26f
-cwire_dt2 DT2 VSS 26f
-cwire_db3 DB3 VSS 18f
-cwire_dt3 DT3 VSS 18f
-cwire_db4 DB4 VSS 14f
-cwire_dt4 DT4 VSS 14f
-cwire_db5 DB5 VSS 12f
-cwire_dt5 DT5 VSS 12f
-cwire_n1_0 N1_0 VSS 2f
-cwire_n1_1 N1_1 VSS 2f
-cwire_n1_2 N1_2 VSS 2f
-cwire_n1_3 N1_3 VSS 2f
-cwire_n1_4 N1_4 VSS 2f
-cwire_n1_5 N1_5 VSS 2f
-cwire_n1_6 N1_6 VSS 2f
-cwire_n1_7 N1_7 VSS 2f
-cwire_n1_8 N1_8 VSS 2f
-cwire_n1_9 N1_9 VSS 2f
-cwire_n1_10 N1_10 VSS 2f
-cwire_n1_11 N1_11 VSS 2f
-cwire_n1_12 N1_12 VSS 2f
-cwire_n1_13 N1_13 VSS 2f
-cwire_n1_14 N1_14 VSS 2f
-cwire_n1_15 N1_15 VSS 2f
-cwire_n1_16 N1_16 VSS 2f
-cwire_n1_17 N1_17 VSS 2f
-cwire_n1_18 N1_18 VSS 2f
-cwire_n1_19 N1_19 VSS 2f
-cwire_n1_20 N1_20 VSS 2f
-cwire_n1_21 N1_21 VSS 2f
-cwire_n1_22 N1_22 VSS 2f
-cwire_n1_23 N1_23 VSS 2f
-cwire_n1_24 N1_24 VSS 2f
-cwire_n1_25 N1_25 VSS 2f
-cwire_n1_26 N1_26 VSS 2f
-cwire_n1_27 N1_27 VSS 2f
-cwire_n1_28 N1_28 VSS 2f
-cwire_n1_29 N1_29 VSS 2f
-cwire_n1_30 N1_30 VSS 2f
-cwire_n1_31 N1_31 VSS 2f
-cwire_n2_0 N2_0 VSS 4f
-cwire_n2_1 N2_1 VSS 4f
-cwire_n2_2 N2_2 VSS 4f
-cwire_n2_3 N2_3 VSS 4f
-cwire_n2_4 N2_4 VSS 4f
-cwire_n2_5 N2_5 VSS 4f
-cwire_n2_6 N2_6 VSS 4f
-cwire_n2_7 N2_7 VSS 4f
-cwire_n2_8 N2_8 VSS 4f
-cwire_n2_9 N2_9 VSS 4f
-cwire_n2_10 N2_10 VSS 4f
-cwire_n2_11 N2_11 VSS 4f
-cwire_n2_12 N2_12 VSS 4f
-cwire_n2_13 N2_13 VSS 4f
-cwire_n2_14 N2_14 VSS 4f
-cwire_n2_15 N2_15 VSS 4f
-cwire_n3_0 N3_0 VSS 6f
-cwire_n3_1 N3_1 VSS 6f
-cwire_n3_2 N3_2 VSS 6f
-cwire_n3_3 N3_3 VSS 6f
-cwire_n3_4 N3_4 VSS 6f
-cwire_n3_5 N3_5 VSS 6f
-cwire_n3_6 N3_6 VSS 6f
-cwire_n3_7 N3_7 VSS 6f
-cwire_n4_0 N4_0 VSS 8f
-cwire_n4_1 N4_1 VSS 8f
-cwire_n4_2 N4_2 VSS 8f
-cwire_n4_3 N4_3 VSS 8f
-cwire_n5_0 N5_0 VSS 10f
-cwire_n5_1 N5_1 VSS 10f
-cwire_tout TOUT VSS 10f
 .ends feltap_core

@@ -69,16 +69,6 @@ def core():
             lines.append(f"xs{level}_{2 * j} {low} DB{bit} {out} VSS sg13_lv_nmos {args}")
             lines.append(f"xs{level}_{2 * j + 1} {high} DT{bit} {out} VSS sg13_lv_nmos {args}")
         nodes = outputs
-    lines += ["", "* estimated wire loads until layout"]
-    for bit in range(BITS):
-        gates = 2 ** (BITS - 1 - bit)
-        load = 10 + 2 * gates
-        lines.append(f"cwire_db{bit} DB{bit} VSS {load}f")
-        lines.append(f"cwire_dt{bit} DT{bit} VSS {load}f")
-    for level in range(1, BITS):
-        for j in range(TAPS >> level):
-            lines.append(f"cwire_n{level}_{j} N{level}_{j} VSS {2 * level}f")
-    lines.append("cwire_tout TOUT VSS 10f")
     lines += [".ends feltap_core", ""]
     return "\n".join(lines)
 
