@@ -1,19 +1,25 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists test check dr2 dr4 clean
+.PHONY: all netlists layout test check dr2 dr4 clean
 
-all: netlists
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+all: netlists layout
 	$(SIGNOFF) sim signoff/feltap.toml staircase --corner typical
 
 netlists:
 	python3 ip/generate.py
 	python3 bench/sequences.py
 
+layout:
+	klayout -zz -r ip/layout/feltap_core.py
+
 test:
 	python3 -m pytest -q tests
 
-check: netlists test
+check: netlists layout test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
