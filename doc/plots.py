@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the waveforms of a signoff run (build/signoff/feltap/spec)."""
+"""Datasheet curves from the waveforms of a signoff run (build/signoff/feltap/spec), and the core layout."""
+
+import os
 
 import sys
 from pathlib import Path
@@ -66,7 +68,20 @@ def wakeup():
     figure.savefig(ROOT / "doc/wakeup.png", dpi=90)
 
 
+def layout():
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(ROOT / "build/gds/feltap_core.gds"))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(ROOT / "doc/core_layout.png"), 300, 1500)
+
+
 if __name__ == "__main__":
+    layout()
     staircase()
     settling()
     wakeup()
