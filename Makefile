@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layout test check dr2 dr4 clean
+.PHONY: all netlists layout rules test check dr2 dr4 clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -16,10 +16,13 @@ netlists:
 layout:
 	klayout -zz -r ip/layout/feltap_core.py
 
+rules: layout
+	python3 -m feltap.rules build/gds/feltap_core.gds
+
 test:
 	python3 -m pytest -q tests
 
-check: netlists layout test
+check: netlists layout rules test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
