@@ -27,3 +27,13 @@ Failures met while building the first cut, each with its cause and fix.
 **Control-language vectors after an analysis.** Vectors made with `let` after `op` belong to that analysis's plot and vanish from view after the next `ac` (`&supply: no such variable`). Loop state and the supply level are kept in the const plot.
 
 **Noise input source.** `.noise` refuses an input source with no AC value. The noise bench sets `ac = 1` on the VREFH source by `alter` before the analysis, so the fixture itself carries no AC source that would upset the loop-gain bench.
+
+## Layout
+
+**Metal1 area at the driver input.** The via pad on the first inverter's gate contact came to about 0.06 um², under the 0.09 um² minimum (M1.d), at all six drivers. The pad is now widened to the left, away from the output stripe.
+
+**Metal2 notch at the gate-line jogs.** The horizontal jog from each driver output to its gate line stopped at the edge of the vertical wire instead of its centre, which left a 0.12 um neck (M2.a). The jog now runs from centre to centre with the wire's half width added at both ends.
+
+**String in the core's own configuration.** The on-resistance bench first included the string, which has no layout, so signoff held the core's row open with the string as an unlaid cell. The bench now feeds the top tap from the string's Thevenin equivalent at code 63 (0.3953 V behind 492 ohm) and ties every other tap to VREFL, so it measures the core alone.
+
+**The kit's deck and our rule script disagree on two cases.** Our script measures LU.b as the largest Euclidean distance from any point of N+ outside NWell to a substrate tie. The kit's deck flags only N+ areas that lie wholly beyond 20 um of every tie, so a long N+ area whose far end is 25 um out passes the kit and fails ours. The kit's wide-line space rules (M1.e, Mn.e, Mn.f, TM2.bR) check a layer against its own wide part with shielding on, so two wide lines facing each other are not flagged. Both were seen with the kit's `run_drc.py` on small test layouts. Our script turns shielding off and runs on the drawn core in CI. Like the kit, it takes a run as one pair of facing edges, so a jog on the facing side splits a run, and that case is a listed miss in `tests/test_rules.py`.
