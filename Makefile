@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layout rules test check dr2 dr4 clean
+.PHONY: all netlists layout rules test check dr2 dr4 transitions clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -34,6 +34,16 @@ dr2:
 
 dr4:
 	$(SIGNOFF) sim signoff/feltap.toml dr4_pair --corner fast_hot
+
+# settling over every ordered code pair at slow_cold, eight chunks side by side
+transitions: netlists layout
+	mkdir -p build/transitions
+	@pids=""; for chunk in 0 1 2 3 4 5 6 7; do \
+		$(SIGNOFF) sim bench/transitions.toml transitions_$$chunk --corner slow_cold \
+			> build/transitions/chunk$$chunk.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	python3 bench/transitions.py slow_cold
 
 clean:
 	rm -rf build

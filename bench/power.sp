@@ -23,20 +23,26 @@ vtrim0 trim0_drive 0 0
 vpd pd_drive 0 pwl(0 0 4u 0 4.0005u {vdd})
 
 .control
-save v(vdd) i(vdd) i(vibias)
+save v(vdd) i(vdd) i(vibias) i(vrefh_source)
 tran 2n 12u
 meas tran supply avg v(vdd) from=2u to=4u
 meas tran active_vdd avg i(vdd) from=2u to=4u
 meas tran active_ibias avg i(vibias) from=2u to=4u
 meas tran pd_vdd avg i(vdd) from=8u to=12u
 meas tran pd_ibias avg i(vibias) from=8u to=12u
+meas tran active_vrefh avg i(vrefh_source) from=2u to=4u
+meas tran pd_vrefh avg i(vrefh_source) from=8u to=12u
 
-* the VDD source sinks the macro current, so its own current is negative
+* the VDD and VREFH sources feed the macro, so their own currents are negative
 let active_vdd_ua = -active_vdd * 1e6
 let active_ibias_ua = active_ibias * 1e6
 let active_uw = supply * (active_vdd_ua + active_ibias_ua)
 let pd_current_ua = -pd_vdd * 1e6
 let pd_ibias_ua = pd_ibias * 1e6
-print active_vdd_ua active_ibias_ua active_uw pd_current_ua pd_ibias_ua
+
+* string current, which stays on in power-down so that wake-up needs no string settling
+let active_vrefh_ua = -active_vrefh * 1e6
+let pd_vrefh_ua = -pd_vrefh * 1e6
+print active_vdd_ua active_ibias_ua active_uw pd_current_ua pd_ibias_ua active_vrefh_ua pd_vrefh_ua
 .endc
 .end

@@ -1,4 +1,4 @@
-* feltap buffer loop gain, loop broken at INM, codes 0, 32 and 63
+* feltap buffer loop gain, loop broken at INM, codes 0, 32 and 63 at trim words 0, 16 and 31
 .include ip/feltap.sp
 .include bench/fixture.sp
 
@@ -19,16 +19,14 @@ lbreak out inm 1g
 cbreak inm inject 1
 vinject inject 0 dc 0 ac 1
 
-* code pins, set per run
+* code and trim pins, set per run
 vd5 d5_drive 0 0
 vd4 d4_drive 0 0
 vd3 d3_drive 0 0
 vd2 d2_drive 0 0
 vd1 d1_drive 0 0
 vd0 d0_drive 0 0
-
-* word 16, active
-vtrim4 trim4_drive 0 {vdd}
+vtrim4 trim4_drive 0 0
 vtrim3 trim3_drive 0 0
 vtrim2 trim2_drive 0 0
 vtrim1 trim1_drive 0 0
@@ -38,32 +36,56 @@ vpd pd_drive 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Before the first analysis the const plot is current, and a later let can
+* only write const vectors made here.
 let supply = 0
+let low = 0
+let level = 0
 op
 let const.supply = v(vdd)
 
-* code 0
-ac dec 20 1k 1g
-let gain_db = db(-v(out) / v(inm))
-let phase_deg = 180 / pi * cph(-v(out) / v(inm))
-wrdata loop_c0.txt gain_db phase_deg
+* The trim moves both first-stage currents, so every word is a different loop.
+* Words 0, 16 and 31 and codes 0, 32 and 63 share a pattern, the top bit
+* alone for the middle value and every bit for the last.
+foreach word 0 16 31
+  if $word ge 16
+    alter vtrim4 dc = $&const.supply
+  else
+    alter vtrim4 dc = $&const.low
+  end
+  if $word eq 31
+    let const.level = const.supply
+  else
+    let const.level = const.low
+  end
+  alter vtrim3 dc = $&const.level
+  alter vtrim2 dc = $&const.level
+  alter vtrim1 dc = $&const.level
+  alter vtrim0 dc = $&const.level
 
-* code 32
-alter vd5 dc = $&const.supply
-ac dec 20 1k 1g
-let gain_db = db(-v(out) / v(inm))
-let phase_deg = 180 / pi * cph(-v(out) / v(inm))
-wrdata loop_c32.txt gain_db phase_deg
+  foreach code 0 32 63
+    if $code ge 32
+      alter vd5 dc = $&const.supply
+    else
+      alter vd5 dc = $&const.low
+    end
+    if $code eq 63
+      let const.level = const.supply
+    else
+      let const.level = const.low
+    end
+    alter vd4 dc = $&const.level
+    alter vd3 dc = $&const.level
+    alter vd2 dc = $&const.level
+    alter vd1 dc = $&const.level
+    alter vd0 dc = $&const.level
 
-* code 63
-alter vd4 dc = $&const.supply
-alter vd3 dc = $&const.supply
-alter vd2 dc = $&const.supply
-alter vd1 dc = $&const.supply
-alter vd0 dc = $&const.supply
-ac dec 20 1k 1g
-let gain_db = db(-v(out) / v(inm))
-let phase_deg = 180 / pi * cph(-v(out) / v(inm))
-wrdata loop_c63.txt gain_db phase_deg
+    ac dec 20 1k 1g
+    let gain_db = db(-v(out) / v(inm))
+    let phase_deg = 180 / pi * cph(-v(out) / v(inm))
+    wrdata loop_w{$word}_c{$code}.txt gain_db phase_deg
+  end
+end
 .endc
 .end

@@ -130,11 +130,22 @@ def main():
     trimmed_0 = operating_point(session, supply, temperature, 0, word)
     trimmed_63 = operating_point(session, supply, temperature, 63, word)
 
+    # step of one word above mid-scale, and the mid-scale carry below it, where
+    # the 16-unit group is traded for the other four
+    steps = {}
+    for name, conditions in (("", (TESTER_VDD, TESTER_TEMP)), ("_corner", (supply, temperature))):
+        words = {setting: operating_point(session, *conditions, 0, setting) for setting in (15, 16, 17)}
+        steps[f"trim_step{name}_mv"] = (words[17] - words[16]) * 1e3
+        steps[f"carry_step{name}_mv"] = (words[16] - words[15]) * 1e3
+
     print(f"tester_zero_error_mv = {(code_0 - vrefl) * 1e3:.6g}")
     print(f"trim_word = {word}")
     print(f"zero_error_untrimmed_mv = {(untrimmed - vrefl) * 1e3:.6g}")
     print(f"zero_error_trimmed_mv = {(trimmed_0 - vrefl) * 1e3:.6g}")
     print(f"full_scale_error_trimmed_lsb = {(trimmed_63 - vrefl - 63 * lsb) / lsb:.6g}")
+    for name, millivolts in steps.items():
+        print(f"{name} = {millivolts:.6g}")
+    print(f"carry_error_mv = {steps['carry_step_mv'] - steps['trim_step_mv']:.6g}")
     return 0
 
 

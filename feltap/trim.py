@@ -5,8 +5,9 @@ import math
 import re
 import sys
 
-# nominal offset move per trim word in V, sign and value set by the circuit
-STEP_V = 1.28e-3
+# offset move per trim word in V, the mean trim_step_mv at 27 C and 1.2 V over the
+# 10 samples of `signoff sim signoff/feltap.toml trim --corner typical --samples 10`
+STEP_V = 1.27e-3
 
 WORD_MIN = 0
 WORD_MAX = 31

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Gathers the settling times of the all-transitions chunks from their signoff sim runs."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from sequences import CHUNKS, CODE_COUNT
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"c(\d+)_to_(\d+)_ns = (\S+)")
+SETTLE_LABEL = re.compile(r"w\d+_c(\d+)_to_(\d+)(_\d+)?")
+
+
+def chunk_log(corner, number):
+    bench = f"transitions_{number}"
+    return ROOT / "build" / "signoff" / f"transitions.sim.{bench}" / "spec" / bench / corner / "post.log"
+
+
+def read_chunk(path):
+    if not path.is_file():
+        raise ValueError(f"{path} is missing, so that chunk did not finish")
+    times = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("worst_settle_ns"):
+            continue
+        found = FIGURE.fullmatch(line.strip())
+        if not found:
+            raise ValueError(f"{path}: line {number} is not a transition figure: {line!r}")
+        pair = int(found.group(1)), int(found.group(2))
+        seconds = float(found.group(3))
+        if pair in times:
+            raise ValueError(f"{path}: {pair[0]} to {pair[1]} is given twice")
+        if not math.isfinite(seconds):
+            raise ValueError(f"{path}: {pair[0]} to {pair[1]} is not finite")
+        times[pair] = seconds
+    return times
+
+
+def settle_deck_pairs():
+    pairs = set()
+    for line in (ROOT / "bench" / "settle.windows").read_text().split():
+        found = SETTLE_LABEL.fullmatch(line.split(",")[2])
+        if not found:
+            raise ValueError(f"bench/settle.windows: label {line!r} is not w<word>_c<from>_to_<to>")
+        pairs.add((int(found.group(1)), int(found.group(2))))
+    return pairs
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", nargs="?", default="slow_cold")
+    options = parser.parse_args()
+
+    times = {}
+    for number in range(CHUNKS):
+        for pair, seconds in read_chunk(chunk_log(options.corner, number)).items():
+            if pair in times:
+                raise ValueError(f"{pair[0]} to {pair[1]} is measured in two chunks")
+            times[pair] = seconds
+
+    expected = {(before, after) for before in range(CODE_COUNT) for after in range(CODE_COUNT) if before != after}
+    missing, extra = expected - set(times), set(times) - expected
+    print(f"transitions_measured = {len(times)}")
+    if missing or extra:
+        raise ValueError(f"{len(missing)} ordered pairs missing and {len(extra)} not expected, out of {len(expected)}")
+
+    output = ROOT / "build" / "transitions" / f"settling_{options.corner}.txt"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("from to settle_ns\n" + "".join(
+        f"{before} {after} {times[before, after]:.3f}\n" for before, after in sorted(times)))
+    print(f"every transition in {output.relative_to(ROOT)}")
+
+    ranked = sorted(times.items(), key=lambda item: item[1], reverse=True)
+    print(f"worst_settle_ns = {ranked[0][1]:.6g}")
+    print("ten slowest, from to ns:")
+    for (before, after), seconds in ranked[:10]:
+        print(f"  {before:2d} {after:2d} {seconds:8.3f}")
+
+    held = settle_deck_pairs()
+    fresh = [(pair, seconds) for pair, seconds in ranked if pair not in held][:3]
+    print("three slowest not in bench/settle.windows, for EXTRA in bench/sequences.py:")
+    print("  EXTRA = [" + ", ".join(f"({before}, {after})" for (before, after), _ in fresh) + "]")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"transitions: {error}", file=sys.stderr)
+        sys.exit(1)
