@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layout rules test check dr2 dr4 transitions clean
+.PHONY: all netlists layout rules test check dr2 dr4 dr6 transitions crossings clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -34,6 +34,16 @@ dr2:
 
 dr4:
 	$(SIGNOFF) sim signoff/feltap.toml dr4_pair --corner fast_hot
+
+# the summary cuts the branch list short, so the bench's own log is printed after it
+dr6: layout
+	$(SIGNOFF) sim signoff/feltap.toml dr6_branch --corner fast_hot --out build/dr6
+	cat build/dr6/spec/dr6_branch/fast_hot/command.log
+
+# each block's shortest bench once at the crossings of the specification's ranges
+crossings: netlists layout
+	$(SIGNOFF) sim bench/crossings.toml inl dr2_switch stability trim power wakeup \
+		--corner ff_low_hot,ss_bcs_cold,ff_wcs_hot --samples 1 -j 4 --out build/crossings
 
 # settling over every ordered code pair at slow_cold, eight chunks side by side
 transitions: netlists layout

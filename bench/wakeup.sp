@@ -1,4 +1,4 @@
-* feltap wake-up, power-down entered from code 63 and released to it, trim words 0, 16 and 31
+* feltap wake-up at code 63, from a long sleep and from 2 us of power-down, trim words 0, 16 and 31
 .include ip/feltap.sp
 .include bench/fixture.sp
 
@@ -21,24 +21,49 @@ vtrim2 trim2_drive 0 pwl(0 0 12u 0 12.0005u {vdd})
 vtrim1 trim1_drive 0 pwl(0 0 12u 0 12.0005u {vdd})
 vtrim0 trim0_drive 0 pwl(0 0 12u 0 12.0005u {vdd})
 
-* active 2 us, power-down 2 us, released for 2 us, in each block
-vpd pd_drive 0 pwl(0 0 2u 0 2.0005u {vdd} 4u {vdd} 4.0005u 0
+* PD is high at time zero, so the transient starts from the power-down operating point
+* with every floating node at its DC state, as after a long sleep, and is released at 0.5 us.
+* Then each block is active 2 us, in power-down 2 us and released for 2 us.
+vpd pd_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.5005u 0 2u 0 2.0005u {vdd} 4u {vdd} 4.0005u 0
 + 8u 0 8.0005u {vdd} 10u {vdd} 10.0005u 0
 + 14u 0 14.0005u {vdd} 16u {vdd} 16.0005u 0)
 
 .control
-save v(out) v(vrefl) v(vrefh)
+save v(out) v(vrefl) v(vrefh) v(xdut.xamp.tail) v(xdut.lb)
 tran 1n 18u
 
+* the long sleep holds its DC state until the release
+meas tran tail_start find v(xdut.xamp.tail) at=0
+meas tran tail_sleep find v(xdut.xamp.tail) at=0.498u
+meas tran lb_start find v(xdut.lb) at=0
+meas tran lb_sleep find v(xdut.lb) at=0.498u
+let sleep_drift_mv = max(abs(tail_sleep - tail_start), abs(lb_sleep - lb_start)) * 1e3
+
 * OUT must sit on VREFL before each release, since nothing forces it
+meas tran out_sleep find v(out) at=0.498u
 meas tran out_w0 find v(out) at=3.998u
 meas tran out_w16 find v(out) at=9.998u
 meas tran out_w31 find v(out) at=15.998u
 meas tran low find v(vrefl) at=3.998u
 meas tran high find v(vrefh) at=3.998u
 let lsb = (high - low) / 64
-let pd_out_error_lsb = max(abs(out_w0 - low), max(abs(out_w16 - low), abs(out_w31 - low))) / lsb
-print pd_out_error_lsb
+let pd_out_error_lsb = max(max(abs(out_sleep - low), abs(out_w0 - low)), max(abs(out_w16 - low), abs(out_w31 - low))) / lsb
+
+* largest rise of OUT above its final value after each release
+meas tran peak_sleep max v(out) from=0.5u to=1.998u
+meas tran final_sleep find v(out) at=1.998u
+meas tran peak_w0 max v(out) from=4u to=5.998u
+meas tran final_w0 find v(out) at=5.998u
+meas tran peak_w16 max v(out) from=10u to=11.998u
+meas tran final_w16 find v(out) at=11.998u
+meas tran peak_w31 max v(out) from=16u to=17.998u
+meas tran final_w31 find v(out) at=17.998u
+let overshoot_sleep_lsb = (peak_sleep - final_sleep) / lsb
+let overshoot_w0_lsb = (peak_w0 - final_w0) / lsb
+let overshoot_w16_lsb = (peak_w16 - final_w16) / lsb
+let overshoot_w31_lsb = (peak_w31 - final_w31) / lsb
+let overshoot_lsb = max(max(overshoot_sleep_lsb, overshoot_w0_lsb), max(overshoot_w16_lsb, overshoot_w31_lsb))
+print sleep_drift_mv pd_out_error_lsb overshoot_sleep_lsb overshoot_w0_lsb overshoot_w16_lsb overshoot_w31_lsb overshoot_lsb
 
 set wr_singlescale
 set wr_vecnames

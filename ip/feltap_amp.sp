@@ -25,12 +25,20 @@ xcomp OUT ZERO cap_cmim w=25.8u l=25.8u
 xnull ZERO LA VSS rppd w=1u l=12u
 
 * power-down, first-stage output held low so the output stage is off
-* PDB is not needed here, BP is pulled to VDD by the bias block
 xpd_la LA PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* start-up hold, LA tied to LB until the bias block raises PDB
+* With the mirror shorted the first stage charges LA and the Miller capacitor to the
+* load's bias while OUT is still clamped, so OUT need not overshoot to lift LA.
+xhold_n HOLD PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xhold_p HOLD PDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+* about 2 kohm at slow_cold, under a third of the load diode's 1/gm
+xtie LA HOLD LB VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * estimated wire loads until layout
 cwire_la LA VSS 10f
 cwire_lb LB VSS 10f
 cwire_tail TAIL VSS 10f
 cwire_out OUT VSS 20f
+cwire_hold HOLD VSS 5f
 .ends feltap_amp

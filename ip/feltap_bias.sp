@@ -1,31 +1,51 @@
 * feltap_bias, reference mirror, power-down control and output clamp
 .subckt feltap_bias IBIAS PD PDB BN BP OUT VREFL VDD VSS
 
-* PDB for the whole macro
-xinv_n PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinv_p PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* ENABLE opens the bias paths as soon as PD falls
+xinv_n ENABLE PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_p ENABLE PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * reference diode, 134 fingers of the trim unit so the unit ratio holds over corners
 * the switch sits on the drain side, where BN stays low enough to keep it on at slow_cold
-xref_sw BN PDB IBIAS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xref_sw BN ENABLE IBIAS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xref BN BN VSS VSS sg13_lv_nmos w=53.6u l=14u ng=134 as=15.544p ad=15.544p ps=107.78u pd=107.78u
 
 * PMOS bias leg, 10 uA into the BP diode
 * the long NMOS leaks more than a short one, so a short switch opens the leg in PD
 xleg LEG BN VSS VSS sg13_lv_nmos w=53.6u l=14u ng=134 as=15.544p ad=15.544p ps=107.78u pd=107.78u
-xleg_sw BP PDB LEG VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xleg_sw BP ENABLE LEG VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * BP diode, same fingers as the tail
 xdiode BP BP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 
 * power-down pulls
 xpd_bn BN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xpd_bp BP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xpd_bp BP ENABLE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* output clamp to VREFL in PD, sinks the output stage leakage
-xclamp OUT PD VREFL VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* start-up hold
+* After PD falls, HOLD keeps the clamp closed and the buffer's mirror shorted until WAIT
+* has discharged, so that the first stage brings LA and the Miller capacitor to the output
+* stage's bias before OUT is let go. Two trim-unit fingers on BN discharge about 40 fF to
+* the inverter threshold in about 320 ns at slow_cold, where LA is ready after about 280 ns.
+* Both times scale with the bias current and the MIM capacitance.
+* WAIT rests at VSS when active. A sense node resting at VDD instead made the operating
+* point fail to converge at slow_cold, because gmin stepping flips HOLD on the way.
+xwait_pre WAIT ENABLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xwait_sink WAIT BN VSS VSS sg13_lv_nmos w=0.8u l=14u ng=2 as=0.232p ad=0.232p ps=2.76u pd=2.76u
+xwait_cap WAIT VSS cap_cmim w=4.5u l=4.5u
+
+* PDB is PD's complement delayed by the hold, HOLD its sharpened inverse
+xpdb_n PDB WAIT VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xpdb_p PDB WAIT VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xhold_n HOLD PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xhold_p HOLD PDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+
+* output clamp to VREFL in PD and during the hold, sinks the output stage leakage
+xclamp OUT HOLD VREFL VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * estimated wire loads until layout
 cwire_bn BN VSS 30f
 cwire_bp BP VSS 30f
+cwire_wait WAIT VSS 5f
 cwire_pdb PDB VSS 10f
+cwire_hold HOLD VSS 5f
 .ends feltap_bias
