@@ -42,8 +42,8 @@ dr6: layout
 
 # each block's shortest bench once at the crossings of the specification's ranges
 crossings: netlists layout
-	$(SIGNOFF) sim bench/crossings.toml inl dr2_switch stability trim power wakeup \
-		--corner ff_low_hot,ss_bcs_cold,ff_wcs_hot --samples 1 -j 4 --out build/crossings
+	$(SIGNOFF) sim bench/crossings.toml inl dr2_switch stability trim power wakeup settle \
+		--corner ff_low_hot,ss_bcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings
 
 # settling over every ordered code pair at slow_cold, eight chunks side by side
 transitions: netlists layout

@@ -5,9 +5,10 @@ import math
 import re
 import sys
 
-# offset move per trim word in V, the mean trim_step_mv at 27 C and 1.2 V over the
-# 10 samples of `signoff sim signoff/feltap.toml trim --corner typical --samples 10`
-STEP_V = 1.27e-3
+# offset move per trim word in V, the mean trim_step_mv at 27 C and 1.2 V over the 10
+# typical samples of the signoff run of signoff/feltap.toml with the extracted core
+# (1.2578 mV, 1.22 to 1.28 mV)
+STEP_V = 1.26e-3
 
 WORD_MIN = 0
 WORD_MAX = 31

@@ -14,7 +14,7 @@ xinv4_n TB4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.1
 xinv4_p TB4 TRIM4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
 * steering switches, bit high sends the group to LA
-* a raised word therefore raises OUT, by about 1.28 mV a word at typical
+* a raised word therefore raises OUT, by about 1.26 mV a word at typical on the trim bench
 xsteer0_a LA TRIM0 G0 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsteer0_b LB TB0 G0 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xsteer1_a LA TRIM1 G1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
