@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working from the specification and the plan alone. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Figures are from the schematic. Those of the rows come from the signoff run of ``signoff/feltap.toml`` made with this table, and those of the two design-review runs from ``make dr2`` and ``make dr4``.
+The plan was reviewed before any design work by reviewers who had no part in it, working from the specification and the plan alone. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Every bench simulates the extracted switch-tree core with the other four blocks from their schematics. Figures of the rows come from the signoff run of ``signoff/feltap.toml`` made with this table, and those of the design-review runs from ``make dr2``, ``make dr4``, ``make dr6``, ``make transitions`` and ``make crossings``, each run once on this revision.
 
 Findings on the plan
 --------------------
@@ -24,7 +24,7 @@ Findings on the plan
      - A minimum-size pass switch is nearly off at the top tap at slow_cold, so the top codes never settle.
      - serious
      - Switches are 2u/0.3u, chosen from an on-resistance sweep of one switch at 0.395 V and slow_cold.
-     - ``make dr2`` (bench ``dr2_switch``, code 63, slow_cold) draws 1 uA through the tree. Each level's switch reads 1.70 to 1.80 kohm against 3 kohm, with the top tap at 0.3947 V. The settle bench's 0 to 63 steps settle in 69.1 ns or less at slow_cold.
+     - ``make dr2`` (bench ``dr2_switch``, code 63, slow_cold, extracted core) draws 1 uA through the tree from the top tap at 0.3948 V. Each level's switch reads 1.70 to 1.80 kohm against 3 kohm, and the core's own row ``switch_on_resistance`` in ``signoff/feltap_core.toml`` holds the largest of them to 3 kohm at every corner. The settle bench's 0 to 63 steps settle in 70.1 ns or less at slow_cold.
    * - DR3
      - The model and the transistors compared on unrelated mismatch draws fail ``model_agreement`` on about one seed in eight.
      - serious
@@ -39,17 +39,17 @@ Findings on the plan
      - The slew budget left out the trim sinks' share of the tail current.
      - minor
      - The settle and wakeup benches run at trim words 0, 16 and 31.
-     - Settle worst 69.1 ns (slow_cold) and wakeup worst 264.6 ns (fast_hot, word 0) over all three words.
+     - Settle worst 70.1 ns (slow_cold, word 0, 0 to 63) and wakeup worst 385.1 ns (slow_cold, word 0, after a long sleep) over all three words.
    * - DR6
      - A long NMOS that holds VDD in power-down leaks more than a short one, which would eat the power-down budget.
      - minor
      - The BP leg is opened by a 0.13 um series switch, the IBIAS path by a series switch, and BN and BP are pulled off.
-     - ``pd_current`` at fast_hot reads 0.127 uA against 1 uA. The run that prints the power-down current branch by branch is not built yet.
+     - ``pd_current`` at fast_hot reads 0.134 uA against 1 uA. ``make dr6`` (bench ``dr6_branch``, fast_hot) finds every device with a terminal on VDD and prints its current in power-down: core 97.7 nA, buffer 15.8 nA, bias 15.3 nA, trim 5.7 nA, 134.43 nA in all against 134.44 nA at the pin. About half of the core's share is gate tunnelling of the pass switches whose gate lines are held high (0.83 nA a gate).
    * - DR7
      - Small trim units add up to 1.2 mV at the mid-scale carry.
      - minor
      - The 31 units are equal 0.4u/14u devices, each its own instance, about 2.2 % sigma by the Pelgrom estimate.
-     - ``tests/test_trim.py`` holds offsets just either side of the carry, which land on the nearest word. The run that reads code 0 at words 15 and 16 for each seed is not built yet.
+     - ``tests/test_trim.py`` holds offsets just either side of the carry, which land on the nearest word. The trim bench reads code 0 at words 15, 16 and 17 for every sample of the signoff run and prints the carry step less the trim step (``carry_error_mv``). Over the 10 samples at each corner it is -0.16 to +0.37 mV at 27 C and 1.2 V, inside the 0.43 mV budget line.
 
 Second review of the plan
 -------------------------
@@ -70,3 +70,95 @@ Second review of the plan
      - No row checked that power-down pulls OUT to VREFL, so a clamp with its gate on VSS would pass every row.
      - Fixed. The wakeup bench enters power-down from active code 63 with OUT not forced, and the project's row ``pd_clamp`` requires OUT within 0.5 LSB of VREFL just before release.
      - ``pd_clamp`` reads 0.039 LSB at worst (fast_hot). The planted fault ``tests/faults/clamp_gate_low.patch`` ties the clamp gate to VSS and ``pd_clamp`` then reads 21 to 37 LSB at the three corners, a fail.
+
+Review of the first cut
+-----------------------
+
+The first cut, built and signed off on the schematic, was reviewed against the specification. Each repair below has its failing case, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - R3.1
+     - Previous-code settling was shown on 9 of the 4032 ordered code transitions.
+     - ``bench/sequences.py`` also types out a code sequence that visits every ordered pair of distinct codes once (an Eulerian circuit, 4033 codes at 250 ns, word 16), split into eight chunks that each start one code early. The three slowest transitions that the settle deck did not hold (1 to 63, 0 to 62, 2 to 63) joined it at words 0, 16 and 31.
+     - ``make transitions`` at slow_cold with the extracted core measured 4032 transitions in 6.5 min of wall time. The slowest were 0 to 63 (56.7 ns), 1 to 63, 0 to 62, 2 to 63 and 63 to 0 (55.3 ns), all held by the settle deck, where the settling row reads 70.1 ns at worst (word 0).
+   * - R3.2
+     - Every wake-up window followed only 2 us of power-down, so no row covered a long sleep between bursts.
+     - The wakeup bench starts with PD high at time zero from the power-down operating point and releases to code 63 at 0.5 us.
+     - Window ``sleep_release``: 385.1, 366.0 and 349.2 ns at slow_cold, typical and fast_hot. The bench prints how far TAIL and LB move before the release (below 1 nV), so the start is the DC state.
+   * - R3.3
+     - On release at slow_cold OUT overshot by up to 22.5 LSB. LA starts from VSS in power-down and the first stage can only pull it down while OUT is below the tap, so only the Miller capacitor, dragged up by OUT, lifted it.
+     - Start-up hold. After PD falls the clamp stays closed and a switch ties LA to LB until a timer node (WAIT, discharged from BN into a MIM capacitor) has run down, about 300 to 330 ns. The first stage charges LA and the Miller capacitor to the output stage's bias while OUT is still clamped.
+     - ``overshoot_lsb`` of the wakeup bench: 0.023, 0.068 and 0.653 LSB at slow_cold, typical and fast_hot, and at most 0.64 LSB at the crossings. Wake-up grew from 264.6 to 385.1 ns at worst. Released to code 0 instead (a run outside the bench), OUT still rises 2 to 8 LSB above its word-0 value at slow_cold (``doc/notes.md``).
+   * - R3.4
+     - The trim step in the datasheet came from a testbench that was not kept.
+     - The trim bench prints code 0 at word 17 less word 16 in the same session, at 27 C and 1.2 V and at the corner's own supply and temperature, and ``STEP_V`` in ``feltap/trim.py`` is the typical mean.
+     - At 27 C and 1.2 V over 10 samples: 1.221 to 1.278 mV at typical (mean 1.258), 1.248 to 1.309 mV at slow_cold and 1.192 to 1.250 mV at fast_hot.
+   * - R3.5
+     - ngspice warned that the nulling resistor exceeded its model's vmax in the settle transient at slow_cold.
+     - None needed. The kit's rppd card sets no vmax (the model's default is 9.9e9 V), and the warnings came only from Newton iterates before the operating point converged.
+     - Settle and wakeup at slow_cold: at most 146 mV across the resistor and 0.38 V to its body, 43 uA in its 1 um width against the 1.2 mA/um of the process specification (Rppd section).
+   * - R3.6
+     - The loop gain was checked at trim word 16 only, while the trim moves both first-stage currents.
+     - The stability bench runs codes 0, 32 and 63 at words 0, 16 and 31, and the row takes the worst of the nine loops.
+     - ``phase_margin`` 67.6 deg at worst (fast_hot, word 0, code 32), 73.1 at typical and 77.9 at slow_cold.
+   * - R3.7
+     - The current that the string draws from VREFH in power-down was not stated.
+     - The power bench prints the VREFH current in both windows.
+     - 9.36 uA at typical, 8.61 uA at slow_cold and 10.24 uA at fast_hot, the same active and in power-down.
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench, and the settle bench, once without mismatch at three crossings of the specification's ranges: fast transistors and hot at the low supply (ff_low_hot: ff, 1.08 V, 85 C), slow transistors with fast passives and cold (ss_bcs_cold: ss, bcs, 1.08 V, -40 C), and fast transistors with slow passives and hot (ff_wcs_hot: ff, wcs, 1.32 V, 85 C). slow_cold itself runs in CI. Every block kept working and every row held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ff_low_hot
+     - ss_bcs_cold
+     - ff_wcs_hot
+   * - switch on-resistance, largest level (kohm)
+     - 1.50
+     - 1.80
+     - 0.94
+   * - INL without mismatch (LSB)
+     - 0.024
+     - 0.012
+     - 0.024
+   * - worst settling (ns)
+     - 65.5
+     - 59.6
+     - 73.3
+   * - wake-up, worst window (ns)
+     - 345.0
+     - 349.5
+     - 390.3
+   * - overshoot on release (LSB)
+     - 0.33
+     - 0.64
+     - 0.08
+   * - phase margin, worst of nine loops (deg)
+     - 70.5
+     - 69.2
+     - 74.9
+   * - zero-code error after trim, nominal part (mV)
+     - -0.12
+     - 0.06
+     - -0.13
+   * - active power (uW)
+     - 81.8
+     - 77.2
+     - 103.6
+   * - power-down current (uA)
+     - 0.078
+     - 0.0005
+     - 0.134

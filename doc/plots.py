@@ -42,7 +42,7 @@ def settling():
     figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), sharey=False)
     for corner in CORNERS:
         time, out = waveform("settle", corner, "settle.txt")
-        for axis, start in zip(axes, (7.5e-6, 8.0e-6)):
+        for axis, start in zip(axes, (10.5e-6, 11.0e-6)):
             keep = (time >= start - 20e-9) & (time <= start + 200e-9)
             axis.plot((time[keep] - start) * 1e9, out[keep], label=corner, linewidth=0.8)
     axes[0].set(title="code 0 to 63, word 16", xlabel="time from edge (ns)", ylabel="OUT (V)")

@@ -8,33 +8,33 @@ feltap is a 6-bit voltage-output resistor-string DAC, a hard macro in IHP SG13G2
  T63 ───┤  ...  │ 64 taps ─► 6-level NMOS binary tree │─ TOUT ─►┌ feltap_amp ┐── OUT ── 1 pF
         R1      │ D[5:0] ─► true/complement drivers   │         │ + feltap_trim (TRIM[4:0])
  VREFL ─┴ T0    └─────────────────────────────────────┘         └────────────┘
- feltap_string              IBIAS, PD ─► feltap_bias ─► BN, BP, PD clamp (OUT to VREFL)
+ feltap_string              IBIAS, PD ─► feltap_bias ─► BN, BP, start-up hold, clamp (OUT to VREFL)
 ```
 
-Every block is transistors. There is no synthesised logic, because the code, the trim word and power-down are pins and the tree decodes the code itself.
+Every block is transistors. There is no synthesised logic, because the code, the trim word and power-down are pins and the tree decodes the code itself. The core (the tree and its drivers) is drawn by a klayout.db script and every bench simulates its extracted netlist. On release from power-down a start-up hold keeps OUT clamped for about 300 ns while the buffer biases itself, so OUT does not overshoot.
 
 ## Results
 
-Figures from the schematic, with junction areas and estimated wire loads, from the signoff run of `signoff/feltap.toml` made with this revision (verdict SIGNOFF OPEN, the model row being open). Rows with mismatch ran 10 samples at each of the three corners, and the trim rows also at -40, 27 and 85 C.
+Figures from the signoff run of `signoff/feltap.toml` made with this revision (verdict SIGNOFF OPEN, the model row being open). Every bench simulated the extracted switch-tree core together with the schematics of the string, buffer, trim and bias, which carry junction areas and estimated wire loads. signoff reports such a mix as "met on the schematic", because four of the five blocks are not drawn. Rows with mismatch ran 10 samples at each of the three corners, and the trim rows also at -40, 27 and 85 C.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | function_typical, staircase error | at most 2 LSB | 0.253 LSB | typical |
 | function_corners, staircase error | at most 2 LSB | 0.268 LSB | fast_hot |
 | inl, end-point fit with mismatch | at most 0.5 LSB | 0.062 LSB | slow_cold |
-| zero_code_trimmed | within ±4 mV | -0.98 mV | fast_hot, -40 C |
-| settling, worst transition to 0.5 LSB | at most 300 ns | 69.1 ns | slow_cold |
-| wakeup, PD release to code 63 | at most 1000 ns | 264.6 ns | fast_hot |
+| zero_code_trimmed | within ±4 mV | -0.97 mV | fast_hot, -40 C |
+| settling, worst transition to 0.5 LSB | at most 300 ns | 70.1 ns | slow_cold, word 0, 0 to 63 |
+| wakeup, PD release to code 63 | at most 1000 ns | 385.1 ns | slow_cold, after a long sleep |
 | active_power | at most 150 uW | 90.4 uW | typical |
-| pd_current | at most 1 uA | 0.127 uA | fast_hot |
-| phase_margin | at least 55 deg | 67.9 deg | fast_hot |
+| pd_current | at most 1 uA | 0.134 uA | fast_hot |
+| phase_margin | at least 55 deg | 67.6 deg | fast_hot, word 0, code 32 |
 | model_agreement | at most 0.2 LSB | not built yet | |
-| zero_code_untrimmed (stretch) | within ±20 mV | 2.67 mV | slow_cold, 85 C |
-| noise, 1 kHz to 10 MHz (stretch) | at most 300 uV rms | 89.7 uV rms | typical |
-| full_scale_trimmed (stretch) | within ±0.5 LSB | -0.381 LSB | typical, 85 C |
+| zero_code_untrimmed (stretch) | within ±20 mV | 2.64 mV | slow_cold, 85 C |
+| noise, 1 kHz to 10 MHz (stretch) | at most 300 uV rms | 89.8 uV rms | typical |
+| full_scale_trimmed (stretch) | within ±0.5 LSB | -0.396 LSB | fast_hot, 85 C |
 | pd_clamp, OUT against VREFL before release (own row) | at most 0.5 LSB | 0.039 LSB | fast_hot |
 
-The core is not drawn yet, so every figure is from the schematic. `doc/datasheet.md` has the figures by corner and the main curves.
+The core's own configuration, `signoff/feltap_core.toml`, signs off its layout: zero DRC errors, an LVS match, and the largest switch on-resistance at code 63 at 1.80 kohm (slow_cold) against its own limit of 3 kohm, from the extracted netlist. `doc/datasheet.md` has the figures by corner, the main curves and the layout, and `doc/design_review.rst` the design-review runs.
 
 ## Ports
 
@@ -50,13 +50,17 @@ The core is not drawn yet, so every figure is from the schematic. `doc/datasheet
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy and pytest. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
 
 | command | what it does |
 |---|---|
-| `make` | types out the regular netlists and runs the whole DAC at typical (the staircase), printing its figures |
-| `make check` | runs the Python tests and `signoff run` on each configuration in `signoff/` |
-| `make dr2`, `make dr4` | the design-review runs at slow_cold and fast_hot, outside CI |
+| `make` | types out the regular netlists, draws the core and runs the whole DAC at typical (the staircase), printing its figures |
+| `make layout` | draws the core into `build/gds/feltap_core.gds` |
+| `make rules` | measures LU.b and the wide-line space rules on the drawn core with our own script |
+| `make check` | draws the core, runs the rule script, the Python tests and `signoff run` on each configuration in `signoff/` |
+| `make dr2`, `make dr4`, `make dr6` | the design-review runs (switch on-resistance, pair headroom, power-down current by branch), outside CI |
+| `make transitions` | settling of all 4032 ordered code transitions at slow_cold, eight chunks side by side, outside CI (about 7 min) |
+| `make crossings` | each block's shortest bench and the settle bench at the three corner crossings, outside CI |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
 A whole `.ci/run` on a clean clone with an empty HOME took 285 s of wall time on this machine's 8 cores (31 min of CPU time).
@@ -68,12 +72,13 @@ The figures of the datasheet plots come from `python3 doc/plots.py` after a sign
 | path | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block and the top level `feltap.sp`; `generate.py` types out the string and the core |
-| `bench/` | ngspice testbenches, the shared fixture, and the trim bench `trim.py` |
-| `feltap/` | measurement code (`measure.py`) and the production trim procedure (`trim.py`) |
+| `ip/layout/` | the layout script of the core |
+| `bench/` | ngspice testbenches, the shared fixture, the command benches `trim.py` and `dr6_branch.py`, and the configurations of the all-transitions run and the crossings; `sequences.py` types out the settle and all-transitions decks |
+| `feltap/` | measurement code (`measure.py`), the production trim procedure (`trim.py`) and the layout rule script (`rules.py`) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes |
 
 ## Open items
 
-`signoff/pending` lists what is not done yet: the Python error model and its `model_agreement` row, the drawn core, and the two planted faults still owed (one that moves a model figure and one in the layout).
+`signoff/pending` lists what is not done yet: the Python error model with its `model_agreement` row, the unit test that a string from another mismatch draw fails model agreement, and the planted fault that moves a figure of the model. It also holds two gaps of the kit's DRC deck that our rule script stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other.

@@ -14,6 +14,18 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Phase margin at fast_hot.** With 1.0 pF the margin at fast_hot fell to 59.9 degrees. The nulling resistor went from 7 to 12 squares (about 1.9 to 3.2 kohm), which gave 64.8 degrees on the block testbench.
 
+**OUT overshoot on release.** In power-down LA is held at VSS, while it sits at 0.35 V when active at slow_cold. After release the first stage pulls LA down as long as OUT is below TOUT, so only the Miller capacitor, dragged up by OUT, can lift LA. OUT rose to about VREFL + 1.1 x V(LA), 0.47 V against its final 0.378 V, which is 22.5 LSB at slow_cold (3.1 LSB at typical and 1.9 LSB at fast_hot, where LA sits lower). The mirror diode LB stayed at 0.03 V until 30 ns after the peak. We now hold the clamp closed and tie LA to LB after PD falls, so the first stage charges LA and the Miller capacitor to the load's bias while OUT is still clamped. The largest rise over all wake-up windows is now 0.65 LSB, and wake-up takes 385 ns at slow_cold, up from 265 ns. Released to code 0 (a run outside the bench), OUT still rises 2 to 8 LSB above its word-0 value at slow_cold. Of that, 3.6 LSB is the clamp level VREFL itself against the word-0 output, and up to 4 LSB is OUT sitting above VREFL while the buffer pushes against the clamp during the hold. A wider clamp would halve the second part, and it was left at 2 um.
+
+**Start-up hold and the operating point.** The first hold timer charged a node from a BP mirror, so that node rested at VDD when active. Gmin stepping then flipped HOLD on its way to the solution, the stability bench's operating point failed at slow_cold (word 0, code 63), and the transient fallback latched OUT at VDD. The timer node WAIT now discharges from a BN mirror and rests at VSS when active.
+
+**Hold released too early.** A hold driven through one inverter from a slow ramp opened the clamp over 10 to 15 ns, and a short timer released it with LA still 40 to 80 mV low, which left 8 to 14 LSB of overshoot. The hold now ends about 300 to 330 ns after release, when LA is within 13 mV of its active level, and PDB and HOLD come from two inverters for a sharp edge.
+
+**Nulling resistor and vmax.** ngspice warned that the nulling resistor exceeded vmax at slow_cold. The kit's rppd card sets no vmax, so the r3_cmc default of 9.9e9 V applies, and the warnings only appeared on diverging Newton iterates before the operating point converged. In the settle and wake-up transients the resistor sees at most 146 mV across it and 0.38 V to its body, 43 uA in its 1 um width. The SG13G2 process specification (Rppd section) gives a current-density limit of 1.2 mA/um and no voltage rating, so the device stays inside every figure the kit gives.
+
+**Power-down current by branch.** At fast_hot, 98 of the 134 nA come from the core's drivers. About half of that is gate tunnelling of the pass switches on the gate lines held high, 0.83 nA a 2u/0.3u gate.
+
+**Trim figures moved with the new devices.** Adding devices to the bias and buffer shifts the mismatch draws, so the ten samples are different parts. Full-scale error at fast_hot went from -0.345 to -0.396 LSB at worst, while the nominal output did not change.
+
 ## Benches and measurement
 
 **Settling against the ideal code voltage.** A first settling measure compared OUT with the ideal tap voltage and failed at trim words 0 and 31, which move OUT by up to 20 mV on purpose. Settling is now measured against the value at the end of each window.
@@ -27,6 +39,14 @@ Failures met while building the first cut, each with its cause and fix.
 **Control-language vectors after an analysis.** Vectors made with `let` after `op` belong to that analysis's plot and vanish from view after the next `ac` (`&supply: no such variable`). Loop state and the supply level are kept in the const plot.
 
 **Noise input source.** `.noise` refuses an input source with no AC value. The noise bench sets `ac = 1` on the VREFH source by `alter` before the analysis, so the fixture itself carries no AC source that would upset the loop-gain bench.
+
+**Const vectors in the stability deck.** `let const.low = 0` after `op` failed (`&const.low: no such variable`), so every trim `alter` was lost. The deck now makes its const vectors before the first analysis, while const is the current plot.
+
+**Failed operating point in the loop-gain deck.** A transient fallback cannot close the loop, because the 1 GH break holds INM. A non-converging operating point therefore gives a dead loop (-194 dB), and the measurement refuses it rather than reading a margin.
+
+**Six-digit times in generated decks.** `:g` formatting would have rounded the all-transitions edges (126.2505 us) onto their neighbours. Code times are now printed to 0.1 ns and window edges to nine digits.
+
+**Small steps slowed by the extracted core.** With the extracted wiring capacitance, 31 to 32 at slow_cold and word 0 went from 11.7 ns on the schematic to 33.6 ns, and the worst transition of the all-transitions run from 55.9 to 56.7 ns. The full-scale steps, limited by the buffer's slew, stayed the worst.
 
 ## Layout
 
