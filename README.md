@@ -63,7 +63,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make crossings` | each block's shortest bench and the settle bench at the three corner crossings, outside CI |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone with an empty HOME took 285 s of wall time on this machine's 8 cores (31 min of CPU time).
+A whole `.ci/run` on a clean clone with an empty HOME took 250 s of wall time on this machine's 8 cores (26 min of CPU time), with the extracted core in every bench.
 
 The figures of the datasheet plots come from `python3 doc/plots.py` after a signoff run, which needs matplotlib (not used by CI).
 
