@@ -19,7 +19,7 @@ Findings on the plan
      - A bench mirror on VDD keeps its 10 uA reference leg on the supply in power-down, so ``pd_current`` would read about 10.5 uA.
      - serious
      - IBIAS comes from a PMOS mirror on its own bench supply (``bench/fixture.sp``). ``pd_current`` is the VDD pin average in the power-down window and active power is VDD x (I(VDD) + I(IBIAS)).
-     - The power bench prints both currents in both windows. At fast_hot: 68.36 uA and 10.11 uA active, 0.127 uA and 0.0105 uA in power-down.
+     - The power bench prints both currents in both windows. At fast_hot: 68.36 uA and 10.11 uA active, 0.134 uA and 0.0105 uA in power-down.
    * - DR2
      - A minimum-size pass switch is nearly off at the top tap at slow_cold, so the top codes never settle.
      - serious

@@ -120,10 +120,11 @@ def draw_switch(core, level, index, line):
     core.device("nmos", SWITCH, x, y - HALF_HEIGHT)
 
     # gate contact above the channel, strapped on Metal1 to its gate line
-    core.box("GatPoly", x + 0.34, y + HALF_HEIGHT + 0.1, x + 0.64, y + HALF_HEIGHT + 0.46)
-    core.box("Cont", x + 0.41, y + HALF_HEIGHT + 0.23, x + 0.57, y + HALF_HEIGHT + 0.39)
+    gate = x + GATE_X
+    core.box("GatPoly", gate - 0.15, y + HALF_HEIGHT + 0.1, gate + 0.15, y + HALF_HEIGHT + 0.46)
+    core.box("Cont", gate - 0.08, y + HALF_HEIGHT + 0.23, gate + 0.08, y + HALF_HEIGHT + 0.39)
     line_x = x + LINE_X[line]
-    core.box("Metal1", line_x - 0.145, y + HALF_HEIGHT + 0.23, x + 0.62, y + HALF_HEIGHT + 0.39)
+    core.box("Metal1", line_x - 0.145, y + HALF_HEIGHT + 0.23, gate + 0.13, y + HALF_HEIGHT + 0.39)
     core.via1(line_x, y + HALF_HEIGHT + 0.31)
 
     # source up to Metal3, drain to the node wire on Metal2
