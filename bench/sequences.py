@@ -61,26 +61,36 @@ def block_codes():
     return codes
 
 
+def block_length():
+    return QUIET + (len(block_codes()) - 1) * DWELL
+
+
+def block(start, word):
+    """Code times and windows of one trim word's block, from start in us."""
+    sequence = block_codes()
+    codes, windows, seen = [(start, sequence[0])], [], set()
+    for index in range(1, len(sequence)):
+        time = start + QUIET + (index - 1) * DWELL
+        codes.append((time, sequence[index]))
+        name = f"w{word}_{label(sequence[index - 1], sequence[index])}"
+        repeat = 2
+        while name in seen:
+            name = f"w{word}_{label(sequence[index - 1], sequence[index])}_{repeat}"
+            repeat += 1
+        seen.add(name)
+        windows.append((time, time + DWELL - 0.002, name))
+    return codes, windows
+
+
 def schedule():
     codes, words, windows = [], [], []
-    sequence = block_codes()
-    block = QUIET + (len(sequence) - 1) * DWELL
     for number, word in enumerate(WORDS):
-        start = number * block
+        start = number * block_length()
         words.append((start, word))
-        codes.append((start, sequence[0]))
-        seen = set()
-        for index in range(1, len(sequence)):
-            time = start + QUIET + (index - 1) * DWELL
-            codes.append((time, sequence[index]))
-            name = f"w{word}_{label(sequence[index - 1], sequence[index])}"
-            repeat = 2
-            while name in seen:
-                name = f"w{word}_{label(sequence[index - 1], sequence[index])}_{repeat}"
-                repeat += 1
-            seen.add(name)
-            windows.append((time, time + DWELL - 0.002, name))
-    return codes, words, windows, len(WORDS) * block
+        block_times, block_windows = block(start, word)
+        codes += block_times
+        windows += block_windows
+    return codes, words, windows, len(WORDS) * block_length()
 
 
 def deck_lines(title, codes, words, stop, output, code_note, word_note):

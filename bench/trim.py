@@ -1,74 +1,20 @@
 #!/usr/bin/env python3
 """Trim bench: tester readings, the production trim procedure and the trimmed part, in one ngspice session."""
 
-import ctypes
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bench.session import Session  # noqa: E402
 from feltap import trim  # noqa: E402
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 BITS = 6
 TRIM_BITS = 5
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|unable to open|undefined parameter|too (few|many) parameters", re.I)
-
-
-class VectorInfo(ctypes.Structure):
-    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
-                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
-
-
-class Session:
-    """One shared ngspice, so the mismatch draw holds from the tester readings to the trimmed part."""
-
-    def __init__(self, deck):
-        self.lines = []
-        self.library = ctypes.CDLL("libngspice.so.0")
-        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
-        printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-        status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-        leaving = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-        self.callbacks = (printer(self._print), status(lambda *_: 0), leaving(self._exit), running(lambda *_: 0))
-        self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, self.callbacks[3], None)
-
-        # the shared library reads no .spiceinit, so the kit's compiled models are loaded here
-        self.command("set num_threads=1")
-        self.command("set ng_nomodcheck")
-        for model in sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")):
-            self.command(f"osdi {model}")
-        self.command(f"source {deck}")
-
-    def _print(self, text, _identity, _user):
-        line = text.decode(errors="replace")
-        line = line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
-        self.lines.append(line)
-        print(line, file=sys.stderr)
-        return 0
-
-    def _exit(self, status, _unload, _quit, _identity, _user):
-        self.lines.append(f"Error: ngspice quit with status {status}")
-        return 0
-
-    def command(self, text):
-        start = len(self.lines)
-        self.library.ngSpice_Command(text.encode())
-        found = [line for line in self.lines[start:] if ERROR.search(line)]
-        if found:
-            raise RuntimeError(f"ngspice failed on '{text}': {found[0].strip()}")
-
-    def voltage(self, node):
-        info = self.library.ngGet_Vec_Info(f"v({node})".encode())
-        if not info or info.contents.length < 1:
-            raise RuntimeError(f"no vector v({node}) after the operating point")
-        return info.contents.real[info.contents.length - 1]
 
 
 def deck_text(header, netlist):

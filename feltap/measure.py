@@ -31,13 +31,17 @@ def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
+            text = stream.read()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from None
 
-    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not rows:
         raise MeasureError(f"{path}: empty file")
+    # wrdata ends every row with a newline. A last row cut inside a number
+    # would still parse, so a missing newline is taken as a truncated file.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last line has no newline, file is truncated")
 
     header_line, names = rows[0]
     if all(_is_number(name) for name in names):
@@ -124,8 +128,15 @@ def inl_lsb(volts):
     """End-point INL per code, in LSB of the line through the first and last code."""
     volts = _as_array(volts, "volts")
     step = (volts[-1] - volts[0]) / (volts.size - 1)
+    # A falling transfer would give every bow with its sign mirrored, so it is
+    # refused. The voltages must be in rising code order.
     if step == 0:
         raise MeasureError("first and last code give the same voltage")
+    if step < 0:
+        raise MeasureError(
+            f"last code reads {volts[-1]:g} V, below the first code's {volts[0]:g} V "
+            "(voltages in falling code order, or a falling transfer)"
+        )
     line = volts[0] + step * np.arange(volts.size)
     return (volts - line) / step
 

@@ -42,12 +42,18 @@ def read_tester_file(path):
     """Parse and check a tester file, returning a dict of readings."""
     try:
         with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
+            contents = stream.read()
     except (OSError, UnicodeDecodeError) as error:
         raise TesterFileError(f"{path}: cannot read ({error})") from None
+    if not contents.strip():
+        raise TesterFileError(f"{path}: empty file")
+    # A line cut inside a number still parses (0.39 of 0.39711), so a file
+    # that does not end in a newline is taken as truncated.
+    if not contents.endswith("\n"):
+        raise TesterFileError(f"{path}: last line has no newline, file is truncated")
 
     readings = {}
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(contents.splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
@@ -60,14 +66,17 @@ def read_tester_file(path):
             raise TesterFileError(f"{path}: line {number} repeats {key}")
         readings[key] = _parse_value(key, value, f"{path}: line {number}")
 
-    check_readings(readings)
+    try:
+        check_readings(readings)
+    except TesterFileError as error:
+        raise TesterFileError(f"{path}: {error}") from None
     return readings
 
 
 def _parse_value(key, text, where):
+    if not text:
+        raise TesterFileError(f"{where}: {key} has no value")
     if key == "part":
-        if not text:
-            raise TesterFileError(f"{where}: part is empty")
         return text
     if key == "trim_word":
         if not INTEGER_PATTERN.fullmatch(text):
@@ -106,6 +115,16 @@ def check_readings(readings):
     # word would be trimmed from the wrong starting point.
     if readings["trim_word"] != WORD_MID:
         raise TesterFileError(f"trim_word is {readings['trim_word']}, readings must be taken at word {WORD_MID}")
+
+    # exchanged pairs
+    if not readings["vrefh_v"] > readings["vrefl_v"]:
+        raise TesterFileError(
+            f"vrefh_v {readings['vrefh_v']:g} is not above vrefl_v {readings['vrefl_v']:g}, references swapped"
+        )
+    if not readings["code_63_v"] > readings["code_0_v"]:
+        raise TesterFileError(
+            f"code_63_v {readings['code_63_v']:g} is not above code_0_v {readings['code_0_v']:g}, codes swapped"
+        )
 
     if not _near(readings["temp_c"], TEMP_C, TEMP_LIMIT_C):
         raise TesterFileError(f"temp_c {readings['temp_c']:g} is outside {TEMP_C:g} +- {TEMP_LIMIT_C:g}")

@@ -54,10 +54,23 @@ def test_column_accepts_both_spellings():
         column(data, "v(in)")
 
 
-@pytest.mark.parametrize("name", ["ragged.txt", "no_header.txt", "text_row.txt", "nan_row.txt", "missing.txt"])
-def test_read_refuses(name):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize(
+    "name, fault",
+    [
+        ("ragged.txt", "fields"),
+        ("no_header.txt", "no vector names"),
+        ("text_row.txt", "not numeric"),
+        ("nan_row.txt", "NaN"),
+        ("missing.txt", "cannot read"),
+        ("empty.txt", "empty"),
+        ("truncated.txt", "truncated"),
+    ],
+)
+def test_read_refuses(name, fault):
+    with pytest.raises(MeasureError) as caught:
         read_wrdata(CASES / name)
+    assert name in str(caught.value)
+    assert fault in str(caught.value)
 
 
 # linearity
@@ -75,6 +88,40 @@ def test_inl_of_one_raised_code(bow):
     assert inl[20] == pytest.approx(bow, abs=1e-9)
     assert np.allclose(np.delete(inl, 20), 0, atol=1e-9)
     assert inl_max_lsb(volts) == pytest.approx(0.25, abs=1e-9)
+
+
+# Units R_k = R_u (1 + g x_k), x_k = (k - 31.5) / 64, put code n at n + g n (n - 64) / 128
+# LSB. The line through codes 0 and 63 then leaves g n (n - 63) / (128 - g), which
+# peaks at codes 31 and 32 with -992 g / (128 - g).
+@pytest.mark.parametrize("gradient", [0.05, -0.05])
+def test_inl_of_linear_gradient(gradient):
+    units = 1 + gradient * (np.arange(64) - 31.5) / 64
+    taps = np.concatenate(([0], np.cumsum(units)[:-1])) / units.sum()
+    volts = 0.1 + 0.3 * taps
+    code = np.arange(64)
+    peak = -992 * gradient / (128 - gradient)
+
+    inl = inl_lsb(volts)
+    assert np.allclose(inl, gradient * code * (code - 63) / (128 - gradient), atol=1e-9)
+    assert inl[31] == pytest.approx(peak, abs=1e-9)
+    assert inl[32] == pytest.approx(peak, abs=1e-9)
+    assert inl_max_lsb(volts) == pytest.approx(abs(peak), abs=1e-9)
+
+
+@pytest.mark.parametrize("raised, lowered", [(10, 40), (40, 10)])
+def test_inl_max_in_both_orders(raised, lowered):
+    volts = 0.1 + LSB * np.arange(64)
+    volts[raised] += 0.2 * LSB
+    volts[lowered] -= 0.3 * LSB
+    assert inl_max_lsb(volts) == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("bow", [0.25, -0.25])
+def test_inl_refuses_falling_codes(bow):
+    volts = 0.1 + LSB * np.arange(64)
+    volts[20] += bow * LSB
+    with pytest.raises(MeasureError, match="falling"):
+        inl_lsb(volts[::-1])
 
 
 def test_inl_refuses_nan():
@@ -103,7 +150,13 @@ def exponential(direction, edge=START):
 @pytest.mark.parametrize("direction", [1, -1])
 def test_settle_of_exponential(direction):
     seconds = settle_time(TIME, exponential(direction), START, 28e-9, TOLERANCE)
-    assert seconds == pytest.approx(EXPECTED, rel=0.01)
+    assert seconds == pytest.approx(EXPECTED, rel=1e-4)
+
+
+def test_settle_rise_equals_fall():
+    rise = settle_time(TIME, exponential(1), START, 28e-9, TOLERANCE)
+    fall = settle_time(TIME, exponential(-1), START, 28e-9, TOLERANCE)
+    assert rise == pytest.approx(fall, rel=1e-9)
 
 
 def test_settle_counts_from_window_start():
@@ -119,6 +172,11 @@ def test_settle_inside_band_is_zero():
 def test_settle_refuses_window_outside_data():
     with pytest.raises(MeasureError):
         settle_time(TIME, exponential(1), START, 40e-9, TOLERANCE)
+
+
+def test_settle_refuses_reversed_window():
+    with pytest.raises(MeasureError, match="not before end"):
+        settle_time(TIME, exponential(1), 28e-9, START, TOLERANCE)
 
 
 def test_settle_refuses_short_window():
@@ -237,8 +295,9 @@ def test_cli_staircase():
     assert figures(result.stdout) == {"max_error_lsb": pytest.approx(1.0, abs=1e-6), "worst_code": 5}
 
 
-def test_cli_inl():
-    result = run_measure("inl", CASES / "inl8.txt", "--signal", "out")
+@pytest.mark.parametrize("name", ["inl8.txt", "inl8_reversed_rows.txt"])
+def test_cli_inl(name):
+    result = run_measure("inl", CASES / name, "--signal", "out")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"inl_max_lsb": pytest.approx(0.25, abs=1e-6), "inl_worst_code": 3}
 
@@ -260,9 +319,13 @@ def test_cli_phase():
         ["settle", CASES / "missing.txt", "--signal", "v(out)", "--window", "0,2e-9,step", "--tolerance", "1e-3"],
         ["settle", CASES / "settle_step.txt", "--signal", "v(in)", "--window", "2e-9,16e-9,rise", "--tolerance", "1e-3"],
         ["settle", CASES / "settle_step.txt", "--signal", "v(out)", "--window", "2e-9,40e-9,rise", "--tolerance", "1e-3"],
+        ["settle", CASES / "settle_step.txt", "--signal", "v(out)", "--window", "16e-9,2e-9,rise", "--tolerance", "1e-3"],
+        ["settle", CASES / "truncated.txt", "--signal", "v(out)", "--window", "0,3e-9,step", "--tolerance", "1e-3"],
+        ["settle", CASES / "empty.txt", "--signal", "v(out)", "--window", "0,3e-9,step", "--tolerance", "1e-3"],
         ["staircase", CASES / "no_header.txt", "--signal", "v(out)", "--first-end", "0", "--period", "1e-9"],
         ["inl", CASES / "inl8_repeated.txt", "--signal", "v(out)"],
         ["inl", CASES / "ramp.txt", "--signal", "v(out)"],
+        ["inl", CASES / "inl8_falling.txt", "--signal", "v(out)"],
         ["phase", CASES / "ragged.txt", "--label", "bad"],
         ["phase", CASES / "loop_45.txt", "--label", "a", "b"],
     ],

@@ -77,6 +77,8 @@ def test_round_half_away_from_zero():
         {"code_63_v": 0.1 + 0.9 * SPAN_V},
         {"part": ""},
         {"vdd_v": float("nan")},
+        {"vrefl_v": 0.4, "vrefh_v": 0.1},
+        {"code_0_v": 0.1 + SPAN_V, "code_63_v": 0.1},
     ],
 )
 def test_readings_refused(changes):
@@ -107,12 +109,30 @@ def test_good_file():
 
 
 @pytest.mark.parametrize(
-    "name",
-    ["tester_word0.txt", "tester_no_word.txt", "tester_hot.txt", "tester_garbled.txt", "tester_repeated.txt", "missing.txt", "ramp.txt"],
+    "name, fault",
+    [
+        ("tester_word0.txt", "trim_word is 0"),
+        ("tester_no_word.txt", "missing trim_word"),
+        ("tester_no_code63.txt", "missing code_63_v"),
+        ("tester_repeated.txt", "repeats code_0_v"),
+        ("tester_garbled.txt", "not a number"),
+        ("tester_no_value.txt", "code_63_v has no value"),
+        ("tester_hot.txt", "temp_c"),
+        ("tester_low_supply.txt", "vdd_v"),
+        ("tester_swapped_refs.txt", "references swapped"),
+        ("tester_swapped_codes.txt", "codes swapped"),
+        ("tester_cut.txt", "truncated"),
+        ("tester_empty.txt", "empty"),
+        ("tester_binary.bin", "cannot read"),
+        ("missing.txt", "cannot read"),
+        ("ramp.txt", "not key = value"),
+    ],
 )
-def test_file_refused(name):
-    with pytest.raises(trim.TesterFileError):
+def test_file_refused(name, fault):
+    with pytest.raises(trim.TesterFileError) as caught:
         read_tester_file(CASES / name)
+    assert name in str(caught.value)
+    assert fault in str(caught.value)
 
 
 # command line
@@ -124,9 +144,11 @@ def test_cli_good_file():
     assert result.stdout.splitlines() == [f"trim_word = {word}", "zero_error_mv = 2.13"]
 
 
-@pytest.mark.parametrize("name", ["tester_garbled.txt", "tester_word0.txt", "missing.txt"])
+@pytest.mark.parametrize(
+    "name", ["tester_garbled.txt", "tester_word0.txt", "tester_swapped_refs.txt", "tester_cut.txt", "missing.txt"]
+)
 def test_cli_refuses(name):
     result = run_trim(CASES / name)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert result.stderr.strip()
+    assert name in result.stderr
