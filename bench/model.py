@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations fit the model, which is then held against the whole circuit of the same sample."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
+
+import sequences  # noqa: E402
+from bench.session import Session  # noqa: E402
+from feltap import measure, model  # noqa: E402
+
+BITS = 6
+TRIM_BITS = 5
+WORD = 16
+NOISE_CODE = 32
+TEST_CURRENT = 1e-6
+PROBE_FREQUENCY = 1e5
+NOISE_START, NOISE_STOP = 1e3, 10e6
+
+# switch as drawn in the core, so its capacitance can be taken alone
+SWITCH = "sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+
+
+def code_sources(code, supply="{vdd}"):
+    return [f"vd{bit} d{bit}_drive 0 {supply if (code >> bit) & 1 else 0}" for bit in range(BITS)]
+
+
+def word_sources(word):
+    return [f"vtrim{bit} trim{bit}_drive 0 {'{vdd}' if (word >> bit) & 1 else 0}" for bit in range(TRIM_BITS)]
+
+
+def header_lines(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}", f".include {ROOT}/ip/feltap.sp"]
+
+
+# block decks
+
+def buffer_deck(header, netlist, vrefl, vrefh):
+    """Buffer, trim and bias with an ideal input, as the tree would drive them."""
+    middle = (vrefl + vrefh) / 2
+    return "\n".join(header_lines("* feltap model bench, buffer block", header, netlist) + [
+        f".include {ROOT}/bench/fixture.sp",
+        "xamp inp out out la lb bp pd pdb vdd 0 feltap_amp",
+        "xtrim trim4 trim3 trim2 trim1 trim0 la lb bn vdd 0 feltap_trim",
+        "xbias ibias pd pdb bn bp out vrefl vdd 0 feltap_bias",
+        "cload out 0 {cload}",
+        f"vin inp 0 dc {middle} ac 1 pwl(0 {vrefl} 1u {vrefl} 1.0005u {vrefh} 2u {vrefh} 2.0005u {vrefl})",
+        *code_sources(0),
+        *word_sources(WORD),
+        "vpd pd_drive 0 0",
+        ".end", ""])
+
+
+def core_deck(header, netlist, vrefl, vrefh):
+    """Extracted core on an ideal tap ladder, TOUT sinking a test current, and one switch alone."""
+    lsb = (vrefh - vrefl) / model.CODES
+    taps = " ".join(f"t{code}" for code in reversed(range(model.CODES)))
+    lines = header_lines("* feltap model bench, core block", header, netlist) + [
+        "vdd vdd 0 {vdd}",
+        f"xcore {taps} d5 d4 d3 d2 d1 d0 tout vdd 0 feltap_core",
+        f"itest tout 0 {TEST_CURRENT}",
+    ]
+    lines += [f"vtap{code} t{code} 0 {vrefl + code * lsb:.9g}" for code in range(model.CODES)]
+    lines += [f"vd{bit} d{bit} 0 0" for bit in range(BITS)]
+    middle = (vrefl + vrefh) / 2
+    lines += [
+        "* switch on, both ends driven together, and switch off, one end driven",
+        f"von probe_on 0 dc {middle} ac 1",
+        f"xon probe_on vdd probe_on 0 {SWITCH}",
+        f"voff probe_off 0 dc {middle} ac 1",
+        f"vquiet quiet 0 {middle}",
+        f"xoff probe_off 0 quiet 0 {SWITCH}",
+        ".end", ""]
+    return "\n".join(lines)
+
+
+def circuit_deck(header, netlist):
+    """Whole circuit: operating points by the sources' dc values, the settle block by their pwl."""
+    codes, _ = sequences.block(0.0, WORD)
+    lines = header_lines("* feltap model bench, whole circuit", header, netlist) + [
+        f".include {ROOT}/bench/fixture.sp",
+        "xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 pd out feltap",
+        "cload out 0 {cload}",
+    ]
+    for bit in range(BITS):
+        levels = [(time, (code >> bit) & 1) for time, code in codes]
+        lines.append(f"vd{bit} d{bit}_drive 0 dc 0 {sequences.pwl(sequences.steps(levels))}")
+    lines += word_sources(WORD) + ["vpd pd_drive 0 0", ".end", ""]
+    return "\n".join(lines)
+
+
+# block simulations
+
+def set_code(session, code, supply, prefix="vd"):
+    for bit in range(BITS):
+        session.command(f"alter {prefix}{bit} dc = {supply * ((code >> bit) & 1)}")
+
+
+def buffer_block(session, vrefl, vrefh, temperature):
+    """Input-range error, closed-loop gain, input capacitance, slew and input noise of the buffer."""
+    session.command(f"dc vin {vrefl - 0.02} {vrefh + 0.02} 0.005")
+    vin, out = session.vector("v(inp)"), session.vector("v(out)")
+    middle = (vrefl + vrefh) / 2
+    coefficients = model.fit_range(vin, out - vin, middle)
+
+    session.command(f"ac dec 40 {NOISE_START / 10} 1g")
+    frequency = np.real(session.vector("frequency"))
+    gain = np.abs(session.vector("v(out)"))
+    below = np.flatnonzero(gain < gain[0] / math.sqrt(2))
+    if below.size == 0:
+        raise RuntimeError("buffer gain never falls 3 dB below its low-frequency value up to 1 GHz")
+    bandwidth = float(np.exp(np.interp(-gain[0] / math.sqrt(2), -gain[below[0] - 1:below[0] + 1],
+                                       np.log(frequency[below[0] - 1:below[0] + 1]))))
+    current = session.vector("i(vin)")
+    capacitance = float(np.interp(math.log(PROBE_FREQUENCY), np.log(frequency), np.abs(np.imag(current)))
+                        / (2 * math.pi * PROBE_FREQUENCY))
+
+    session.command(f"noise v(out) vin dec 20 {NOISE_START} {NOISE_STOP}")
+    spectrum_plot(session)
+    noise_frequency = np.real(session.vector("frequency"))
+    noise_density = np.real(session.vector("inoise_spectrum"))
+
+    session.command("tran 0.2n 3u")
+    time, step = session.vector("time"), session.vector("v(out)")
+    slew_rise = edge_slew(time, step, 1e-6, 2e-6, vrefl, vrefh)
+    slew_fall = edge_slew(time, step, 2e-6, 3e-6, vrefh, vrefl)
+
+    return dict(range_centre=middle, range_coefficients=coefficients, bandwidth=bandwidth,
+                input_capacitance=capacitance, slew_rise=slew_rise, slew_fall=slew_fall,
+                noise_frequency=noise_frequency, noise_density=noise_density,
+                gain_frequency=frequency, gain_magnitude=gain)
+
+
+def spectrum_plot(session):
+    """Make the spectrum current: .noise leaves its totals plot current, one after the spectrum."""
+    totals = re.fullmatch(r"noise(\d+)", session.plot())
+    if not totals:
+        raise RuntimeError(f"after .noise the current plot is {session.plot()}, not a noise plot")
+    session.command(f"setplot noise{int(totals.group(1)) - 1}")
+
+
+def edge_slew(time, value, start, end, low, high):
+    """Mean slope between 20 % and 80 % of a large step, in V/s."""
+    inside = (time >= start) & (time <= end)
+    time, value = time[inside], value[inside]
+    fraction = (value - low) / (high - low)
+    first = np.flatnonzero(fraction >= 0.2)
+    last = np.flatnonzero(fraction >= 0.8)
+    if first.size == 0 or last.size == 0:
+        raise RuntimeError(f"buffer step from {low:g} to {high:g} V does not reach 80 %")
+    return 0.6 * abs(high - low) / (time[last[0]] - time[first[0]])
+
+
+def core_block(session, supply, netlist):
+    """On-resistance of each level's switch at every code, and the switch and wiring capacitances."""
+    resistance = np.zeros((model.CODES, model.LEVELS))
+    for code in range(model.CODES):
+        set_code(session, code, supply)
+        session.command("op")
+        voltages = [session.voltage(f"t{code}")]
+        voltages += [session.voltage(f"xcore.n{level}_{code >> level}") for level in range(1, model.LEVELS)]
+        voltages += [session.voltage("tout")]
+        resistance[code] = -np.diff(voltages) / TEST_CURRENT
+
+    session.command(f"ac lin 1 {PROBE_FREQUENCY} {PROBE_FREQUENCY}")
+    omega = 2 * math.pi * PROBE_FREQUENCY
+    switch_on = abs(float(np.imag(session.vector("i(von)")[0]))) / omega
+    switch_off = abs(float(np.imag(session.vector("i(voff)")[0]))) / omega
+
+    wires = wire_capacitance(netlist)
+    taps = [wires[f"t{code}"] for code in range(1, model.CODES) if f"t{code}" in wires]
+    if not taps:
+        raise RuntimeError(f"{netlist}: no tap wiring capacitance in the extracted core")
+    return dict(on_resistance=resistance, wire_capacitance=wires, switch_on_capacitance=switch_on,
+                switch_off_capacitance=switch_off, tap_capacitance=float(np.mean(taps)))
+
+
+def wire_capacitance(netlist):
+    """Capacitance of each net of the extracted core, every extracted capacitor counted to ground."""
+    text = Path(netlist).read_text().lower()
+    found = re.search(r"^\.subckt feltap_core .*?^\.ends", text, re.M | re.S)
+    if not found:
+        raise RuntimeError(f"{netlist}: no feltap_core subcircuit")
+    totals = {}
+    for line in found.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("c") and len(fields) >= 4:
+            value = float(fields[3])
+            for net in fields[1:3]:
+                totals[net] = totals.get(net, 0.0) + value
+    if "tout" not in totals:
+        raise RuntimeError(f"{netlist}: no wiring capacitance on tout, so feltap_core is not the extracted netlist")
+    return totals
+
+
+# whole circuit
+
+def circuit_levels(session, supply):
+    """Taps, TOUT and OUT at every code, and the string current."""
+    taps, tout, out = np.zeros(model.CODES), np.zeros(model.CODES), np.zeros(model.CODES)
+    for code in range(model.CODES):
+        set_code(session, code, supply)
+        session.command("op")
+        taps[code] = session.voltage("vrefl" if code == 0 else f"xdut.t{code}")
+        tout[code] = session.voltage("xdut.tout")
+        out[code] = session.voltage("out")
+    string_current = abs(session.value("i(vrefh_source)"))
+    span = session.voltage("vrefh") - session.voltage("vrefl")
+    return taps, tout, out, span / string_current
+
+
+def circuit_noise(session, supply):
+    set_code(session, NOISE_CODE, supply)
+    session.command("alter vrefh_source ac = 1")
+    session.command(f"noise v(out) vrefh_source dec 20 {NOISE_START} {NOISE_STOP}")
+    spectrum_plot(session)
+    return np.real(session.vector("frequency")), np.real(session.vector("onoise_spectrum"))
+
+
+def circuit_settling(session, windows, tolerance):
+    session.command("save v(out)")
+    session.command(f"tran 1n {sequences.microseconds(sequences.block_length())}u")
+    time, out = session.vector("time"), session.vector("v(out)")
+    return [measure.settle_time(time, out, start * 1e-6, end * 1e-6, tolerance) for start, end, _ in windows]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    supply, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    vrefl, vrefh = float(os.environ["SIGNOFF_VREFL"]), float(os.environ["SIGNOFF_VREFH"])
+    lsb = (vrefh - vrefl) / model.CODES
+    tolerance = lsb / 2
+
+    decks = {}
+    for name, text in (("buffer", buffer_deck(header, netlist, vrefl, vrefh)),
+                       ("core", core_deck(header, netlist, vrefl, vrefh)),
+                       ("circuit", circuit_deck(header, netlist))):
+        decks[name] = folder / f"model_{name}.sp"
+        decks[name].write_text(text)
+
+    # ngspice keeps every sourced circuit and runs the last one sourced
+    session = Session()
+    session.command(f"source {decks['buffer']}")
+    buffer_fit = buffer_block(session, vrefl, vrefh, temperature)
+    session.command(f"source {decks['core']}")
+    tree = model.Tree(**core_block(session, supply, netlist))
+    session.command(f"source {decks['circuit']}")
+    taps, tout, out, string_resistance = circuit_levels(session, supply)
+    noise_frequency, noise_circuit = circuit_noise(session, supply)
+    _, windows = sequences.block(0.0, WORD)
+    circuit_times = circuit_settling(session, windows, tolerance)
+
+    # model of this sample
+    string = model.fit_string(taps, vrefl, vrefh, string_resistance / model.CODES)
+    buffer = model.Buffer(offset=out[0] - vrefl, trim_step=0.0, **buffer_fit)
+    model_out = model.transfer(string, buffer)
+    pairs = [tuple(int(code) for code in re.findall(r"c(\d+)_to_(\d+)", name)[0]) for _, _, name in windows]
+    model_times = model.settle_times(tree, string, buffer, pairs, tolerance)
+    model_noise = model.noise_density(noise_frequency, string, tree, buffer, NOISE_CODE, temperature)
+    band = (noise_frequency >= NOISE_START * 0.999) & (noise_frequency <= NOISE_STOP * 1.001)
+
+    model.save(folder / "model.json", string=string, buffer=buffer, tree=tree,
+               circuit={"taps": taps, "tout": tout, "out": out, "noise_frequency": noise_frequency,
+                        "noise_density": noise_circuit, "model_noise_density": model_noise,
+                        "pairs": pairs, "settle_model_ns": model_times * 1e9,
+                        "settle_circuit_ns": np.array(circuit_times) * 1e9})
+
+    figures = {
+        "inl_agreement_lsb": model.inl_agreement_lsb(model_out, out),
+        "inl_max_model_lsb": float(np.max(np.abs(model.inl(model_out)))),
+        "inl_max_circuit_lsb": float(np.max(np.abs(model.inl(out)))),
+        "unit_sigma_pct": float(np.std(string.errors) * 100),
+        "gradient_pct": string.gradient * 100,
+        "unit_resistance_ohm": string.unit_resistance,
+        "offset_mv": buffer.offset * 1e3,
+        "range_error_mv": float(buffer.range_error(vrefh) - buffer.range_error(vrefl)) * 1e3,
+        "bandwidth_mhz": buffer.bandwidth * 1e-6,
+        "slew_rise_v_us": buffer.slew_rise * 1e-6,
+        "slew_fall_v_us": buffer.slew_fall * 1e-6,
+        "input_capacitance_ff": buffer.input_capacitance * 1e15,
+        "on_resistance_max_kohm": float(tree.on_resistance.max()) * 1e-3,
+        "elmore_max_ns": max(tree.elmore(code, string, buffer.input_capacitance) for code in range(model.CODES)) * 1e9,
+        "noise_model_uv": model.integrate_rms(noise_frequency[band], model_noise[band]) * 1e6,
+        "noise_circuit_uv": model.integrate_rms(noise_frequency[band], noise_circuit[band]) * 1e6,
+        "settle_model_worst_ns": float(model_times.max()) * 1e9,
+        "settle_circuit_worst_ns": max(circuit_times) * 1e9,
+    }
+    for (_, _, name), modelled, simulated in zip(windows, model_times, circuit_times):
+        label = name.split("_", 1)[1]
+        figures[f"settle_{label}_model_ns"] = modelled * 1e9
+        figures[f"settle_{label}_circuit_ns"] = simulated * 1e9
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise RuntimeError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, KeyError, ValueError, measure.MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
