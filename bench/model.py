@@ -7,16 +7,17 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
+# feltap first, so that numpy loads with one BLAS thread
+from feltap import measure, model  # noqa: E402
+import numpy as np  # noqa: E402
+
 import sequences  # noqa: E402
 from bench.session import Session  # noqa: E402
-from feltap import measure, model  # noqa: E402
 
 BITS = 6
 TRIM_BITS = 5
@@ -26,8 +27,9 @@ TEST_CURRENT = 1e-6
 PROBE_FREQUENCY = 1e5
 NOISE_START, NOISE_STOP = 1e3, 10e6
 
-# switch as drawn in the core, so its capacitance can be taken alone
+# switch and unit as drawn in the core and the string, so each can be taken alone
 SWITCH = "sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+UNIT = "rppd w=2u l=3.6u"
 
 
 def code_sources(code, supply="{vdd}"):
@@ -70,7 +72,10 @@ def core_deck(header, netlist, vrefl, vrefh):
         f"itest tout 0 {TEST_CURRENT}",
     ]
     lines += [f"vtap{code} t{code} 0 {vrefl + code * lsb:.9g}" for code in range(model.CODES)]
-    lines += [f"vd{bit} d{bit} 0 0" for bit in range(BITS)]
+    # code pins through the benches' 1 kohm, every bit rising at 1 ns and falling at 11 ns
+    for bit in range(BITS):
+        lines += [f"vd{bit} d{bit}_drive 0 dc 0 pwl(0 0 1n 0 1.5n {{vdd}} 11n {{vdd}} 11.5n 0)",
+                  f"rcode{bit} d{bit}_drive d{bit} 1k"]
     middle = (vrefl + vrefh) / 2
     lines += [
         "* switch on, both ends driven together, and switch off, one end driven",
@@ -79,6 +84,12 @@ def core_deck(header, netlist, vrefl, vrefh):
         f"voff probe_off 0 dc {middle} ac 1",
         f"vquiet quiet 0 {middle}",
         f"xoff probe_off 0 quiet 0 {SWITCH}",
+        "* one string unit, both ends driven, and a switch whose gate rises",
+        f"vunit probe_unit 0 dc {middle} ac 1",
+        f"xunit probe_unit probe_unit 0 {UNIT}",
+        f"vinject probe_inject 0 {middle}",
+        "vgate gate 0 pwl(0 0 1n 0 2n {vdd})",
+        f"xinject probe_inject gate probe_inject 0 {SWITCH}",
         ".end", ""]
     return "\n".join(lines)
 
@@ -175,13 +186,41 @@ def core_block(session, supply, netlist):
     omega = 2 * math.pi * PROBE_FREQUENCY
     switch_on = abs(float(np.imag(session.vector("i(von)")[0]))) / omega
     switch_off = abs(float(np.imag(session.vector("i(voff)")[0]))) / omega
+    unit = abs(float(np.imag(session.vector("i(vunit)")[0]))) / omega
+
+    # charge the channel and overlaps hand to the switch's ends as its gate rises,
+    # and the delay of each level's two lines after the code pin
+    set_code(session, 0, supply)
+    session.command("tran 10p 20n")
+    time, current = session.vector("time"), session.vector("i(vinject)")
+    early = time <= 5e-9
+    charge = float(np.sum((current[early][1:] + current[early][:-1]) / 2 * np.diff(time[early])))
+    delay = np.zeros((model.LEVELS, 2, 2))
+    for level in range(1, model.LEVELS + 1):
+        for bit, line in ((0, "db"), (1, "dt")):
+            wave = session.vector(f"v(xcore.{line}{level - 1})")
+            for new, edge in ((1, 1e-9), (0, 11e-9)):
+                delay[level - 1, bit, new] = crossing(time, wave, supply / 2, edge) - edge
 
     wires = wire_capacitance(netlist)
     taps = [wires[f"t{code}"] for code in range(1, model.CODES) if f"t{code}" in wires]
     if not taps:
         raise RuntimeError(f"{netlist}: no tap wiring capacitance in the extracted core")
     return dict(on_resistance=resistance, wire_capacitance=wires, switch_on_capacitance=switch_on,
-                switch_off_capacitance=switch_off, tap_capacitance=float(np.mean(taps)))
+                switch_off_capacitance=switch_off, tap_capacitance=float(np.mean(taps)),
+                unit_capacitance=unit, switch_charge=charge, line_delay=delay)
+
+
+def crossing(time, wave, level, after):
+    """First time after the given instant at which wave crosses level."""
+    later = np.flatnonzero(time >= after)
+    side = wave[later] > level
+    flips = np.flatnonzero(side[1:] != side[:-1])
+    if flips.size == 0:
+        raise RuntimeError(f"a gate line does not cross {level:g} V after {after * 1e9:g} ns")
+    first, second = later[flips[0]], later[flips[0] + 1]
+    return float(np.interp(level, sorted([wave[first], wave[second]]),
+                           [time[first], time[second]] if wave[first] < wave[second] else [time[second], time[first]]))
 
 
 def wire_capacitance(netlist):
@@ -289,6 +328,8 @@ def main():
         "slew_fall_v_us": buffer.slew_fall * 1e-6,
         "input_capacitance_ff": buffer.input_capacitance * 1e15,
         "on_resistance_max_kohm": float(tree.on_resistance.max()) * 1e-3,
+        "switch_charge_fc": tree.switch_charge * 1e15,
+        "line_delay_max_ns": float(tree.line_delay.max()) * 1e9,
         "elmore_max_ns": max(tree.elmore(code, string, buffer.input_capacitance) for code in range(model.CODES)) * 1e9,
         "noise_model_uv": model.integrate_rms(noise_frequency[band], model_noise[band]) * 1e6,
         "noise_circuit_uv": model.integrate_rms(noise_frequency[band], noise_circuit[band]) * 1e6,

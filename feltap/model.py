@@ -128,6 +128,18 @@ class Buffer:
     gain_frequency: np.ndarray = field(default_factory=lambda: np.zeros(0))
     gain_magnitude: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
+    def __post_init__(self):
+        for name in ("offset", "trim_step", "range_centre", "bandwidth", "slew_rise", "slew_fall", "input_capacitance"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"buffer {name} is not a finite number")
+        for name in ("bandwidth", "slew_rise", "slew_fall"):
+            if not getattr(self, name) > 0:
+                raise ModelError(f"buffer {name} must be positive")
+        self.range_coefficients = _finite(self.range_coefficients, "range coefficients")
+        for name in ("noise_frequency", "noise_density", "gain_frequency", "gain_magnitude"):
+            setattr(self, name, _finite(getattr(self, name), name))
+
     def range_error(self, vin):
         """r(VIN), the input-range error in V."""
         return np.polyval(self.range_coefficients, np.asarray(vin, dtype=float) - self.range_centre)
@@ -190,14 +202,50 @@ def tree_voltage(taps, code, level, index):
     return taps[(index << level) | (code & ((1 << level) - 1))]
 
 
+def node_names():
+    """Free nodes of the string and tree: taps T1 to T63, then each level's nodes, TOUT last."""
+    names = [(0, tap) for tap in range(1, CODES)]
+    for level in range(1, LEVELS + 1):
+        names += [(level, index) for index in range(CODES >> level)]
+    return names
+
+
+NODES = node_names()
+INDEX = {node: number for number, node in enumerate(NODES)}
+
+
+def switches():
+    """Every switch as (level, child node, parent node, bit value that turns it on)."""
+    found = []
+    for level in range(1, LEVELS + 1):
+        for index in range(CODES >> level):
+            for bit in (0, 1):
+                found.append((level, (level - 1, 2 * index + bit), (level, index), bit))
+    return found
+
+
+SWITCHES = switches()
+
+
+def lines_of(code):
+    """Gate lines held high by a settled code, [level - 1][bit]: the switches of that bit value are on."""
+    return tuple(tuple(((code >> (level - 1)) & 1) == bit for bit in (0, 1)) for level in range(1, LEVELS + 1))
+
+
 @dataclass
 class Tree:
-    """RC ladder from the selected tap to TOUT.
+    """The switch tree on the string, as an RC network.
 
-    Each path node has the capacitance of its wiring, half the channel and one
-    junction of each on switch beside it, and the junction of the off switch
-    beside it. The resistances are the string's Thevenin resistance at the tap
-    and the on-resistance of each level's switch at that tap voltage.
+    Every node has its wiring capacitance, half the channel and one junction
+    of each on switch at it and the junction of each off switch. A switch on
+    is its level's on-resistance at the voltage of the tap it carries. When a
+    switch turns on it gives switch_charge to its two ends, half to each
+    (the gate's rise couples up through the channel and overlaps), and takes
+    it back when it turns off. Each level's complement line (bit 0 switches)
+    and true line (bit 1 switches) move line_delay after the code pin, indexed
+    [level - 1][bit][new bit], so one line of a level moves before the other.
+    The string's taps carry their units' own capacitance, and its ends are
+    the driven VREFL and VREFH pins.
     """
 
     on_resistance: np.ndarray
@@ -205,67 +253,167 @@ class Tree:
     switch_on_capacitance: float
     switch_off_capacitance: float
     tap_capacitance: float
+    unit_capacitance: float = 0.0
+    switch_charge: float = 0.0
+    line_delay: np.ndarray = field(default_factory=lambda: np.zeros((LEVELS, 2, 2)))
 
     def __post_init__(self):
         self.on_resistance = _finite(self.on_resistance, "on-resistance")
         if self.on_resistance.shape != (CODES, LEVELS):
             raise ModelError(f"on-resistance has shape {self.on_resistance.shape}, need ({CODES}, {LEVELS})")
+        self.line_delay = np.asarray(self.line_delay, dtype=float)
+        if self.line_delay.shape != (LEVELS, 2, 2) or not np.all(np.isfinite(self.line_delay)):
+            raise ModelError(f"line delays have shape {self.line_delay.shape}, need ({LEVELS}, 2, 2), all finite")
+        if np.any(self.line_delay < 0):
+            raise ModelError("a line delay is negative")
+        if not self.switch_on_capacitance > 0 or not self.switch_off_capacitance > 0:
+            raise ModelError("switch capacitances must be positive")
+        self._cache = {}
 
     def wire(self, level, index):
-        name = "tout" if level == LEVELS else f"n{level}_{index}"
+        name = f"t{index}" if level == 0 else ("tout" if level == LEVELS else f"n{level}_{index}")
+        if level == 0:
+            return self.wire_capacitance.get(name, self.tap_capacitance)
         if name not in self.wire_capacitance:
             raise ModelError(f"no wiring capacitance for node {name}")
         return self.wire_capacitance[name]
 
-    def capacitances(self, code, input_capacitance):
-        """Capacitance of each path node, tap first, TOUT last with the buffer input."""
-        half_on, off = self.switch_on_capacitance / 2, self.switch_off_capacitance
-        values = [self.tap_capacitance + half_on]
-        for level, index in path_nodes(code)[1:]:
-            # child on, child off, parent on (TOUT has no parent but the buffer)
-            parent = half_on if level < LEVELS else input_capacitance
-            values.append(self.wire(level, index) + half_on + off + parent)
-        return np.array(values)
+    def capacitances(self, lines, input_capacitance):
+        """Capacitance of every free node with the given gate lines high."""
+        values = np.array([self.wire(level, index) for level, index in NODES])
+        values[:CODES - 1] += self.unit_capacitance
+        values[INDEX[(LEVELS, 0)]] += input_capacitance
+        for level, child, parent, bit in SWITCHES:
+            share = self.switch_on_capacitance / 2 if lines[level - 1][bit] else self.switch_off_capacitance
+            for node in (child, parent):
+                if node in INDEX:
+                    values[INDEX[node]] += share
+        return values
 
-    def resistances(self, code, string):
-        """Source resistance of the tap, then one switch a level."""
-        # tap 0 is the VREFL pin itself, so a 1 ohm floor stands for its source
-        return np.concatenate(([max(string.thevenin()[code], 1.0)], self.on_resistance[code]))
+    def conductances(self, lines, code, string):
+        """Nodal conductance matrix and the current driven in by VREFL and VREFH.
+
+        A switch's on-resistance is taken at the tap that code would put on it.
+        """
+        size = len(NODES)
+        matrix, source = np.zeros((size, size)), np.zeros(size)
+        units = string.units()
+
+        def join(first, second, conductance):
+            ends = [INDEX.get(first), INDEX.get(second)]
+            for end in ends:
+                if end is not None:
+                    matrix[end, end] += conductance
+            if None not in ends:
+                matrix[ends[0], ends[1]] -= conductance
+                matrix[ends[1], ends[0]] -= conductance
+
+        # string, T0 and T64 driven
+        for unit in range(1, CODES + 1):
+            join((0, unit - 1), (0, unit), 1 / units[unit - 1])
+        source[INDEX[(0, 1)]] += string.vrefl / units[0]
+        source[INDEX[(0, CODES - 1)]] += string.vrefh / units[-1]
+
+        for level, child, parent, bit in SWITCHES:
+            if not lines[level - 1][bit]:
+                continue
+            tap = (child[1] << (level - 1)) | (code & ((1 << (level - 1)) - 1))
+            join(child, parent, 1 / self.on_resistance[tap, level - 1])
+            if child == (0, 0):
+                source[INDEX[parent]] += string.vrefl / self.on_resistance[0, level - 1]
+        return matrix, source
+
+    def resting(self, code, string):
+        """Node voltages with code applied and everything settled."""
+        matrix, source = self.conductances(lines_of(code), code, string)
+        return np.linalg.solve(matrix, source)
+
+    def events(self, before, after):
+        """(time, level, bit, on) of every gate line that moves, in time order."""
+        found = []
+        for level in range(1, LEVELS + 1):
+            old, new = (before >> (level - 1)) & 1, (after >> (level - 1)) & 1
+            if old != new:
+                for bit in (0, 1):
+                    found.append((float(self.line_delay[level - 1][bit][new]), level, bit, new == bit))
+        return sorted(found)
+
+    def charge(self, level, bit, on):
+        """Charge handed to each free node as one gate line of a level moves."""
+        given = np.zeros(len(NODES))
+        for switch_level, child, parent, switch_bit in SWITCHES:
+            if (switch_level, switch_bit) == (level, bit):
+                for node in (child, parent):
+                    if node in INDEX:
+                        given[INDEX[node]] += (self.switch_charge if on else -self.switch_charge) / 2
+        return given
+
+    def modes(self, lines, code, string, input_capacitance):
+        """Modes of C dv/dt = s - G v, cached: scale sqrt(1/C), rates, vectors, driven part."""
+        key = (lines, code, id(string), input_capacitance)
+        if key not in self._cache:
+            capacitance = self.capacitances(lines, input_capacitance)
+            matrix, source = self.conductances(lines, code, string)
+            scale = 1 / np.sqrt(capacitance)
+            rates, vectors = np.linalg.eigh(scale[:, None] * matrix * scale[None, :])
+            self._cache[key] = (capacitance, scale, rates, vectors, vectors.T @ (scale * source))
+        return self._cache[key]
+
+    def path_capacitances(self, code, input_capacitance):
+        values = self.capacitances(lines_of(code), input_capacitance)
+        return np.array([values[INDEX[(0, code)]] if code else 0.0] +
+                        [values[INDEX[node]] for node in path_nodes(code)[1:]])
 
     def elmore(self, code, string, input_capacitance):
-        """Elmore time constant from the tap source to TOUT."""
-        resistance = np.cumsum(self.resistances(code, string))
-        return float(np.dot(resistance, self.capacitances(code, input_capacitance)))
-
-    def matrix(self, code, string, input_capacitance):
-        """State matrix A of dv/dt = A (v - V_tap) for the path nodes."""
-        resistance = self.resistances(code, string)
-        capacitance = self.capacitances(code, input_capacitance)
-        size = LEVELS + 1
-        conductance = np.zeros((size, size))
-        conductance[0, 0] += 1 / resistance[0]
-        for node in range(1, size):
-            g = 1 / resistance[node]
-            conductance[node - 1, node - 1] += g
-            conductance[node, node] += g
-            conductance[node - 1, node] -= g
-            conductance[node, node - 1] -= g
-        return -conductance / capacitance[:, None]
-
-    def start(self, before, after, taps):
-        """Voltages of after's path nodes just as it is applied, left from before."""
-        return np.array([tree_voltage(taps, before, level, index) for level, index in path_nodes(after)])
+        """Elmore time constant from the tap's source resistance along the path to TOUT."""
+        resistance = np.concatenate(([string.thevenin()[code]], self.on_resistance[code]))
+        return float(np.dot(np.cumsum(resistance), self.path_capacitances(code, input_capacitance)))
 
 
 # settling
 
-def tree_output(tree, string, buffer, before, after, time):
-    """TOUT against time after the code steps from before to after."""
-    taps = string.taps()
-    matrix = tree.matrix(after, string, buffer.input_capacitance)
-    values, vectors = np.linalg.eig(matrix)
-    weights = np.linalg.solve(vectors, tree.start(before, after, taps) - taps[after])
-    return taps[after] + np.real((vectors[-1] * weights) @ np.exp(np.outer(values, time)))
+def _evolve(modes, state, elapsed):
+    """Modal coordinates after elapsed seconds, one column an instant; a mode with no rate holds."""
+    _, _, rates, _, driven = modes
+    elapsed = np.atleast_1d(elapsed)
+    moving = rates > 1e3
+    final = np.where(moving, driven / np.where(moving, rates, 1.0), 0.0)
+    decay = np.exp(-np.outer(np.where(moving, rates, 0.0), elapsed))
+    held = np.where(moving, 0.0, driven)[:, None] * elapsed[None, :]
+    return np.where(moving[:, None], final[:, None] + (state - final)[:, None] * decay, state[:, None] + held)
+
+
+def tree_outputs(tree, string, buffer, pairs, time):
+    """TOUT against time for each (before, after) pair, one row a pair.
+
+    Between two line moves the network is linear and fixed, so it is solved
+    by its modes (with u = sqrt(C) v its matrix is symmetric). At each move
+    the moved switches hand over their charge and the next network takes over.
+    """
+    rows = np.zeros((len(pairs), np.size(time)))
+    tout = INDEX[(LEVELS, 0)]
+    load = buffer.input_capacitance
+    for row, (before, after) in enumerate(pairs):
+        lines = [list(pair) for pair in lines_of(before)]
+        voltage = tree.resting(before, string)
+        start = 0.0
+        steps = tree.events(before, after) + [(math.inf, None, None, None)]
+        for moment, level, bit, on in steps:
+            current = tuple(tuple(pair) for pair in lines)
+            modes = tree.modes(current, after, string, load)
+            _, scale, _, vectors, _ = modes
+            state = vectors.T @ (voltage / scale)
+            inside = (time >= start) & (time < moment)
+            if inside.any():
+                rows[row, inside] = scale[tout] * (vectors[tout] @ _evolve(modes, state, time[inside] - start))
+            if level is None:
+                break
+            voltage = scale * (vectors @ _evolve(modes, state, moment - start)[:, 0])
+            lines[level - 1][bit] = on
+            capacitance = tree.capacitances(tuple(tuple(pair) for pair in lines), load)
+            voltage = voltage + tree.charge(level, bit, on) / capacitance
+            start = moment
+    return rows
 
 
 def follow(source, step, start, time_constant, slew_rise, slew_fall):
@@ -298,9 +446,13 @@ def settle_from(time, value, final, tolerance):
 
 def settle_times(tree, string, buffer, pairs, tolerance, stop=400e-9, step=0.1e-9):
     """Model settling time of each (before, after) pair, to tolerance of after's output."""
+    pairs = [(int(before), int(after)) for before, after in pairs]
+    for before, after in pairs:
+        if not (0 <= before < CODES and 0 <= after < CODES) or before == after:
+            raise ModelError(f"transition {before} to {after} is not between two different codes")
     time = np.arange(0.0, stop, step)
     taps = string.taps()
-    sources = np.array([tree_output(tree, string, buffer, before, after, time) for before, after in pairs])
+    sources = tree_outputs(tree, string, buffer, pairs, time)
     starts = np.array([taps[before] for before, _ in pairs])
     outputs = follow(sources, step, starts, buffer.time_constant(), buffer.slew_rise, buffer.slew_fall)
     return np.array([settle_from(time, outputs[row], taps[after], tolerance)
