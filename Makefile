@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layout rules test check dr2 dr4 dr6 transitions crossings clean
+.PHONY: all netlists layout rules test check dr2 dr4 dr6 transitions crossings records plots clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -54,6 +54,19 @@ transitions: netlists layout
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	python3 bench/transitions.py slow_cold
+
+# long records of the model: 10,000 model parts a corner, every transition, noise
+# The transistor transitions are not remade here, so run make transitions again after a circuit change.
+records: netlists layout
+	test -f build/transitions/settling_slow_cold.txt || $(MAKE) transitions
+	$(SIGNOFF) sim signoff/feltap.toml model trim --corner typical,slow_cold,fast_hot -j 4 --out build/records/sim
+	$(SIGNOFF) sim signoff/feltap.toml model --corner typical,slow_cold --samples 0 -j 2 --out build/records/nominal
+	python3 bench/records.py --run build/records/sim --nominal build/records/nominal
+
+# datasheet curves after make check, outside CI, which has no matplotlib
+plots: netlists layout
+	$(SIGNOFF) sim signoff/feltap.toml trim_sweep --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out build/trim_sweep
+	python3 doc/plots.py
 
 clean:
 	rm -rf build
