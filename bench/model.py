@@ -195,12 +195,15 @@ def core_block(session, supply, netlist):
     time, current = session.vector("time"), session.vector("i(vinject)")
     early = time <= 5e-9
     charge = float(np.sum((current[early][1:] + current[early][:-1]) / 2 * np.diff(time[early])))
-    delay = np.zeros((model.LEVELS, 2, 2))
+    delay, duration = np.zeros((model.LEVELS, 2, 2)), np.zeros((model.LEVELS, 2, 2))
     for level in range(1, model.LEVELS + 1):
         for bit, line in ((0, "db"), (1, "dt")):
             wave = session.vector(f"v(xcore.{line}{level - 1})")
             for new, edge in ((1, 1e-9), (0, 11e-9)):
                 delay[level - 1, bit, new] = crossing(time, wave, supply / 2, edge) - edge
+                # whole edge from its 20 % to 80 % time
+                span = abs(crossing(time, wave, 0.8 * supply, edge) - crossing(time, wave, 0.2 * supply, edge))
+                duration[level - 1, bit, new] = span / 0.6
 
     wires = wire_capacitance(netlist)
     taps = [wires[f"t{code}"] for code in range(1, model.CODES) if f"t{code}" in wires]
@@ -208,7 +211,8 @@ def core_block(session, supply, netlist):
         raise RuntimeError(f"{netlist}: no tap wiring capacitance in the extracted core")
     return dict(on_resistance=resistance, wire_capacitance=wires, switch_on_capacitance=switch_on,
                 switch_off_capacitance=switch_off, tap_capacitance=float(np.mean(taps)),
-                unit_capacitance=unit, switch_charge=charge, line_delay=delay)
+                unit_capacitance=unit, switch_charge=charge, line_delay=delay,
+                line_edge=duration)
 
 
 def crossing(time, wave, level, after):
@@ -330,6 +334,7 @@ def main():
         "on_resistance_max_kohm": float(tree.on_resistance.max()) * 1e-3,
         "switch_charge_fc": tree.switch_charge * 1e15,
         "line_delay_max_ns": float(tree.line_delay.max()) * 1e9,
+        "line_edge_max_ns": float(tree.line_edge.max()) * 1e9,
         "elmore_max_ns": max(tree.elmore(code, string, buffer.input_capacitance) for code in range(model.CODES)) * 1e9,
         "noise_model_uv": model.integrate_rms(noise_frequency[band], model_noise[band]) * 1e6,
         "noise_circuit_uv": model.integrate_rms(noise_frequency[band], noise_circuit[band]) * 1e6,

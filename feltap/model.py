@@ -11,6 +11,7 @@ from feltap.measure import MeasureError, inl_lsb
 CODES = 64
 LEVELS = 6
 WORD_MID = 16
+EDGE_PIECES = 4
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -242,8 +243,10 @@ class Tree:
     switch turns on it gives switch_charge to its two ends, half to each
     (the gate's rise couples up through the channel and overlaps), and takes
     it back when it turns off. Each level's complement line (bit 0 switches)
-    and true line (bit 1 switches) move line_delay after the code pin, indexed
-    [level - 1][bit][new bit], so one line of a level moves before the other.
+    and true line (bit 1 switches) cross half the supply line_delay after the
+    code pin, indexed [level - 1][bit][new bit], so one line of a level moves
+    before the other. The charge is handed over evenly during the line's edge
+    (line_edge, same index), and the switches change state at its middle.
     The string's taps carry their units' own capacitance, and its ends are
     the driven VREFL and VREFH pins.
     """
@@ -256,16 +259,19 @@ class Tree:
     unit_capacitance: float = 0.0
     switch_charge: float = 0.0
     line_delay: np.ndarray = field(default_factory=lambda: np.zeros((LEVELS, 2, 2)))
+    line_edge: np.ndarray = field(default_factory=lambda: np.zeros((LEVELS, 2, 2)))
 
     def __post_init__(self):
         self.on_resistance = _finite(self.on_resistance, "on-resistance")
         if self.on_resistance.shape != (CODES, LEVELS):
             raise ModelError(f"on-resistance has shape {self.on_resistance.shape}, need ({CODES}, {LEVELS})")
-        self.line_delay = np.asarray(self.line_delay, dtype=float)
-        if self.line_delay.shape != (LEVELS, 2, 2) or not np.all(np.isfinite(self.line_delay)):
-            raise ModelError(f"line delays have shape {self.line_delay.shape}, need ({LEVELS}, 2, 2), all finite")
-        if np.any(self.line_delay < 0):
-            raise ModelError("a line delay is negative")
+        for name in ("line_delay", "line_edge"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != (LEVELS, 2, 2) or not np.all(np.isfinite(values)):
+                raise ModelError(f"{name} has shape {values.shape}, need ({LEVELS}, 2, 2), all finite")
+            if np.any(values < 0):
+                raise ModelError(f"a {name} is negative")
+            setattr(self, name, values)
         if not self.switch_on_capacitance > 0 or not self.switch_off_capacitance > 0:
             raise ModelError("switch capacitances must be positive")
         self._cache = {}
@@ -328,14 +334,20 @@ class Tree:
         matrix, source = self.conductances(lines_of(code), code, string)
         return np.linalg.solve(matrix, source)
 
-    def events(self, before, after):
-        """(time, level, bit, on) of every gate line that moves, in time order."""
+    def events(self, before, after, pieces=EDGE_PIECES):
+        """(time, level, bit, on, share of the charge, switches change) of every line move, in time order."""
         found = []
         for level in range(1, LEVELS + 1):
             old, new = (before >> (level - 1)) & 1, (after >> (level - 1)) & 1
-            if old != new:
-                for bit in (0, 1):
-                    found.append((float(self.line_delay[level - 1][bit][new]), level, bit, new == bit))
+            if old == new:
+                continue
+            for bit in (0, 1):
+                middle = float(self.line_delay[level - 1][bit][new])
+                edge = float(self.line_edge[level - 1][bit][new])
+                found.append((middle, level, bit, new == bit, 0.0, True))
+                for piece in range(pieces):
+                    moment = max(middle + edge * ((piece + 0.5) / pieces - 0.5), 0.0)
+                    found.append((moment, level, bit, new == bit, 1 / pieces, False))
         return sorted(found)
 
     def charge(self, level, bit, on):
@@ -397,8 +409,8 @@ def tree_outputs(tree, string, buffer, pairs, time):
         lines = [list(pair) for pair in lines_of(before)]
         voltage = tree.resting(before, string)
         start = 0.0
-        steps = tree.events(before, after) + [(math.inf, None, None, None)]
-        for moment, level, bit, on in steps:
+        steps = tree.events(before, after) + [(math.inf, None, None, None, None, None)]
+        for moment, level, bit, on, share, changes in steps:
             current = tuple(tuple(pair) for pair in lines)
             modes = tree.modes(current, after, string, load)
             _, scale, _, vectors, _ = modes
@@ -409,9 +421,11 @@ def tree_outputs(tree, string, buffer, pairs, time):
             if level is None:
                 break
             voltage = scale * (vectors @ _evolve(modes, state, moment - start)[:, 0])
-            lines[level - 1][bit] = on
-            capacitance = tree.capacitances(tuple(tuple(pair) for pair in lines), load)
-            voltage = voltage + tree.charge(level, bit, on) / capacitance
+            if changes:
+                lines[level - 1][bit] = on
+            else:
+                capacitance = tree.capacitances(tuple(tuple(pair) for pair in lines), load)
+                voltage = voltage + share * tree.charge(level, bit, on) / capacitance
             start = moment
     return rows
 

@@ -254,3 +254,19 @@ def test_same_transistor_sample_agrees():
     circuit = np.asarray(first["circuit"]["out"])
     fitted = model.fit_string(np.asarray(first["circuit"]["taps"]), VREFL, VREFH, first["string"].unit_resistance)
     assert model.inl_agreement_lsb(model.transfer(fitted, first["buffer"]), circuit) < 0.2
+
+
+def test_line_moves_spread_their_charge_over_the_edge():
+    part = tree()
+    part.line_delay[0] = [[1e-9, 1.2e-9], [3e-9, 2.8e-9]]
+    part.line_edge[0] = [[0.8e-9, 0.8e-9], [2e-9, 2e-9]]
+    events = part.events(0, 1, pieces=4)
+    assert [event[0] for event in events] == sorted(event[0] for event in events)
+    flips = [(moment, bit, on) for moment, _, bit, on, _, changes in events if changes]
+    assert flips == [(1.2e-9, 0, False), (2.8e-9, 1, True)]
+    for bit, middle, edge in ((0, 1.2e-9, 0.8e-9), (1, 2.8e-9, 2e-9)):
+        pieces = [(moment, share) for moment, _, line, _, share, changes in events if line == bit and not changes]
+        assert sum(share for _, share in pieces) == pytest.approx(1.0)
+        assert min(moment for moment, _ in pieces) == pytest.approx(middle - 3 * edge / 8)
+        assert max(moment for moment, _ in pieces) == pytest.approx(middle + 3 * edge / 8)
+    assert part.events(5, 5) == []
