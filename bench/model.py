@@ -116,7 +116,7 @@ def set_code(session, code, supply, prefix="vd"):
         session.command(f"alter {prefix}{bit} dc = {supply * ((code >> bit) & 1)}")
 
 
-def buffer_block(session, vrefl, vrefh, temperature):
+def buffer_block(session, vrefl, vrefh):
     """Input-range error, closed-loop gain, input capacitance, slew and input noise of the buffer."""
     session.command(f"dc vin {vrefl - 0.02} {vrefh + 0.02} 0.005")
     vin, out = session.vector("v(inp)"), session.vector("v(out)")
@@ -172,7 +172,8 @@ def edge_slew(time, value, start, end, low, high):
 
 
 def core_block(session, supply, netlist):
-    """On-resistance of each level's switch at every code, and the switch and wiring capacitances."""
+    """On-resistance of each level's switch at every code, the switch and wiring capacitances,
+    the switch charge, and the delay and edge of every gate line."""
     resistance = np.zeros((model.CODES, model.LEVELS))
     for code in range(model.CODES):
         set_code(session, code, supply)
@@ -294,7 +295,7 @@ def main():
     # ngspice keeps every sourced circuit and runs the last one sourced
     session = Session()
     session.command(f"source {decks['buffer']}")
-    buffer_fit = buffer_block(session, vrefl, vrefh, temperature)
+    buffer_fit = buffer_block(session, vrefl, vrefh)
     session.command(f"source {decks['core']}")
     tree = model.Tree(**core_block(session, supply, netlist))
     session.command(f"source {decks['circuit']}")
