@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working from the specification and the plan alone. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Every bench simulates the extracted switch-tree core with the other four blocks from their schematics. Figures of the rows come from the signoff run of ``signoff/feltap.toml`` made with this table, and those of the design-review runs from ``make dr2``, ``make dr4``, ``make dr6``, ``make transitions`` and ``make crossings``, each run once on this revision.
+The plan was reviewed before any design work by reviewers who had no part in it, working from the specification and the plan alone. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Every bench simulates the extracted switch-tree core with the other four blocks from their schematics. Figures of the rows come from the signoff run of ``signoff/feltap.toml`` made with this table, and those of the design-review runs from ``make dr2``, ``make dr4``, ``make dr6``, ``make transitions`` and ``make crossings``, each run once on this revision. The model's long records come from ``make records``.
 
 Findings on the plan
 --------------------
@@ -28,8 +28,8 @@ Findings on the plan
    * - DR3
      - The model and the transistors compared on unrelated mismatch draws fail ``model_agreement`` on about one seed in eight.
      - serious
-     - The model bench must take the tap voltages from the whole circuit's own run in the same ngspice session.
-     - Not built yet. The model, its bench and the unit test with a string from another draw are on the pending list.
+     - The model bench takes the tap voltages and OUT from the whole circuit's own run in the same ngspice session. Separate block simulations in that session give the buffer's input-range error, bandwidth, slew and noise, and the switches' on-resistance, capacitance, charge and line delays.
+     - ``model_agreement`` in the signoff run: 0.0027 to 0.0050 LSB at typical, 0.0007 to 0.0020 LSB at slow_cold and 0.0070 to 0.0095 LSB at fast_hot over the 10 samples. In ``tests/test_model.py`` a model fitted to another draw of 1.5 % units (the spread this finding assumed) fails 0.2 LSB on 1 in 16 to 1 in 4 of 400 draws, and the same draw never does. The drawn units match to about 0.55 % (``unit_sigma_pct`` of the model bench), so two transistor samples differ by far less than 0.2 LSB. The test that a model of transistor sample 2 fails against sample 1 is kept as a strict xfail, a listed miss: the row alone can't tell a model of another draw at this matching.
    * - DR4
      - At code 0 at fast_hot the pair drains and the second stage sit near the edge of saturation, so the offset drifts after a 27 C trim.
      - serious

@@ -122,7 +122,12 @@ def test_tree_voltage_follows_low_bits():
     assert model.tree_voltage(taps, 31, 1, 16) == 33
     assert model.tree_voltage(taps, 31, 5, 1) == 63
     assert model.tree_voltage(taps, 32, 6, 0) == 32
-    assert np.allclose(tree().resting(31, string())[model.INDEX[(6, 0)]], string().taps()[31])
+    # the network at rest puts every node on the tap that the closed form names
+    taps = string(0.02).taps()
+    for code in (0, 31, 32, 63):
+        resting = tree().resting(code, string(0.02))
+        for (level, index), number in model.INDEX.items():
+            assert resting[number] == pytest.approx(model.tree_voltage(taps, code, level, index), abs=1e-12)
 
 
 def test_elmore_of_uniform_ladder():

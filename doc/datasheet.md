@@ -2,7 +2,19 @@
 
 feltap converts a 6-bit code into a voltage between VREFL and VREFH for the slicer threshold of a burst-mode optical receiver. The code pins drive the switch tree directly, so a new code reaches OUT with no clock. In power-down the buffer and its bias are off, the IBIAS input draws no current, and OUT is clamped to VREFL, so the next burst starts from a known level.
 
-Every figure here comes from simulation of the drawn and extracted switch-tree core (capacitance extracted by Magic) together with the schematics of the string, buffer, trim and bias, which carry junction areas and estimated wire loads. The row figures are from the signoff run of `signoff/feltap.toml` named in the README. The others name their own run.
+Each figure says where it comes from. "Extracted core" means a simulation of the drawn and extracted switch-tree core (capacitance extracted by Magic) together with the schematics of the string, buffer, trim and bias, which carry junction areas and estimated wire loads. Every bench simulates the macro this way, so no figure comes from the schematic core alone. "Model" means the Python model of `feltap/model.py`, fitted in the same run. The figures by corner are from the signoff run of `signoff/feltap.toml` named in the README, and the others name their own run.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, ground (also the substrate and the rppd body) |
+| VREFH, VREFL | in | string ends, 0.40 V and 0.10 V |
+| IBIAS | in | 10 uA reference current sunk by the macro while active, none in power-down |
+| D[5:0] | in | code, straight binary, CMOS levels |
+| TRIM[4:0] | in | offset trim word, 0 to 31, 16 is mid-scale |
+| PD | in | power-down, active high |
+| OUT | out | 0.100 to 0.395 V into 1 pF, pulled to VREFL in power-down |
 
 ## Operating conditions
 
@@ -20,6 +32,8 @@ Every figure here comes from simulation of the drawn and extracted switch-tree c
 
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Mismatch rows give the range over 10 samples, and the trim rows the range over -40, 27 and 85 C as well.
 
+All figures in this table are from the extracted core except the model rows.
+
 | figure | typical | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
 | staircase error, trim word 16 (LSB) | 0.253 | 0.237 | 0.268 | 2 |
@@ -36,6 +50,10 @@ Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors a
 | power-down current (uA) | 0.007 | | 0.134 | 1 at fast_hot |
 | VREFH current, active and power-down (uA) | 9.36 | 8.61 | 10.24 | |
 | output noise, 1 kHz to 10 MHz (uV rms) | 89.8 | | | 300 |
+| model INL less transistor INL, largest over codes (LSB), model | 0.0050 | 0.0020 | 0.0095 | 0.2 |
+| output noise, 1 kHz to 10 MHz (uV rms), model | 87.4 to 88.4 | 74.3 to 75.1 | 99.2 to 100.5 | |
+| worst settling of the settle bench's transitions at word 16 (ns), model | 55.7 to 59.4 | 61.1 to 66.1 | 50.5 to 53.3 | |
+| the same on transistors in the model bench (ns) | 50.4 to 54.1 | 55.7 to 60.1 | 48.8 to 54.1 | |
 
 Active power counts VDD x (I(VDD) + I(IBIAS)), because a system draws the reference from the same rail. At fast_hot the VDD pin carries 0.134 uA in power-down. `make dr6` prints that current device by device: 97.7 nA in the code drivers and the pass-switch gates they hold high (about half of it gate tunnelling, 0.83 nA a gate), 15.8 nA in the buffer, 15.3 nA in the bias and 5.7 nA in the trim.
 
@@ -64,6 +82,10 @@ The settle bench of the signoff run holds the first five of these, together with
 
 ![Settling of the full-scale steps at word 16](settling.png)
 
+The map shows every transition of `make transitions`. The full-scale corners are the slowest, and the small steps across a carry of a high bit take 30 to 40 ns, because every node of the tree changes tap there and the string has to recharge them.
+
+![Settling of every ordered transition at slow_cold, word 16](transitions.png)
+
 ## Staircase
 
 ![All 64 codes at 300 ns a code](staircase.png)
@@ -90,7 +112,64 @@ code_0_v = 0.10213
 code_63_v = 0.39711
 ```
 
-`python3 -m feltap.trim FILE` prints the word, 16 less the zero-code error in steps of 1.26 mV, rounded half away from zero and held to 0 to 31. It refuses a file taken at any other word or at other conditions, and a file with a missing, repeated, unknown or garbled entry.
+`python3 -m feltap.trim FILE` prints the word, 16 less the zero-code error in steps of 1.26 mV, rounded half away from zero and held to 0 to 31. It refuses a file taken at any other word or at other conditions, and a file with a missing, repeated, unknown or garbled entry. It also refuses an empty, truncated or unreadable file, and a file whose references or whose code 0 and code 63 readings are exchanged. Every refusal names the file and the fault.
+
+| key | meaning |
+|---|---|
+| part | part name, any text |
+| temp_c, vdd_v | test conditions, 27 ± 1 C and 1.2 V ± 6 mV |
+| trim_word | word on the trim pins during the readings, must be 16 |
+| vrefl_v, vrefh_v | reference voltages applied, each within 1 % of 0.10 and 0.40 V |
+| code_0_v, code_63_v | OUT at codes 0 and 63, code 0 within 40 mV of VREFL and the span within 5 % of 63 LSB |
+
+The file must end with a newline, and lines starting with `#` are comments. The trim bench of the signoff run writes such a file for every sample from the transistors, trims it with `feltap/trim.py` and reads the part again at the corner's supply and temperature.
+
+The trim span was read on the `trim_sweep` bench (`make plots`, no mismatch, extracted core, code 0 at every word). One word moves the zero-code output by 1.27 mV at typical, 1.11 mV at slow_cold and 1.40 mV at fast_hot, and the 31 steps span 39.5, 34.4 and 43.2 mV. A zero-code error of ±17 mV can therefore be trimmed at every corner.
+
+![Zero-code error against trim word](trim_sweep.png)
+
+## Model
+
+`feltap/model.py` holds the DAC's errors and noise in a few equations, so that records too long for transistors can be run on it. The string has 64 units R_k = R_u (1 + g x_k + e_k), with a linear gradient g along the string and a unit error e_k. The buffer adds its offset, the trim step per word and an input-range error r(VIN), a cubic in VIN for the finite gain and common-mode error, so OUT = VIN + offset + (word - 16) step + r(VIN) - r(VREFL). For settling, the string and the whole tree are one RC network (126 nodes) with each level's on-resistance at the tap it carries, the extracted wiring capacitance and the switches' own capacitance. Each code change starts from the voltages the previous code left on every node, and each level's two gate lines move at their own delay and hand over their switches' charge during their edge. TOUT then drives the buffer, one pole with slew limits. Noise is 4kT of the tap's source resistance and the path's switches, plus the buffer's input noise, through the buffer's closed-loop gain.
+
+The model bench (`bench/model.py`) fits the model in one ngspice session per mismatch sample. It reads the whole circuit's taps and OUT at every code, so the model's string is the same draw as the circuit it is compared with. Block simulations in the same session give the rest: a DC sweep, AC, .noise and a step of the buffer alone, and the core alone on an ideal tap ladder for the on-resistance, the switch capacitance and charge, and the gate lines' delays and edges. The model's INL then differs from the transistors' by at most 0.0095 LSB over the 30 samples of the signoff run.
+
+| parameter (model bench, 10 samples) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| unit error sigma (%) | 0.50 to 0.67 | 0.49 to 0.66 | 0.51 to 0.69 |
+| gradient g (%) | -0.11 to 0.63 | -0.07 to 0.66 | -0.58 to 0.15 |
+| input-range error, VREFH less VREFL (mV) | -0.64 to -0.55 | -0.49 to -0.35 | -0.91 to -0.85 |
+| buffer bandwidth (MHz) | 19.5 to 21.1 | 18.5 to 20.2 | 21.7 to 23.2 |
+| slew rise, fall (V/us) | 7.5 to 8.5, 7.4 to 7.8 | 6.5 to 7.5, 6.3 to 6.8 | 8.5 to 9.3, 8.3 to 8.8 |
+| buffer input capacitance (fF) | 18.7 to 18.8 | 19.1 to 19.2 | 18.7 |
+| largest switch on-resistance (kohm) | 1.08 to 1.11 | 1.79 to 1.91 | 0.94 to 0.95 |
+| switch charge as its gate rises (fC) | 5.7 to 5.9 | 4.3 to 4.4 | 7.3 to 7.5 |
+| slowest gate line delay (ns) | 2.3 to 2.4 | 3.2 to 3.4 | 1.8 to 1.9 |
+| slowest gate line edge (ns) | 1.5 to 1.6 | 1.9 to 2.2 | 1.3 to 1.4 |
+
+![INL of the transistors and the model](inl.png)
+
+The model bench also runs the settle bench's transitions at word 16 on the transistors, so both sides of each transition come from the same sample. The model's worst transition is within about 10 % of the transistors' worst at every corner. Single transitions differ by up to about 15 ns. The largest gaps are 63 to 0 at typical, which some samples settle in 41 ns against the model's 56 ns, and the mid-scale steps up from code 0 at fast_hot, which the transistors settle in about 45 ns and the model in 32 to 36 ns. The cause of the second has not been looked into. Across the mid-scale carry the model gives 31 to 32 within 4.5 ns of the transistors and 32 to 31 3 to 6 ns short (30.9 to 33.6 ns against 36.9 to 37.8 ns at slow_cold). Its noise is within 3 % of .noise, a little low above 1 MHz.
+
+![Output noise at code 32, transistors and model](noise.png)
+
+### Long records
+
+`make records` runs the model and trim benches at the three corners with 10 samples, fits a population to them and draws 10,000 model parts a corner (seeds 1001, 1002 and 1003). Each part's tester file at 27 C and 1.2 V is written by the model and trimmed by `feltap/trim.py`, and its zero-code error is then taken at -40, 27 and 85 C with the offset drift of the transistor trim bench. Yields are out of 10,000.
+
+| record | typical | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| INL, largest over codes, worst part (LSB) | 0.149 | 0.144 | 0.122 | 0.5 |
+| INL yield | 10000 | 10000 | 10000 | |
+| trim words used | 12 to 19 | 12 to 19 | 11 to 19 | 0 to 31 |
+| zero-code error after trim, worst over temperature (mV) | 1.34 | 1.60 | -1.42 | ±4 |
+| zero-code yield after trim | 10000 | 10000 | 10000 | |
+| full-scale error after trim, worst (LSB) | -0.392 | -0.409 | -0.513 | ±0.5 |
+| full-scale yield after trim | 10000 | 10000 | 9998 | |
+
+The two fast_hot parts outside the full-scale stretch limit are at -40 C. The transistor samples read at most -0.33 LSB there, and the tail has not been checked on transistors. The model trims linearly about word 16, so it leaves out the circuit's mid-scale carry (-0.16 to +0.37 mV), and it holds the input-range error at the corner's own temperature.
+
+The model's settling ranks the 4032 transitions at slow_cold with a rank correlation of 0.92 against `make transitions` (both without mismatch, word 16). Its ten slowest hold the transistors' slowest, 0 to 63, which it ranks second behind 63 to 0 (63.3 ns in the model, 56.7 ns on transistors). The ten slowest of each side are in `doc/records.md`.
 
 ## Layout
 

@@ -57,3 +57,15 @@ Failures met while building the first cut, each with its cause and fix.
 **String in the core's own configuration.** The on-resistance bench first included the string, which has no layout, so signoff held the core's row open with the string as an unlaid cell. The bench now feeds the top tap from the string's Thevenin equivalent at code 63 (0.3953 V behind 492 ohm) and ties every other tap to VREFL, so it measures the core alone.
 
 **The kit's deck and our rule script disagree on two cases.** Our script measures LU.b as the largest Euclidean distance from any point of N+ outside NWell to a substrate tie. The kit's deck flags only N+ areas that lie wholly beyond 20 um of every tie, so a long N+ area whose far end is 25 um out passes the kit and fails ours. The kit's wide-line space rules (M1.e, Mn.e, Mn.f, TM2.bR) check a layer against its own wide part with shielding on, so two wide lines facing each other are not flagged. Both were seen with the kit's `run_drc.py` on small test layouts. Our script turns shielding off and runs on the drawn core in CI. Like the kit, it takes a run as one pair of facing edges, so a jog on the facing side splits a run, and that case is a listed miss in `tests/test_rules.py`.
+
+## Model
+
+**Tap 0 has no source resistance.** The first tree ladder took the tap's Thevenin resistance from the string, which is zero at code 0, and divided by it. The string and tree are now one network whose ends are the driven VREFL and VREFH pins, so no tap is a special case.
+
+**A ladder from the selected tap missed the carries.** The first settling model was the RC ladder from the selected tap to TOUT, with each path node starting at the voltage its previous code left on it. It put 31 to 32 at 0.7 ns, against 32.6 ns for the transistors at slow_cold. A transient of the whole circuit showed why: at a carry every node of the tree changes tap, and the gate lines hand their switches' channel and overlap charge to the string as they move. The taps near mid-scale fell by over 200 mV as the complement lines fell, rose about 50 mV above their level as the true lines rose a nanosecond later, and came back in about 30 ns. The model now solves the whole string and tree (126 nodes) between line moves, with the charge of a rising gate (4 to 7.5 fC a switch) and each line's delay taken from the core block in the same session.
+
+**Charge handed over at one instant.** With each line's charge given at its mid-point, the string dipped far deeper in the model than in the circuit and had recovered before the true lines rose, so 32 to 31 read 5.7 to 12.7 ns against about 37 ns at slow_cold. The core block now also measures each line's edge, and the model hands the charge over in four parts across it. 32 to 31 then read 32.8 ns against 37.2 ns (slow_cold, no mismatch), and the rank correlation over the 4032 transitions rose from 0.88 to 0.92.
+
+**Threaded BLAS on a loaded machine.** The records first took over 15 minutes for the 4032 transitions, because each 126-node eigenproblem spread over every core while the benches used them too (0.33 s an eigh). The feltap package and the records script hold BLAS to one thread, and the 4032 transitions take about 90 s.
+
+**Noise plots in one session.** After `.noise` ngspice leaves the integrated-noise plot current, and a second `.noise` in the same session gets new plot numbers. The model bench takes the name of the current plot and steps back one to reach the spectrum, instead of naming noise1.
