@@ -249,7 +249,7 @@ def wire_capacitance(netlist):
 # whole circuit
 
 def circuit_levels(session, supply):
-    """Taps, TOUT and OUT at every code, and the string current."""
+    """Taps, TOUT and OUT at every code, the string's resistance and the trim step."""
     taps, tout, out = np.zeros(model.CODES), np.zeros(model.CODES), np.zeros(model.CODES)
     for code in range(model.CODES):
         set_code(session, code, supply)
@@ -259,7 +259,14 @@ def circuit_levels(session, supply):
         out[code] = session.voltage("out")
     string_current = abs(session.value("i(vrefh_source)"))
     span = session.voltage("vrefh") - session.voltage("vrefl")
-    return taps, tout, out, span / string_current
+
+    # trim step, code 0 at word 17 less word 16
+    set_code(session, 0, supply)
+    session.command(f"alter vtrim0 dc = {supply}")
+    session.command("op")
+    step = session.voltage("out") - out[0]
+    session.command("alter vtrim0 dc = 0")
+    return taps, tout, out, span / string_current, step
 
 
 def circuit_noise(session, supply):
@@ -299,14 +306,14 @@ def main():
     session.command(f"source {decks['core']}")
     tree = model.Tree(**core_block(session, supply, netlist))
     session.command(f"source {decks['circuit']}")
-    taps, tout, out, string_resistance = circuit_levels(session, supply)
+    taps, tout, out, string_resistance, trim_step = circuit_levels(session, supply)
     noise_frequency, noise_circuit = circuit_noise(session, supply)
     _, windows = sequences.block(0.0, WORD)
     circuit_times = circuit_settling(session, windows, tolerance)
 
     # model of this sample
     string = model.fit_string(taps, vrefl, vrefh, string_resistance / model.CODES)
-    buffer = model.Buffer(offset=out[0] - vrefl, trim_step=0.0, **buffer_fit)
+    buffer = model.Buffer(offset=out[0] - vrefl, trim_step=trim_step, **buffer_fit)
     model_out = model.transfer(string, buffer)
     pairs = [tuple(int(code) for code in re.findall(r"c(\d+)_to_(\d+)", name)[0]) for _, _, name in windows]
     model_times = model.settle_times(tree, string, buffer, pairs, tolerance)
@@ -327,6 +334,7 @@ def main():
         "gradient_pct": string.gradient * 100,
         "unit_resistance_ohm": string.unit_resistance,
         "offset_mv": buffer.offset * 1e3,
+        "trim_step_mv": buffer.trim_step * 1e3,
         "range_error_mv": float(buffer.range_error(vrefh) - buffer.range_error(vrefl)) * 1e3,
         "bandwidth_mhz": buffer.bandwidth * 1e-6,
         "slew_rise_v_us": buffer.slew_rise * 1e-6,
