@@ -36,6 +36,15 @@ Figures from the signoff run of `signoff/feltap.toml` made by `.ci/run` on a cle
 
 The core's own configuration, `signoff/feltap_core.toml`, signs off its layout: zero DRC errors, an LVS match, and the largest switch on-resistance at code 63 at 1.80 kohm (slow_cold) against its own limit of 3 kohm, from the extracted netlist. `doc/datasheet.md` has the ports, the figures by corner, the model and its long records, the trim procedure, the main curves and the layout, and `doc/design_review.rst` the design-review runs. The model's figures are marked as such there.
 
+Both configurations also apply planted faults, each a patch on a copy, and every one was caught in the same run:
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/miller_on_diode.patch` | Miller capacitor and nulling resistor tied to the mirror diode instead of the first-stage output | phase_margin |
+| `tests/faults/clamp_gate_low.patch` | power-down clamp gate tied to VSS | pd_clamp |
+| `tests/faults/string_unit_long.patch` | string unit 3 drawn at 7.2 um, two units long | inl. The model moves with it: on a patched copy at typical without mismatch (outside CI) the model bench read 0.865 LSB of INL on the transistors and 0.867 LSB in the model, whose unit errors then have a sigma of 11 % |
+| `tests/faults/core_gate_swapped.patch` | switch 5 of level 3 in the drawn core strapped to DB2 instead of DT2 | lvs of `feltap_core` |
+
 ## Ports
 
 The ports and operating conditions are in `doc/datasheet.md`. In short: VDD and VSS, the string ends VREFH and VREFL, the 10 uA reference IBIAS, the code D[5:0], the trim word TRIM[4:0], PD (active high) and OUT into 1 pF.
@@ -57,7 +66,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots` | the trim-word sweep and the datasheet curves from the last `make check` (needs matplotlib) |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone with an empty HOME took 772 s of wall time on this machine's 8 cores (67 min of CPU time), with the extracted core in every bench. The model bench, one ngspice session of about a minute for each of its 30 samples, takes the largest share.
+A whole `.ci/run` on a clean clone with an empty HOME took 704 s of wall time on this machine's 8 cores (64 min of CPU time), with the extracted core in every bench. The model bench, one ngspice session of about a minute for each of its 30 samples, takes the largest share.
 
 The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used by CI).
 

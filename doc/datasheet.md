@@ -138,6 +138,7 @@ The model bench (`bench/model.py`) fits the model in one ngspice session per mis
 |---|---|---|---|
 | unit error sigma (%) | 0.50 to 0.67 | 0.49 to 0.66 | 0.51 to 0.69 |
 | gradient g (%) | -0.11 to 0.63 | -0.07 to 0.66 | -0.58 to 0.15 |
+| trim step, word 17 less word 16 at code 0 (mV) | 1.22 to 1.28 | 1.05 to 1.11 | 1.34 to 1.40 |
 | input-range error, VREFH less VREFL (mV) | -0.64 to -0.55 | -0.49 to -0.35 | -0.91 to -0.85 |
 | buffer bandwidth (MHz) | 19.5 to 21.1 | 18.5 to 20.2 | 21.7 to 23.2 |
 | slew rise, fall (V/us) | 7.5 to 8.5, 7.4 to 7.8 | 6.5 to 7.5, 6.3 to 6.8 | 8.5 to 9.3, 8.3 to 8.8 |
