@@ -4,22 +4,16 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-# One BLAS thread, set before numpy loads. The settling model's thousands of
-# small eigenproblems ran about fifty times slower on the threaded BLAS.
-for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(variable, "1")
-
-import numpy as np  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+# feltap first, so that numpy loads with one BLAS thread
 from feltap import model, trim  # noqa: E402
+import numpy as np  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SEEDS = {"typical": 1001, "slow_cold": 1002, "fast_hot": 1003}

@@ -324,9 +324,10 @@ class Tree:
             if not lines[level - 1][bit]:
                 continue
             tap = (child[1] << (level - 1)) | (code & ((1 << (level - 1)) - 1))
-            join(child, parent, 1 / self.on_resistance[tap, level - 1])
+            conductance = 1 / self.on_resistance[tap, level - 1]
+            join(child, parent, conductance)
             if child == (0, 0):
-                source[INDEX[parent]] += string.vrefl / self.on_resistance[0, level - 1]
+                source[INDEX[parent]] += string.vrefl * conductance
         return matrix, source
 
     def resting(self, code, string):
@@ -362,7 +363,7 @@ class Tree:
 
     def modes(self, lines, code, string, input_capacitance):
         """Modes of C dv/dt = s - G v, cached: scale sqrt(1/C), rates, vectors, driven part."""
-        key = (lines, code, id(string), input_capacitance)
+        key = (lines, code, string.units().tobytes(), input_capacitance)
         if key not in self._cache:
             capacitance = self.capacitances(lines, input_capacitance)
             matrix, source = self.conductances(lines, code, string)
@@ -413,7 +414,7 @@ def tree_outputs(tree, string, buffer, pairs, time):
         for moment, level, bit, on, share, changes in steps:
             current = tuple(tuple(pair) for pair in lines)
             modes = tree.modes(current, after, string, load)
-            _, scale, _, vectors, _ = modes
+            capacitance, scale, _, vectors, _ = modes
             state = vectors.T @ (voltage / scale)
             inside = (time >= start) & (time < moment)
             if inside.any():
@@ -424,7 +425,6 @@ def tree_outputs(tree, string, buffer, pairs, time):
             if changes:
                 lines[level - 1][bit] = on
             else:
-                capacitance = tree.capacitances(tuple(tuple(pair) for pair in lines), load)
                 voltage = voltage + share * tree.charge(level, bit, on) / capacitance
             start = moment
     return rows
