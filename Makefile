@@ -13,11 +13,20 @@ netlists:
 	python3 ip/generate.py
 	python3 bench/sequences.py
 
+BLOCK_LAYOUTS := $(sort $(wildcard ip/layout/feltap_*.py))
+
 layout:
-	klayout -zz -r ip/layout/feltap_core.py
+	@for script in $(BLOCK_LAYOUTS); do \
+		echo "klayout -zz -r $$script"; \
+		klayout -zz -r $$script || exit 1; \
+	done
 
 rules: layout
-	python3 -m feltap.rules build/gds/feltap_core.gds
+	@for script in $(BLOCK_LAYOUTS); do \
+		gds=build/gds/$$(basename $$script .py).gds; \
+		echo "python3 -m feltap.rules $$gds"; \
+		python3 -m feltap.rules $$gds || exit 1; \
+	done
 
 test:
 	python3 -m pytest -q tests

@@ -19,9 +19,9 @@ xload_b LB LB VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=16.58u pd
 xdrive OUT LA VSS VSS sg13_lv_nmos w=80u l=1u ng=20 as=23.2p ad=23.2p ps=160.58u pd=160.58u
 xsource OUT BP VDD VDD sg13_lv_pmos w=80u l=1u ng=16 as=23.2p ad=23.2p ps=160.58u pd=160.58u
 
-* Miller capacitor, about 1 pF
+* Miller capacitor, about 1 pF, bottom plate (second name) on the driven OUT
 * nulling resistor, about 3.2 kohm, puts the zero in the left half plane
-xcomp OUT ZERO cap_cmim w=25.8u l=25.8u
+xcomp ZERO OUT cap_cmim w=25.8u l=25.8u
 xnull ZERO LA VSS rppd w=1u l=12u
 
 * power-down, first-stage output held low so the output stage is off

@@ -1,7 +1,7 @@
 * feltap_string, typed out by ip/generate.py
-.subckt feltap_string VREFH VREFL T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VSS
+.subckt feltap_string VREFH VREFL T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VSS
 
-* T0 is the VREFL end itself, so the top level joins the two ports
+* tap 0 is the VREFL end itself, so it is no port
 
 * 500 ohm units, 2 um wide for about 1.5% matching
 xunit1 VREFL T1 VSS rppd w=2u l=3.6u
@@ -70,7 +70,6 @@ xunit63 T62 T63 VSS rppd w=2u l=3.6u
 xunit64 T63 VREFH VSS rppd w=2u l=3.6u
 
 * estimated wire loads until layout, tap strap and pin
-cwire_t0 T0 VSS 5f
 cwire_t1 T1 VSS 5f
 cwire_t2 T2 VSS 5f
 cwire_t3 T3 VSS 5f

@@ -20,12 +20,12 @@ def junctions(width):
 
 
 def string():
-    taps = " ".join(f"T{k}" for k in reversed(range(TAPS)))
+    taps = " ".join(f"T{k}" for k in reversed(range(1, TAPS)))
     lines = [
         "* feltap_string, typed out by ip/generate.py",
         f".subckt feltap_string VREFH VREFL {taps} VSS",
         "",
-        "* T0 is the VREFL end itself, so the top level joins the two ports",
+        "* tap 0 is the VREFL end itself, so it is no port",
         "",
         "* 500 ohm units, 2 um wide for about 1.5% matching",
         "xunit1 VREFL T1 VSS rppd w=2u l=3.6u",
@@ -34,7 +34,7 @@ def string():
         lines.append(f"xunit{k} T{k - 1} T{k} VSS rppd w=2u l=3.6u")
     lines.append(f"xunit{TAPS} T{TAPS - 1} VREFH VSS rppd w=2u l=3.6u")
     lines += ["", "* estimated wire loads until layout, tap strap and pin"]
-    lines += [f"cwire_t{k} T{k} VSS 5f" for k in range(TAPS)]
+    lines += [f"cwire_t{k} T{k} VSS 5f" for k in range(1, TAPS)]
     lines += [".ends feltap_string", ""]
     return "\n".join(lines)
 
