@@ -31,11 +31,23 @@ rules: layout
 test:
 	python3 -m pytest -q tests
 
+# Every configuration runs side by side, the whole DAC on every core and each block
+# on two, and each log is printed whole once all have ended.
+JOBS ?= $(shell nproc)
+
 check: netlists layout rules test
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/check; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); jobs=2; \
+		if [ $$name = feltap ]; then jobs=$(JOBS); fi; \
+		echo "signoff run $$config -j $$jobs"; \
+		$(SIGNOFF) run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "---- signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # design-review runs, outside CI
 dr2:
@@ -68,8 +80,8 @@ transitions: netlists layout
 # The transistor transitions are not remade here, so run make transitions again after a circuit change.
 records: netlists layout
 	test -f build/transitions/settling_slow_cold.txt || $(MAKE) transitions
-	$(SIGNOFF) sim signoff/feltap.toml model trim --corner typical,slow_cold,fast_hot -j 4 --out build/records/sim
-	$(SIGNOFF) sim signoff/feltap.toml model --corner typical,slow_cold --samples 0 -j 2 --out build/records/nominal
+	$(SIGNOFF) sim signoff/feltap.toml model_settling trim --corner typical,slow_cold,fast_hot --samples 10 -j 4 --out build/records/sim
+	$(SIGNOFF) sim signoff/feltap.toml model_settling --corner typical,slow_cold --samples 0 -j 2 --out build/records/nominal
 	python3 bench/records.py --run build/records/sim --nominal build/records/nominal
 
 # datasheet curves after make check, outside CI, which has no matplotlib

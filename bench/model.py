@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block simulations fit the model, which is then held against the whole circuit of the same sample."""
 
+import argparse
 import math
 import os
 import re
@@ -284,7 +285,11 @@ def circuit_settling(session, windows, tolerance):
     return [measure.settle_time(time, out, start * 1e-6, end * 1e-6, tolerance) for start, end, _ in windows]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--circuit-settling", action="store_true",
+                        help="also run the whole circuit through the settle block, for the records")
+    options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     supply, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
@@ -309,7 +314,7 @@ def main():
     taps, tout, out, string_resistance, trim_step = circuit_levels(session, supply)
     noise_frequency, noise_circuit = circuit_noise(session, supply)
     _, windows = sequences.block(0.0, WORD)
-    circuit_times = circuit_settling(session, windows, tolerance)
+    circuit_times = circuit_settling(session, windows, tolerance) if options.circuit_settling else None
 
     # model of this sample
     string = model.fit_string(taps, vrefl, vrefh, string_resistance / model.CODES)
@@ -320,11 +325,12 @@ def main():
     model_noise = model.noise_density(noise_frequency, string, tree, buffer, NOISE_CODE, temperature)
     band = (noise_frequency >= NOISE_START * 0.999) & (noise_frequency <= NOISE_STOP * 1.001)
 
-    model.save(folder / "model.json", string=string, buffer=buffer, tree=tree,
-               circuit={"taps": taps, "tout": tout, "out": out, "noise_frequency": noise_frequency,
-                        "noise_density": noise_circuit, "model_noise_density": model_noise,
-                        "pairs": pairs, "settle_model_ns": model_times * 1e9,
-                        "settle_circuit_ns": np.array(circuit_times) * 1e9})
+    circuit = {"taps": taps, "tout": tout, "out": out, "noise_frequency": noise_frequency,
+               "noise_density": noise_circuit, "model_noise_density": model_noise,
+               "pairs": pairs, "settle_model_ns": model_times * 1e9}
+    if circuit_times is not None:
+        circuit["settle_circuit_ns"] = np.array(circuit_times) * 1e9
+    model.save(folder / "model.json", string=string, buffer=buffer, tree=tree, circuit=circuit)
 
     figures = {
         "inl_agreement_lsb": model.inl_agreement_lsb(model_out, out),
@@ -348,12 +354,13 @@ def main():
         "noise_model_uv": model.integrate_rms(noise_frequency[band], model_noise[band]) * 1e6,
         "noise_circuit_uv": model.integrate_rms(noise_frequency[band], noise_circuit[band]) * 1e6,
         "settle_model_worst_ns": float(model_times.max()) * 1e9,
-        "settle_circuit_worst_ns": max(circuit_times) * 1e9,
     }
-    for (_, _, name), modelled, simulated in zip(windows, model_times, circuit_times):
-        label = name.split("_", 1)[1]
-        figures[f"settle_{label}_model_ns"] = modelled * 1e9
-        figures[f"settle_{label}_circuit_ns"] = simulated * 1e9
+    for (_, _, name), modelled in zip(windows, model_times):
+        figures[f"settle_{name.split('_', 1)[1]}_model_ns"] = modelled * 1e9
+    if circuit_times is not None:
+        figures["settle_circuit_worst_ns"] = max(circuit_times) * 1e9
+        for (_, _, name), simulated in zip(windows, circuit_times):
+            figures[f"settle_{name.split('_', 1)[1]}_circuit_ns"] = simulated * 1e9
     for name, value in figures.items():
         if not math.isfinite(value):
             raise RuntimeError(f"{name} is not finite")

@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT))
 from feltap import model, trim  # noqa: E402
 import numpy as np  # noqa: E402
 
+# the model bench that also runs the whole circuit through the settle block
+MODEL_BENCH = "model_settling"
+
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SEEDS = {"typical": 1001, "slow_cold": 1002, "fast_hot": 1003}
 TEMPERATURES = (-40, 27, 85)
@@ -103,7 +106,7 @@ def read_transitions(path):
 
 def fit_population(run, corner):
     samples = range(1, SAMPLES + 1)
-    fits = [load_sample(run / "spec" / "model" / f"{corner}_sample_{sample}" / "model.json") for sample in samples]
+    fits = [load_sample(run / "spec" / MODEL_BENCH / f"{corner}_sample_{sample}" / "model.json") for sample in samples]
     strings = [fit["string"] for fit in fits]
     buffers = [fit["buffer"] for fit in fits]
     for name, values in (("vrefl", [string.vrefl for string in strings]),
@@ -382,9 +385,9 @@ def main():
 
     def fit_of(corner, keys):
         if options.nominal:
-            path = options.nominal / "spec" / "model" / corner / "model.json"
+            path = options.nominal / "spec" / MODEL_BENCH / corner / "model.json"
         else:
-            path = options.run / "spec" / "model" / f"{corner}_sample_1" / "model.json"
+            path = options.run / "spec" / MODEL_BENCH / f"{corner}_sample_1" / "model.json"
         return load_sample(path, keys), path
 
     records = {}

@@ -1,4 +1,4 @@
-* feltap wake-up at code 63, from a long sleep and from 2 us of power-down, trim words 0, 16 and 31
+* feltap wake-up at code 63 from a long sleep and from 2 us of power-down at trim words 0, 16 and 31, then at codes 0 and 32
 .include ip/feltap.sp
 .include bench/fixture.sp
 
@@ -6,31 +6,34 @@
 xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 pd out feltap
 cload out 0 {cload}
 
-* code 63 throughout
-vd5 d5_drive 0 {vdd}
-vd4 d4_drive 0 {vdd}
-vd3 d3_drive 0 {vdd}
-vd2 d2_drive 0 {vdd}
-vd1 d1_drive 0 {vdd}
-vd0 d0_drive 0 {vdd}
+* code 63 until 19 us, code 0 until 23 us, then code 32
+vd5 d5_drive 0 pwl(0 {vdd} 19u {vdd} 19.0005u 0 23u 0 23.0005u {vdd})
+vd4 d4_drive 0 pwl(0 {vdd} 19u {vdd} 19.0005u 0)
+vd3 d3_drive 0 pwl(0 {vdd} 19u {vdd} 19.0005u 0)
+vd2 d2_drive 0 pwl(0 {vdd} 19u {vdd} 19.0005u 0)
+vd1 d1_drive 0 pwl(0 {vdd} 19u {vdd} 19.0005u 0)
+vd0 d0_drive 0 pwl(0 {vdd} 19u {vdd} 19.0005u 0)
 
-* words 0, 16, 31 from 0, 6 and 12 us
+* words 0, 16, 31 from 0, 6 and 12 us, back to 16 at 19 us
 vtrim4 trim4_drive 0 pwl(0 0 6u 0 6.0005u {vdd})
-vtrim3 trim3_drive 0 pwl(0 0 12u 0 12.0005u {vdd})
-vtrim2 trim2_drive 0 pwl(0 0 12u 0 12.0005u {vdd})
-vtrim1 trim1_drive 0 pwl(0 0 12u 0 12.0005u {vdd})
-vtrim0 trim0_drive 0 pwl(0 0 12u 0 12.0005u {vdd})
+vtrim3 trim3_drive 0 pwl(0 0 12u 0 12.0005u {vdd} 19u {vdd} 19.0005u 0)
+vtrim2 trim2_drive 0 pwl(0 0 12u 0 12.0005u {vdd} 19u {vdd} 19.0005u 0)
+vtrim1 trim1_drive 0 pwl(0 0 12u 0 12.0005u {vdd} 19u {vdd} 19.0005u 0)
+vtrim0 trim0_drive 0 pwl(0 0 12u 0 12.0005u {vdd} 19u {vdd} 19.0005u 0)
 
 * PD is high at time zero, so the transient starts from the power-down operating point
 * with every floating node at its DC state, as after a long sleep, and is released at 0.5 us.
 * Then each block is active 2 us, in power-down 2 us and released for 2 us.
+* The code changes halfway through the last two power-down spells.
 vpd pd_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.5005u 0 2u 0 2.0005u {vdd} 4u {vdd} 4.0005u 0
 + 8u 0 8.0005u {vdd} 10u {vdd} 10.0005u 0
-+ 14u 0 14.0005u {vdd} 16u {vdd} 16.0005u 0)
++ 14u 0 14.0005u {vdd} 16u {vdd} 16.0005u 0
++ 18u 0 18.0005u {vdd} 20u {vdd} 20.0005u 0
++ 22u 0 22.0005u {vdd} 24u {vdd} 24.0005u 0)
 
 .control
 save v(out) v(vrefl) v(vrefh) v(xdut.xamp.tail) v(xdut.lb)
-tran 1n 18u
+tran 1n 26u
 
 * the long sleep holds its DC state until the release
 meas tran tail_start find v(xdut.xamp.tail) at=0
@@ -44,12 +47,16 @@ meas tran out_sleep find v(out) at=0.498u
 meas tran out_w0 find v(out) at=3.998u
 meas tran out_w16 find v(out) at=9.998u
 meas tran out_w31 find v(out) at=15.998u
+meas tran out_c0 find v(out) at=19.998u
+meas tran out_c32 find v(out) at=23.998u
 meas tran low find v(vrefl) at=3.998u
 meas tran high find v(vrefh) at=3.998u
 let lsb = (high - low) / 64
-let pd_out_error_lsb = max(max(abs(out_sleep - low), abs(out_w0 - low)), max(abs(out_w16 - low), abs(out_w31 - low))) / lsb
+let pd_out_error_lsb = max(max(abs(out_sleep - low), abs(out_w0 - low)), max(abs(out_w16 - low), abs(out_w31 - low)))
+let pd_out_error_lsb = max(pd_out_error_lsb, max(abs(out_c0 - low), abs(out_c32 - low))) / lsb
 
-* largest rise of OUT above its final value after each release
+* largest rise of OUT after each release above both its level at release and its final value
+* At code 0 the clamp level VREFL lies above the final value at low trim words, which is no overshoot.
 meas tran peak_sleep max v(out) from=0.5u to=1.998u
 meas tran final_sleep find v(out) at=1.998u
 meas tran peak_w0 max v(out) from=4u to=5.998u
@@ -58,12 +65,20 @@ meas tran peak_w16 max v(out) from=10u to=11.998u
 meas tran final_w16 find v(out) at=11.998u
 meas tran peak_w31 max v(out) from=16u to=17.998u
 meas tran final_w31 find v(out) at=17.998u
-let overshoot_sleep_lsb = (peak_sleep - final_sleep) / lsb
-let overshoot_w0_lsb = (peak_w0 - final_w0) / lsb
-let overshoot_w16_lsb = (peak_w16 - final_w16) / lsb
-let overshoot_w31_lsb = (peak_w31 - final_w31) / lsb
+meas tran peak_c0 max v(out) from=20u to=21.998u
+meas tran final_c0 find v(out) at=21.998u
+meas tran peak_c32 max v(out) from=24u to=25.998u
+meas tran final_c32 find v(out) at=25.998u
+let overshoot_sleep_lsb = (peak_sleep - max(final_sleep, out_sleep)) / lsb
+let overshoot_w0_lsb = (peak_w0 - max(final_w0, out_w0)) / lsb
+let overshoot_w16_lsb = (peak_w16 - max(final_w16, out_w16)) / lsb
+let overshoot_w31_lsb = (peak_w31 - max(final_w31, out_w31)) / lsb
+let overshoot_c0_lsb = (peak_c0 - max(final_c0, out_c0)) / lsb
+let overshoot_c32_lsb = (peak_c32 - max(final_c32, out_c32)) / lsb
 let overshoot_lsb = max(max(overshoot_sleep_lsb, overshoot_w0_lsb), max(overshoot_w16_lsb, overshoot_w31_lsb))
-print sleep_drift_mv pd_out_error_lsb overshoot_sleep_lsb overshoot_w0_lsb overshoot_w16_lsb overshoot_w31_lsb overshoot_lsb
+let overshoot_lsb = max(overshoot_lsb, max(overshoot_c0_lsb, overshoot_c32_lsb))
+print sleep_drift_mv pd_out_error_lsb overshoot_sleep_lsb overshoot_w0_lsb overshoot_w16_lsb overshoot_w31_lsb
+print overshoot_c0_lsb overshoot_c32_lsb overshoot_lsb
 
 set wr_singlescale
 set wr_vecnames
