@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layout rules test check dr2 dr4 dr6 transitions crossings records plots clean
+.PHONY: all netlists layout rules antenna lef test check dr2 dr4 dr6 transitions crossings records plots clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -15,18 +15,30 @@ netlists:
 
 BLOCK_LAYOUTS := $(sort $(wildcard ip/layout/feltap_*.py))
 
+# each block, then the macro assembled from them
 layout:
-	@for script in $(BLOCK_LAYOUTS); do \
+	@for script in $(BLOCK_LAYOUTS) ip/layout/feltap.py; do \
 		echo "klayout -zz -r $$script"; \
 		klayout -zz -r $$script || exit 1; \
 	done
 
 rules: layout
-	@for script in $(BLOCK_LAYOUTS); do \
+	@for script in $(BLOCK_LAYOUTS) ip/layout/feltap.py; do \
 		gds=build/gds/$$(basename $$script .py).gds; \
 		echo "python3 -m feltap.rules $$gds"; \
 		python3 -m feltap.rules $$gds || exit 1; \
 	done
+
+# the kit's antenna rules on the macro, as drawn and with a 500 um Metal2 stub on every input
+INPUTS := D0 D1 D2 D3 D4 D5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD
+
+antenna: layout
+	python3 -m feltap.antenna build/gds/feltap.gds --run-dir build/antenna/drawn
+	python3 -m feltap.antenna build/gds/feltap.gds --run-dir build/antenna/stubbed --pins $(INPUTS) --stub 500
+
+# the committed LEF, after a change of the drawing
+lef: layout
+	cp build/lef/feltap.lef lef/feltap.lef
 
 test:
 	python3 -m pytest -q tests
@@ -35,7 +47,7 @@ test:
 # on two, and each log is printed whole once all have ended.
 JOBS ?= $(shell nproc)
 
-check: netlists layout rules test
+check: netlists layout rules antenna test
 	@mkdir -p build/check; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); jobs=2; \

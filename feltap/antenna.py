@@ -10,9 +10,10 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 # pin labels (layer, datatype) and the metal each stands on
-LABEL_LAYERS = {(8, 25): "Metal1", (10, 25): "Metal2", (30, 25): "Metal3"}
-METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
-VIA1, VIA2 = (19, 0), (29, 0)
+LABEL_LAYERS = {(8, 25): "Metal1", (10, 25): "Metal2", (30, 25): "Metal3", (50, 25): "Metal4", (67, 25): "Metal5"}
+METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
 
 STUB_WIDTH = 0.2
 
@@ -85,12 +86,12 @@ def add_stub(layout, top, name, length):
     else:
         box(top, layout, METAL["Metal2"], x - half, y - half, x + half, y + length)
 
-    # a via onto a pin on another metal, with its own pads
-    if metal != "Metal2":
-        via = VIA1 if metal == "Metal1" else VIA2
-        box(top, layout, via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        box(top, layout, METAL[metal], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        box(top, layout, METAL["Metal2"], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    # vias from the pin's metal to Metal2, each with its own pads
+    low, high = sorted((STACK.index(metal), STACK.index("Metal2")))
+    for index in range(low, high):
+        box(top, layout, VIAS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for name in STACK[index:index + 2]:
+            box(top, layout, METAL[name], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def count_errors(report_path):

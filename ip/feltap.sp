@@ -17,4 +17,13 @@ xcore T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48
 xamp TOUT OUT OUT LA LB BP PD PDB VDD VSS feltap_amp
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LA LB BN VDD VSS feltap_trim
 xbias IBIAS PD PDB BN BP OUT VREFL VDD VSS feltap_bias
+
+* antenna diodes on the code pins, drawn beside each pin, since a code pin's first gates
+* (0.234 um2) allow only 47 um2 of metal under the kit's antenna ratio
+xant_d5 VSS D5 dantenna w=0.78u l=0.78u
+xant_d4 VSS D4 dantenna w=0.78u l=0.78u
+xant_d3 VSS D3 dantenna w=0.78u l=0.78u
+xant_d2 VSS D2 dantenna w=0.78u l=0.78u
+xant_d1 VSS D1 dantenna w=0.78u l=0.78u
+xant_d0 VSS D0 dantenna w=0.78u l=0.78u
 .ends feltap

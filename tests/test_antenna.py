@@ -65,6 +65,16 @@ def test_diode_protects_the_stub(tmp_path):
     assert errors(check(draw(tmp_path, GATE + DIODE), tmp_path / "run", pins=["A"], stub=500)) == 0
 
 
+def test_stub_reaches_a_pin_on_metal4(tmp_path):
+    # Via1 to Via3 stacked on the gate's pad, the label on Metal4
+    stack = [((19, 0), (0.105, 0.905, 0.295, 1.095)), ((29, 0), (0.105, 0.905, 0.295, 1.095)),
+             ((49, 0), (0.105, 0.905, 0.295, 1.095))]
+    pads = [(layer, (0.0, 0.8, 0.4, 1.2)) for layer in ((10, 0), (30, 0), (50, 0))]
+    path = draw(tmp_path, GATE + stack + pads, label_layer=(50, 25), at=(0.2, 1.0))
+    counts = check(path, tmp_path / "run", pins=["A"], stub=500)
+    assert counts.get("Ant.b_Metal2", 0) >= 1
+
+
 def test_missing_label_is_refused(tmp_path):
     with pytest.raises(AntennaError, match="pin B"):
         check(draw(tmp_path, GATE), tmp_path / "run", pins=["B"], stub=500)

@@ -67,7 +67,9 @@ class Core:
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(kind, "SG13_dev", parameters)
             if self.cells[key] is None:
-                sys.exit(f"feltap_core layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)")
+                # klayout -r drops the text of sys.exit(text) and exits 0, so print it and exit 1
+                print(f"feltap_core layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)", file=sys.stderr)
+                sys.exit(1)
         placement = db.DCplxTrans(1, rotation, False, x, y)
         self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), placement))
 
