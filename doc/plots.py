@@ -27,6 +27,7 @@ SIZE = (6, 3.2)
 DPI = 90
 LIMITS = ROOT / "signoff/feltap.limits.toml"
 GDS = ROOT / "build/gds/feltap_core.gds"
+MACRO_GDS = ROOT / "build/gds/feltap.gds"
 
 
 class PlotError(RuntimeError):
@@ -196,15 +197,15 @@ def trim_sweep(options):
 def layout(options):
     import klayout.lay as lay
 
-    gds = need(GDS, "make layout")
     properties = need(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"), "the kit")
-    view = lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(properties))
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(ROOT / "doc/core_layout.png"), 300, 1500)
+    for gds, picture, size in ((GDS, "core_layout.png", (300, 1500)), (MACRO_GDS, "macro_layout.png", (750, 1000))):
+        view = lay.LayoutView()
+        view.load_layout(str(need(gds, "make layout")))
+        view.load_layer_props(str(properties))
+        view.set_config("text-visible", "false")
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(str(ROOT / "doc" / picture), *size)
 
 
 PLOTS = {"layout": layout, "staircase": staircase, "settling": settling, "wakeup": wakeup,

@@ -73,8 +73,9 @@ class Macro:
 
     # blocks
 
-    def place(self, name, x, y):
-        """Copies a drawn block into a cell of its own and places its origin at x, y."""
+    def place(self, name, x, y, mirror=False):
+        """Copies a drawn block into a cell of its own and places its origin at x, y, mirrored
+        top to bottom where asked, so that the block then hangs below y."""
         path = GDS / f"{name}.gds"
         if not path.is_file():
             fail(f"{path.relative_to(ROOT)} is missing, so run the block's layout script first")
@@ -89,8 +90,15 @@ class Macro:
         cell = self.layout.create_cell(name)
         cell.copy_tree(tops[0])
         outline = cell.dbbox()
-        dx, dy = x, y
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
+        if mirror:
+            placement = db.DTrans(db.DTrans.M0, x, y)
+            def moved(point):
+                return point.x + x, y - point.y
+        else:
+            placement = db.DTrans(x, y)
+            def moved(point):
+                return point.x + x, point.y + y
+        self.top.insert(db.DCellInstArray(cell.cell_index(), placement))
 
         pads = {}
         for layer_name in ("Metal1", "Metal2", "Metal3"):
@@ -99,10 +107,12 @@ class Macro:
                 continue
             for shape in cell.shapes(index).each():
                 if shape.is_text():
-                    point = shape.text_dpos
-                    pads.setdefault(shape.text_string, []).append((point.x + dx, point.y + dy, layer_name))
-        self.blocks[name] = {"outline": outline.moved(dx, dy), "pads": pads}
-        return self.blocks[name]["outline"]
+                    pads.setdefault(shape.text_string, []).append((*moved(shape.text_dpos), layer_name))
+        corners = [moved(db.DPoint(outline.left, outline.bottom)), moved(db.DPoint(outline.right, outline.top))]
+        placed = db.DBox(min(corner[0] for corner in corners), min(corner[1] for corner in corners),
+                         max(corner[0] for corner in corners), max(corner[1] for corner in corners))
+        self.blocks[name] = {"outline": placed, "pads": pads}
+        return placed
 
     def pad(self, block, net, layer="Metal3", lowest=False):
         found = [(x, y) for x, y, name in self.blocks[block]["pads"].get(net, []) if name == layer]
@@ -333,13 +343,14 @@ def main():
     tout = macro.pad("feltap_core", "TOUT")
     amp = macro.place("feltap_amp", RIGHT_X, tout[1] - input_pad_y("feltap_amp", "INP"))
     trim = macro.place("feltap_trim", RIGHT_X, amp.top + CHANNEL_HEIGHT)
-    bias = macro.place("feltap_bias", trim.right + BLOCK_GAP, amp.top + CHANNEL_HEIGHT)
+    # the bias mirrored below the channel, its pads facing the trim's across it
+    bias = macro.place("feltap_bias", amp.right + BLOCK_GAP, amp.top, mirror=True)
 
     # outline: the rings around every block, and the band of pins outside them
     blocks = db.DBox()
     for block in macro.blocks.values():
         blocks += block["outline"]
-    inner = db.DBox(blocks.left - 2.0, VREFL_RUN_Y - 2.5, blocks.right + 4.0, blocks.top + 2.0)
+    inner = db.DBox(blocks.left - 2.0, min(blocks.bottom - 2.0, VREFL_RUN_Y - 2.5), blocks.right + 4.0, blocks.top + 2.0)
     edge = 2 * RING_WIDTH + RING_SPACE + BAND
     macro.outline = db.DBox(inner.left - edge, inner.bottom - edge, inner.right + edge, inner.top + edge)
     rings = draw_rings(macro, inner)
@@ -381,6 +392,7 @@ def main():
 
     # VREFL down the core's right-hand channel, under the core to the string's foot and its pin
     vrefl_track = tracks["VREFL"][0]
+    macro.via("Via4", CORE_CHANNEL_X, vrefl_track)
     macro.wire("Metal4", [(CORE_CHANNEL_X, vrefl_track), (CORE_CHANNEL_X, VREFL_RUN_Y)])
     macro.via("Via4", CORE_CHANNEL_X, VREFL_RUN_Y)
     foot = macro.pad("feltap_string", "VREFL", lowest=True)
@@ -392,7 +404,7 @@ def main():
     macro.wire("Metal3", [head, (head[0], macro.outline.top - WIRE / 2)])
     macro.pin("VREFH", "Metal3", head[0], 0, "top", "INPUT")
 
-    # top pins straight up from their pads over the trim and bias, on Metal4
+    # top pins straight up from their pads, over the trim or across the channel, on Metal4
     for block, net in [("feltap_trim", f"TRIM{bit}") for bit in range(5)] + [("feltap_bias", "IBIAS"), ("feltap_bias", "PD")]:
         x, y = macro.pad(block, net)
         if net != "PD":
