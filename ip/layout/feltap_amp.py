@@ -91,7 +91,8 @@ class Amp:
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(kind, "SG13_dev", parameters)
             if self.cells[key] is None:
-                sys.exit(f"feltap_amp layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)")
+                print(f"feltap_amp layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)", file=sys.stderr)
+                sys.exit(1)
         placement = db.DCplxTrans(1, rotation, False, x, y)
         self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), placement))
 
@@ -412,7 +413,8 @@ def main():
     amp.layout.write(str(OUTPUT))
     outline = amp.top.dbbox()
     if outline.left != 0 or outline.bottom != 0:
-        sys.exit(f"feltap_amp layout: the outline starts at {outline.left}, {outline.bottom} instead of the origin")
+        print(f"feltap_amp layout: the outline starts at {outline.left}, {outline.bottom} instead of the origin", file=sys.stderr)
+        sys.exit(1)
     print(f"feltap_amp: {outline.width():.2f} x {outline.height():.2f} um, written to {os.path.relpath(OUTPUT, ROOT)}")
 
 
