@@ -4,6 +4,7 @@
 * tap 0 is the VREFL end itself, so it is no port
 
 * 500 ohm units, 2 um wide for about 1.5% matching
+* the layout's end dummies have both heads on VSS, so LVS drops them as shorted
 xunit1 VREFL T1 VSS rppd w=2u l=3.6u
 xunit2 T1 T2 VSS rppd w=2u l=3.6u
 xunit3 T2 T3 VSS rppd w=2u l=3.6u
@@ -68,69 +69,4 @@ xunit61 T60 T61 VSS rppd w=2u l=3.6u
 xunit62 T61 T62 VSS rppd w=2u l=3.6u
 xunit63 T62 T63 VSS rppd w=2u l=3.6u
 xunit64 T63 VREFH VSS rppd w=2u l=3.6u
-
-* estimated wire loads until layout, tap strap and pin
-cwire_t1 T1 VSS 5f
-cwire_t2 T2 VSS 5f
-cwire_t3 T3 VSS 5f
-cwire_t4 T4 VSS 5f
-cwire_t5 T5 VSS 5f
-cwire_t6 T6 VSS 5f
-cwire_t7 T7 VSS 5f
-cwire_t8 T8 VSS 5f
-cwire_t9 T9 VSS 5f
-cwire_t10 T10 VSS 5f
-cwire_t11 T11 VSS 5f
-cwire_t12 T12 VSS 5f
-cwire_t13 T13 VSS 5f
-cwire_t14 T14 VSS 5f
-cwire_t15 T15 VSS 5f
-cwire_t16 T16 VSS 5f
-cwire_t17 T17 VSS 5f
-cwire_t18 T18 VSS 5f
-cwire_t19 T19 VSS 5f
-cwire_t20 T20 VSS 5f
-cwire_t21 T21 VSS 5f
-cwire_t22 T22 VSS 5f
-cwire_t23 T23 VSS 5f
-cwire_t24 T24 VSS 5f
-cwire_t25 T25 VSS 5f
-cwire_t26 T26 VSS 5f
-cwire_t27 T27 VSS 5f
-cwire_t28 T28 VSS 5f
-cwire_t29 T29 VSS 5f
-cwire_t30 T30 VSS 5f
-cwire_t31 T31 VSS 5f
-cwire_t32 T32 VSS 5f
-cwire_t33 T33 VSS 5f
-cwire_t34 T34 VSS 5f
-cwire_t35 T35 VSS 5f
-cwire_t36 T36 VSS 5f
-cwire_t37 T37 VSS 5f
-cwire_t38 T38 VSS 5f
-cwire_t39 T39 VSS 5f
-cwire_t40 T40 VSS 5f
-cwire_t41 T41 VSS 5f
-cwire_t42 T42 VSS 5f
-cwire_t43 T43 VSS 5f
-cwire_t44 T44 VSS 5f
-cwire_t45 T45 VSS 5f
-cwire_t46 T46 VSS 5f
-cwire_t47 T47 VSS 5f
-cwire_t48 T48 VSS 5f
-cwire_t49 T49 VSS 5f
-cwire_t50 T50 VSS 5f
-cwire_t51 T51 VSS 5f
-cwire_t52 T52 VSS 5f
-cwire_t53 T53 VSS 5f
-cwire_t54 T54 VSS 5f
-cwire_t55 T55 VSS 5f
-cwire_t56 T56 VSS 5f
-cwire_t57 T57 VSS 5f
-cwire_t58 T58 VSS 5f
-cwire_t59 T59 VSS 5f
-cwire_t60 T60 VSS 5f
-cwire_t61 T61 VSS 5f
-cwire_t62 T62 VSS 5f
-cwire_t63 T63 VSS 5f
 .ends feltap_string

@@ -28,13 +28,12 @@ def string():
         "* tap 0 is the VREFL end itself, so it is no port",
         "",
         "* 500 ohm units, 2 um wide for about 1.5% matching",
+        "* the layout's end dummies have both heads on VSS, so LVS drops them as shorted",
         "xunit1 VREFL T1 VSS rppd w=2u l=3.6u",
     ]
     for k in range(2, TAPS):
         lines.append(f"xunit{k} T{k - 1} T{k} VSS rppd w=2u l=3.6u")
     lines.append(f"xunit{TAPS} T{TAPS - 1} VREFH VSS rppd w=2u l=3.6u")
-    lines += ["", "* estimated wire loads until layout, tap strap and pin"]
-    lines += [f"cwire_t{k} T{k} VSS 5f" for k in range(1, TAPS)]
     lines += [".ends feltap_string", ""]
     return "\n".join(lines)
 
