@@ -76,7 +76,8 @@ class Block:
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(kind, "SG13_dev", parameters)
             if self.cells[key] is None:
-                sys.exit(f"feltap_string layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)")
+                print(f"feltap_string layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)", file=sys.stderr)
+                sys.exit(1)
         placement = db.DCplxTrans(1, rotation, False, x, y)
         self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), placement))
 
