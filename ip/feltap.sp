@@ -20,10 +20,12 @@ xbias IBIAS PD PDB BN BP OUT VREFL VDD VSS feltap_bias
 
 * antenna diodes on the code pins, drawn beside each pin, since a code pin's first gates
 * (0.234 um2) allow only 47 um2 of metal under the kit's antenna ratio
-xant_d5 VSS D5 dantenna w=0.78u l=0.78u
-xant_d4 VSS D4 dantenna w=0.78u l=0.78u
-xant_d3 VSS D3 dantenna w=0.78u l=0.78u
-xant_d2 VSS D2 dantenna w=0.78u l=0.78u
-xant_d1 VSS D1 dantenna w=0.78u l=0.78u
-xant_d0 VSS D0 dantenna w=0.78u l=0.78u
+* P+ in the drivers' NWell, as on the TRIM and PD pins, because the kit's dantenna stops
+* ngspice transients near zero bias
+xant_d5 D5 VDD dpantenna w=0.78u l=0.78u
+xant_d4 D4 VDD dpantenna w=0.78u l=0.78u
+xant_d3 D3 VDD dpantenna w=0.78u l=0.78u
+xant_d2 D2 VDD dpantenna w=0.78u l=0.78u
+xant_d1 D1 VDD dpantenna w=0.78u l=0.78u
+xant_d0 D0 VDD dpantenna w=0.78u l=0.78u
 .ends feltap

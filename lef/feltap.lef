@@ -7,7 +7,7 @@ MACRO feltap
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN feltap 0 0 ;
-  SIZE 197.330 BY 263.360 ;
+  SIZE 201.530 BY 234.000 ;
   SYMMETRY X Y ;
   PIN OUT
     DIRECTION OUTPUT ;
@@ -16,13 +16,13 @@ MACRO feltap
     ANTENNADIFFAREA 31.0800 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 195.330 130.730 197.330 131.030 ;
+        RECT 199.530 134.230 201.530 134.530 ;
     END
   END OUT
   PIN VREFL
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6800 LAYER Metal3 ;
+    ANTENNADIFFAREA 1.3600 LAYER Metal3 ;
     PORT
       LAYER Metal3 ;
         RECT 14.850 0.000 15.150 2.000 ;
@@ -33,7 +33,7 @@ MACRO feltap
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 14.850 261.360 15.150 263.360 ;
+        RECT 14.850 232.000 15.150 234.000 ;
     END
   END VREFH
   PIN TRIM0
@@ -43,7 +43,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 60.290 261.360 60.590 263.360 ;
+        RECT 60.290 232.000 60.590 234.000 ;
     END
   END TRIM0
   PIN TRIM1
@@ -53,7 +53,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 64.290 261.360 64.590 263.360 ;
+        RECT 64.290 232.000 64.590 234.000 ;
     END
   END TRIM1
   PIN TRIM2
@@ -63,7 +63,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 75.290 261.360 75.590 263.360 ;
+        RECT 75.290 232.000 75.590 234.000 ;
     END
   END TRIM2
   PIN TRIM3
@@ -73,7 +73,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 79.290 261.360 79.590 263.360 ;
+        RECT 79.290 232.000 79.590 234.000 ;
     END
   END TRIM3
   PIN TRIM4
@@ -83,7 +83,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 90.290 261.360 90.590 263.360 ;
+        RECT 90.290 232.000 90.590 234.000 ;
     END
   END TRIM4
   PIN IBIAS
@@ -92,7 +92,7 @@ MACRO feltap
     ANTENNADIFFAREA 1.3600 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 125.100 261.360 125.400 263.360 ;
+        RECT 129.300 232.000 129.600 234.000 ;
     END
   END IBIAS
   PIN PD
@@ -102,7 +102,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 133.550 261.360 133.850 263.360 ;
+        RECT 137.750 232.000 138.050 234.000 ;
     END
   END PD
   PIN D0
@@ -170,11 +170,11 @@ MACRO feltap
     USE POWER ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 114.000 3.500 116.000 ;
-        RECT 2.000 2.000 195.330 5.000 ;
-        RECT 2.000 258.360 195.330 261.360 ;
-        RECT 2.000 2.000 5.000 261.360 ;
-        RECT 192.330 2.000 195.330 261.360 ;
+        RECT 0.000 117.500 3.500 119.500 ;
+        RECT 2.000 2.000 199.530 5.000 ;
+        RECT 2.000 229.000 199.530 232.000 ;
+        RECT 2.000 2.000 5.000 232.000 ;
+        RECT 196.530 2.000 199.530 232.000 ;
     END
   END VDD
   PIN VSS
@@ -182,27 +182,27 @@ MACRO feltap
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 124.000 7.500 126.000 ;
+        RECT 0.000 127.500 7.500 129.500 ;
       LAYER Metal5 ;
-        RECT 6.000 6.000 191.330 9.000 ;
-        RECT 6.000 254.360 191.330 257.360 ;
-        RECT 6.000 6.000 9.000 257.360 ;
-        RECT 188.330 6.000 191.330 257.360 ;
+        RECT 6.000 6.000 195.530 9.000 ;
+        RECT 6.000 225.000 195.530 228.000 ;
+        RECT 6.000 6.000 9.000 228.000 ;
+        RECT 192.530 6.000 195.530 228.000 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.000 2.000 195.330 261.360 ;
+      RECT 2.000 2.000 199.530 232.000 ;
     LAYER Metal2 ;
-      RECT 2.000 2.000 195.330 261.360 ;
+      RECT 2.000 2.000 199.530 232.000 ;
     LAYER Metal3 ;
-      RECT 2.000 2.000 195.330 261.360 ;
+      RECT 2.000 2.000 199.530 232.000 ;
     LAYER Metal4 ;
-      RECT 2.000 2.000 195.330 261.360 ;
+      RECT 2.000 2.000 199.530 232.000 ;
     LAYER Metal5 ;
-      RECT 2.000 2.000 195.330 261.360 ;
+      RECT 2.000 2.000 199.530 232.000 ;
     LAYER TopMetal1 ;
-      RECT 2.000 2.000 195.330 261.360 ;
+      RECT 2.000 2.000 199.530 232.000 ;
   END
 END feltap
 

@@ -412,13 +412,15 @@ def main():
         macro.wire("Metal4", [(x, y), (x, macro.outline.top - WIRE / 2)])
         macro.pin(net, "Metal4", x, 0, "top", "INPUT")
 
-    # code pins below the core, each with its antenna diode beside it
+    # code pins below the core, each with its antenna diode beside it in an NWell that joins
+    # the drivers' own, which the core ties to VDD
+    macro.box("NWell", 0.5, DIODE_Y - 0.9, 36.5, 0.6)
     for bit in range(6):
         x = macro.blocks["feltap_core"]["pads"][f"D{bit}"][0][0]
         macro.box("Metal2", x - 0.12, macro.outline.bottom, x + 0.12, 0.2)
-        diode_x = x + 0.9
-        macro.device("dantenna", DIODE, diode_x, DIODE_Y - 0.38)
-        macro.box("Metal1", diode_x + 0.09, DIODE_Y - 0.29, diode_x + 0.69, DIODE_Y + 0.31)
+        diode_x, diode_y = x + 0.9, DIODE_Y - 0.39
+        macro.device("dpantenna", DIODE, diode_x, diode_y)
+        macro.box("Metal1", diode_x + 0.09, diode_y + 0.09, diode_x + 0.69, diode_y + 0.69)
         macro.wire("Metal2", [(x, DIODE_Y), (diode_x + 0.39, DIODE_Y)], 0.24)
         macro.via("Via1", diode_x + 0.39, DIODE_Y)
         macro.pin(f"D{bit}", "Metal2", x, 0, "bottom", "INPUT")
