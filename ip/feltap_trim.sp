@@ -1,6 +1,14 @@
 * feltap_trim, binary sink array steering current between LA and LB
 .subckt feltap_trim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LA LB BN VDD VSS
 
+* antenna diodes beside the TRIM pads
+* A TRIM pin's first gates (0.182 um2) allow only 36 um2 of metal at the kit's Ant.b ratio of 200.
+xant_trim4 VSS TRIM4 dantenna w=0.78u l=0.78u
+xant_trim3 VSS TRIM3 dantenna w=0.78u l=0.78u
+xant_trim2 VSS TRIM2 dantenna w=0.78u l=0.78u
+xant_trim1 VSS TRIM1 dantenna w=0.78u l=0.78u
+xant_trim0 VSS TRIM0 dantenna w=0.78u l=0.78u
+
 * local inverters for the LB side, minimum size as they are static
 xinv0_n TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xinv0_p TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -70,11 +78,7 @@ xunit29 G4 BN VSS VSS sg13_lv_nmos w=0.4u l=14u ng=1 as=0.116p ad=0.116p ps=1.38
 xunit30 G4 BN VSS VSS sg13_lv_nmos w=0.4u l=14u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
 xunit31 G4 BN VSS VSS sg13_lv_nmos w=0.4u l=14u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
 
-* estimated wire loads until layout
-cwire_bn BN VSS 20f
-cwire_g0 G0 VSS 7f
-cwire_g1 G1 VSS 9f
-cwire_g2 G2 VSS 13f
-cwire_g3 G3 VSS 21f
-cwire_g4 G4 VSS 37f
+* spare position of the 4 x 8 array, opposite the single unit, gate on the row's BN line
+* The dummy rows above and below the array are tied wholly to VSS and need no instance.
+xspare VSS BN VSS VSS sg13_lv_nmos w=0.4u l=14u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
 .ends feltap_trim
