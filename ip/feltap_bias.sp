@@ -1,6 +1,10 @@
 * feltap_bias, reference mirror, power-down control and output clamp
 .subckt feltap_bias IBIAS PD PDB BN BP OUT VREFL VDD VSS
 
+* antenna diode beside the PD pad, P+ in NWell as on the TRIM pins, since the kit's dantenna
+* stops ngspice transients at PD's edges
+xant_pd PD VDD dpantenna w=0.78u l=0.78u
+
 * ENABLE opens the bias paths as soon as PD falls
 xinv_n ENABLE PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xinv_p ENABLE PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -8,11 +12,15 @@ xinv_p ENABLE PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd
 * reference diode, 134 fingers of the trim unit so the unit ratio holds over corners
 * the switch sits on the drain side, where BN stays low enough to keep it on at slow_cold
 xref_sw BN ENABLE IBIAS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xref BN BN VSS VSS sg13_lv_nmos w=53.6u l=14u ng=134 as=15.544p ad=15.544p ps=107.78u pd=107.78u
+* drawn as two columns of 67 fingers, so it is two instances of half the width
+xref_a BN BN VSS VSS sg13_lv_nmos w=26.8u l=14u ng=67 as=7.772p ad=7.772p ps=54.18u pd=54.18u
+xref_b BN BN VSS VSS sg13_lv_nmos w=26.8u l=14u ng=67 as=7.772p ad=7.772p ps=54.18u pd=54.18u
 
 * PMOS bias leg, 10 uA into the BP diode
 * the long NMOS leaks more than a short one, so a short switch opens the leg in PD
-xleg LEG BN VSS VSS sg13_lv_nmos w=53.6u l=14u ng=134 as=15.544p ad=15.544p ps=107.78u pd=107.78u
+* drawn as two columns of 67 fingers beside the reference, two instances as for xref
+xleg_a LEG BN VSS VSS sg13_lv_nmos w=26.8u l=14u ng=67 as=7.772p ad=7.772p ps=54.18u pd=54.18u
+xleg_b LEG BN VSS VSS sg13_lv_nmos w=26.8u l=14u ng=67 as=7.772p ad=7.772p ps=54.18u pd=54.18u
 xleg_sw BP ENABLE LEG VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * BP diode, same fingers as the tail
 xdiode BP BP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
@@ -42,10 +50,4 @@ xhold_p HOLD PDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78
 * output clamp to VREFL in PD and during the hold, sinks the output stage leakage
 xclamp OUT HOLD VREFL VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* estimated wire loads until layout
-cwire_bn BN VSS 30f
-cwire_bp BP VSS 30f
-cwire_wait WAIT VSS 5f
-cwire_pdb PDB VSS 10f
-cwire_hold HOLD VSS 5f
 .ends feltap_bias

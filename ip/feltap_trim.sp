@@ -3,11 +3,14 @@
 
 * antenna diodes beside the TRIM pads
 * A TRIM pin's first gates (0.182 um2) allow only 36 um2 of metal at the kit's Ant.b ratio of 200.
-xant_trim4 VSS TRIM4 dantenna w=0.78u l=0.78u
-xant_trim3 VSS TRIM3 dantenna w=0.78u l=0.78u
-xant_trim2 VSS TRIM2 dantenna w=0.78u l=0.78u
-xant_trim1 VSS TRIM1 dantenna w=0.78u l=0.78u
-xant_trim0 VSS TRIM0 dantenna w=0.78u l=0.78u
+* The diodes are the kit's P+ in NWell kind, on VDD. The kit's dantenna stops ngspice transients
+* (timestep too small) as its junction nears zero bias, which every TRIM edge brings about.
+* Its model pairs a 0.7 us transit time with a soft breakdown.
+xant_trim4 TRIM4 VDD dpantenna w=0.78u l=0.78u
+xant_trim3 TRIM3 VDD dpantenna w=0.78u l=0.78u
+xant_trim2 TRIM2 VDD dpantenna w=0.78u l=0.78u
+xant_trim1 TRIM1 VDD dpantenna w=0.78u l=0.78u
+xant_trim0 TRIM0 VDD dpantenna w=0.78u l=0.78u
 
 * local inverters for the LB side, minimum size as they are static
 xinv0_n TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u

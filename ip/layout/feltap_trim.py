@@ -55,6 +55,7 @@ TRACK_Y = {"LA": 6.8, "LB": 7.3, "G0": 7.8, "G1": 8.3, "G2": 8.8, "G3": 9.3, "G4
 
 # pads on the bottom edge, centres in um
 PAD_Y = 0.4
+DIODE_Y = 0.31
 PAD_X = {"LA": 40.0, "LB": 43.0, "VSS": 47.0, "VDD": 51.0}
 RAIL_END = 52.0
 
@@ -217,16 +218,16 @@ def draw_slice(block, bit, x):
     nmos_y = y + 1.25
     name = f"TRIM{bit}"
 
-    # pad, antenna diode beside it, and the input up to the inverter's gate contact
+    # pad, antenna diode beside it in the VDD well, and the input up to the inverter's gate contact
     pad_x = x + 0.24
     block.pad(name, pad_x, PAD_Y)
     block.via2(pad_x, PAD_Y)
     block.vline("Metal2", pad_x, PAD_Y, gate_y)
-    diode_x = pad_x + 0.9
-    block.device("dantenna", {"w": "0.78u", "l": "0.78u"}, diode_x, PAD_Y - 0.38)
-    block.box("Metal1", diode_x + 0.09, PAD_Y - 0.29, diode_x + 0.69, PAD_Y + 0.31)
-    block.hline("Metal2", pad_x, diode_x + 0.39, PAD_Y)
-    block.via1(diode_x + 0.39, PAD_Y)
+    diode_x, diode_y = pad_x + 0.9, DIODE_Y
+    block.device("dpantenna", {"w": "0.78u", "l": "0.78u"}, diode_x, diode_y)
+    block.box("Metal1", diode_x + 0.09, diode_y + 0.09, diode_x + 0.69, diode_y + 0.69)
+    block.box("Metal2", pad_x - 0.145, PAD_Y - 0.12, diode_x + 0.535, diode_y + 0.495)
+    block.via1(diode_x + 0.39, diode_y + 0.39)
 
     # inverter, PMOS on the VDD rail below, NMOS under the VSS rail above
     block.device("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}, x, y)
@@ -270,9 +271,9 @@ def draw_logic(block):
     for bit, x in enumerate(SLICE_X):
         draw_slice(block, bit, x)
 
-    # VDD rail in its well below, VSS rail above, each with its pad
+    # VDD rail in its well below, which also holds the antenna diodes, VSS rail above, each with its pad
     block.ntap_strip(VSS_STRAP_X - 0.2, RAIL_END, y - 1.6)
-    block.box("NWell", VSS_STRAP_X - 0.44, y - 1.84, RAIL_END + 0.24, y + 0.91)
+    block.box("NWell", VSS_STRAP_X - 0.44, 0, RAIL_END + 0.24, y + 0.91)
     block.ptap_strip(VSS_STRAP_X - 0.2, RAIL_END, y + RAIL_ABOVE)
     block.via1(PAD_X["VDD"], y - 1.1, vertical=True)
     block.vline("Metal2", PAD_X["VDD"], y - 1.1, PAD_Y)
