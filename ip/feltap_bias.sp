@@ -32,9 +32,10 @@ xpd_bp BP ENABLE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd
 * start-up hold
 * After PD falls, HOLD keeps the clamp closed and the buffer's mirror shorted until WAIT
 * has discharged, so that the first stage brings LA and the Miller capacitor to the output
-* stage's bias before OUT is let go. Two trim-unit fingers on BN discharge about 40 fF to
-* the inverter threshold in about 320 ns at slow_cold, where LA is ready after about 280 ns.
-* Both times scale with the bias current and the MIM capacitance.
+* stage's bias before OUT is let go. Two trim-unit fingers on BN discharge the MIM and its
+* wiring to the inverter threshold. The bias block's hold bench read 352 ns (fast_hot) to
+* 400 ns (slow_cold) on the extracted layout.
+* The hold scales with the MIM capacitance over the bias current.
 * WAIT rests at VSS when active. A sense node resting at VDD instead made the operating
 * point fail to converge at slow_cold, because gmin stepping flips HOLD on the way.
 xwait_pre WAIT ENABLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
