@@ -15,11 +15,16 @@ netlists:
 
 BLOCK_LAYOUTS := $(sort $(wildcard ip/layout/feltap_*.py))
 
-# each block, then the macro assembled from them
+# Each block, then the macro assembled from them. The kit's PCell library writes a file of
+# fixed name into TMPDIR as it loads, so every run gets a TMPDIR of its own, because the
+# planted faults' builds run side by side.
 layout:
 	@for script in $(BLOCK_LAYOUTS) ip/layout/feltap.py; do \
 		echo "klayout -zz -r $$script"; \
-		klayout -zz -r $$script || exit 1; \
+		scratch=$$(mktemp -d); \
+		TMPDIR=$$scratch klayout -zz -r $$script; status=$$?; \
+		rm -rf $$scratch; \
+		[ $$status -eq 0 ] || exit 1; \
 	done
 
 rules: layout

@@ -22,6 +22,9 @@ vtrim1 trim1_drive 0 0
 vtrim0 trim0_drive 0 0
 vpd pd_drive 0 0
 
+* KLU solves the extracted macro about three times faster than Sparse
+.option klu
+
 .control
 * loop state lives in the const plot, because every op opens a new plot
 let code = vector(64)

@@ -91,12 +91,14 @@ def core_deck(header, netlist, vrefl, vrefh):
         f"vinject probe_inject 0 {middle}",
         "vgate gate 0 pwl(0 0 1n 0 2n {vdd})",
         f"xinject probe_inject gate probe_inject 0 {SWITCH}",
+        ".option klu",
         ".end", ""]
     return "\n".join(lines)
 
 
-def circuit_deck(header, netlist):
-    """Whole circuit: operating points by the sources' dc values, the settle block by their pwl."""
+def circuit_deck(header, netlist, solver):
+    """Whole circuit: operating points by the sources' dc values, the settle block by their pwl.
+    KLU is about three times faster on the extracted macro, but .noise runs only with Sparse."""
     codes, _ = sequences.block(0.0, WORD)
     lines = header_lines("* feltap model bench, whole circuit", header, netlist) + [
         f".include {ROOT}/bench/fixture.sp",
@@ -106,7 +108,7 @@ def circuit_deck(header, netlist):
     for bit in range(BITS):
         levels = [(time, (code >> bit) & 1) for time, code in codes]
         lines.append(f"vd{bit} d{bit}_drive 0 dc 0 {sequences.pwl(sequences.steps(levels))}")
-    lines += word_sources(WORD) + ["vpd pd_drive 0 0", ".end", ""]
+    lines += word_sources(WORD) + ["vpd pd_drive 0 0", f".option {solver}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -300,11 +302,13 @@ def main(argv=None):
     decks = {}
     for name, text in (("buffer", buffer_deck(header, netlist, vrefl, vrefh)),
                        ("core", core_deck(header, netlist, vrefl, vrefh)),
-                       ("circuit", circuit_deck(header, netlist))):
+                       ("circuit", circuit_deck(header, netlist, "klu")),
+                       ("noise", circuit_deck(header, netlist, "sparse"))):
         decks[name] = folder / f"model_{name}.sp"
         decks[name].write_text(text)
 
-    # ngspice keeps every sourced circuit and runs the last one sourced
+    # ngspice keeps every sourced circuit and runs the last one sourced. Each source of the
+    # same header draws the same mismatch, so the noise copy is the same sample.
     session = Session()
     session.command(f"source {decks['buffer']}")
     buffer_fit = buffer_block(session, vrefl, vrefh)
@@ -312,9 +316,13 @@ def main(argv=None):
     tree = model.Tree(**core_block(session, supply, netlist))
     session.command(f"source {decks['circuit']}")
     taps, tout, out, string_resistance, trim_step = circuit_levels(session, supply)
+    session.command(f"source {decks['noise']}")
     noise_frequency, noise_circuit = circuit_noise(session, supply)
     _, windows = sequences.block(0.0, WORD)
-    circuit_times = circuit_settling(session, windows, tolerance) if options.circuit_settling else None
+    circuit_times = None
+    if options.circuit_settling:
+        session.command(f"source {decks['circuit']}")
+        circuit_times = circuit_settling(session, windows, tolerance)
 
     # model of this sample
     string = model.fit_string(taps, vrefl, vrefh, string_resistance / model.CODES)

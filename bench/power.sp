@@ -22,6 +22,9 @@ vtrim0 trim0_drive 0 0
 * power-down from 4 us, leakage read from 8 us
 vpd pd_drive 0 pwl(0 0 4u 0 4.0005u {vdd})
 
+* KLU solves the extracted macro about three times faster than Sparse
+.option klu
+
 .control
 save v(vdd) i(vdd) i(vibias) i(vrefh_source)
 tran 2n 12u

@@ -116,6 +116,9 @@ def deck_lines(title, codes, words, stop, output, code_note, word_note):
     lines += [
         "vpd pd_drive 0 0",
         "",
+        "* KLU solves the extracted macro about three times faster than Sparse",
+        ".option klu",
+        "",
         ".control",
         "save v(out)",
         f"tran 1n {microseconds(stop)}u",

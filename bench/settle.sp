@@ -77,6 +77,9 @@ vtrim1 trim1_drive 0 pwl(0u 0 18u 0 18.0005u {vdd})
 vtrim0 trim0_drive 0 pwl(0u 0 18u 0 18.0005u {vdd})
 vpd pd_drive 0 0
 
+* KLU solves the extracted macro about three times faster than Sparse
+.option klu
+
 .control
 save v(out)
 tran 1n 27u

@@ -30,6 +30,7 @@ def deck_text(header, netlist):
         "cload out 0 {cload}",
         *sources,
         "vpd pd_drive 0 0",
+        ".option klu",
         ".end",
         "",
     ])

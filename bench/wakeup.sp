@@ -31,6 +31,9 @@ vpd pd_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.5005u 0 2u 0 2.0005u {vdd} 4u {vdd} 4.00
 + 18u 0 18.0005u {vdd} 20u {vdd} 20.0005u 0
 + 22u 0 22.0005u {vdd} 24u {vdd} 24.0005u 0)
 
+* KLU solves the extracted macro about three times faster than Sparse
+.option klu
+
 .control
 save v(out) v(vrefl) v(vrefh) v(xdut.xamp.tail) v(xdut.lb)
 tran 1n 26u

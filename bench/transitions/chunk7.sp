@@ -335,6 +335,9 @@ vtrim1 trim1_drive 0 0
 vtrim0 trim0_drive 0 0
 vpd pd_drive 0 0
 
+* KLU solves the extracted macro about three times faster than Sparse
+.option klu
+
 .control
 save v(out)
 tran 1n 126.25u

@@ -14,7 +14,7 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Phase margin at fast_hot.** With 1.0 pF the margin at fast_hot fell to 59.9 degrees. The nulling resistor went from 7 to 12 squares (about 1.9 to 3.2 kohm), which gave 64.8 degrees on the block testbench.
 
-**OUT overshoot on release.** In power-down LA is held at VSS, while it sits at 0.35 V when active at slow_cold. After release the first stage pulls LA down as long as OUT is below TOUT, so only the Miller capacitor, dragged up by OUT, can lift LA. OUT rose to about VREFL + 1.1 x V(LA), 0.47 V against its final 0.378 V, which is 22.5 LSB at slow_cold (3.1 LSB at typical and 1.9 LSB at fast_hot, where LA sits lower). The mirror diode LB stayed at 0.03 V until 30 ns after the peak. We now hold the clamp closed and tie LA to LB after PD falls, so the first stage charges LA and the Miller capacitor to the load's bias while OUT is still clamped. The largest rise over all wake-up windows is now 0.65 LSB, and wake-up takes 385 ns at slow_cold, up from 265 ns. Released to code 0 (a run outside the bench), OUT still rises 2 to 8 LSB above its word-0 value at slow_cold. Of that, 3.6 LSB is the clamp level VREFL itself against the word-0 output, and up to 4 LSB is OUT sitting above VREFL while the buffer pushes against the clamp during the hold. A wider clamp would halve the second part, and it was left at 2 um.
+**OUT overshoot on release.** In power-down LA is held at VSS, while it sits at 0.35 V when active at slow_cold. After release the first stage pulls LA down as long as OUT is below TOUT, so only the Miller capacitor, dragged up by OUT, can lift LA. OUT rose to about VREFL + 1.1 x V(LA), 0.47 V against its final 0.378 V, which is 22.5 LSB at slow_cold (3.1 LSB at typical and 1.9 LSB at fast_hot, where LA sits lower). The mirror diode LB stayed at 0.03 V until 30 ns after the peak. We now hold the clamp closed and tie LA to LB after PD falls, so the first stage charges LA and the Miller capacitor to the load's bias while OUT is still clamped. The largest rise over all wake-up windows is now 0.65 LSB, and wake-up takes 385 ns at slow_cold, up from 265 ns. Released to code 0 (a run outside the bench), OUT still rises 2 to 8 LSB above its word-0 value at slow_cold. Of that, 3.6 LSB is the clamp level VREFL itself against the word-0 output, and up to 4 LSB is OUT sitting above VREFL while the buffer pushes against the clamp during the hold. A wider clamp was expected to halve the second part, but it did not get the overshoot under 2 LSB (see the release to code 0 below), and it was left at 2 um.
 
 **Start-up hold and the operating point.** The first hold timer charged a node from a BP mirror, so that node rested at VDD when active. Gmin stepping then flipped HOLD on its way to the solution, the stability bench's operating point failed at slow_cold (word 0, code 63), and the transient fallback latched OUT at VDD. The timer node WAIT now discharges from a BN mirror and rests at VSS when active.
 
@@ -25,6 +25,16 @@ Failures met while building the first cut, each with its cause and fix.
 **Power-down current by branch.** At fast_hot, 98 of the 134 nA come from the core's drivers. About half of that is gate tunnelling of the pass switches on the gate lines held high, 0.83 nA a 2u/0.3u gate.
 
 **Trim figures moved with the new devices.** Adding devices to the bias and buffer shifts the mismatch draws, so the ten samples are different parts. Full-scale error at fast_hot went from -0.345 to -0.396 LSB at worst, while the nominal output did not change.
+
+**Overshoot on release to code 0.** The wakeup bench also releases to code 0 and to code 32 at word 16, and on the schematic blocks at slow_cold OUT rose 20.4 mV (4.35 LSB) above its final value on the release to code 0. Two things add up. During the hold the second stage's PMOS source turns on with BP about 100 ns before the first stage has brought LA up to the output stage's bias, and its current runs through the clamp to VREFL, which lifts OUT by the clamp's IR drop. At the end of the hold LA must still rise about 15 mV above LB, because at code 0 the output NMOS has only 0.1 V of drain and needs more gate than the diode gives it, and that step reaches OUT through the Miller capacitor. A wider clamp shrinks only the first part. In a deck of its own (schematic blocks, long sleep, word 16) the release to code 0 read 20.7, 15.8 and 14.8 mV at slow_cold with a 2, 4 and 8 um clamp, and 10.7, 9.9 and 9.6 mV at fast_hot, never under 2 LSB (9.4 mV). Softer releases did not get there either. A slow clamp release (hold inverter up to 14 um long, 8 um clamp) gave 12.9 mV at best, and a slow release of the mirror tie 14.3 to 15.7 mV. Getting under 2 LSB would need the hold to preset LA at its code-dependent level, which a tie to LB can't do, so the clamp stays at 2 um and the wakeup bench prints the overshoot of every release. The release to code 63, which the wake-up row times, is not affected.
+
+**Load dummies leaked from LA.** The first drawn buffer tied each dummy of the mirror load to VSS at gate and source. At ff and 85 C one such 4u/1u device leaks about 31 nA at 0.25 V of drain, which moved the untrimmed zero-code error at fast_hot from 1.26 to 1.82 mV and the trimmed one from -0.11 to +0.45 mV (trim bench, no mismatch). The load dummies now have gate, drain and source on LA and the pair's dummies every terminal on TAIL, since a dummy on VDD in the TAIL well would forward-bias its junction by about 0.5 V at code 0. Both kinds are shorted devices, which LVS drops and the benches still simulate. Their gate capacitance on LA costs about 0.3 degrees of margin.
+
+**Antenna diode model stops transients.** The kit's dantenna stops ngspice with "timestep too small" when its junction nears zero bias, which every edge of a PD, TRIM or D input brings about. With it on PD the hold bench aborted at typical and fast_hot, and the whole-DAC wakeup bench at fast_hot at the first release. A lone diode driven through 1 kohm failed at -40, 27 and 85 C for every edge from 0.5 to 100 ns, and no option helped. Taking out either the model's 0.7 us transit time or its soft breakdown lets the run through, so the model is the cause. Every input now has the kit's other antenna diode, dpantenna (P+ in an NWell on VDD), which runs cleanly on both edges and which the kit's antenna deck also counts as a protection diode.
+
+**Hold lengthened by wiring.** The start-up hold at slow_cold went from 298 ns on the schematic to 400 ns with the bias extracted, and the wake-up row at slow_cold from 385 to 469 ns. Adding the extracted wiring to the schematic one piece at a time showed that BN's 1.52 pF adds 54 ns, mostly from the 67 BN lines of the reference columns running 0.2 um from the next row's VSS line, and WAIT's 11 fF adds 39 ns. The row keeps a wide margin, so the lines were left as drawn. Moving BN to Metal2 or spacing the VSS lines would win some of it back.
+
+**Mismatch draws moved with the extracted string.** Magic lists the string's 66 rppd (units and dummies) in its own order, so the whole-DAC samples with the extracted string are different parts. INL at fast_hot went from 0.055 to 0.085 LSB at worst. With the same seeds the string alone reads 0.017 to 0.066 LSB as a schematic and 0.022 to 0.044 LSB extracted, so the change comes from the draw and not from the layout.
 
 ## Benches and measurement
 
@@ -48,6 +58,10 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Small steps slowed by the extracted core.** With the extracted wiring capacitance, 31 to 32 at slow_cold and word 0 went from 11.7 ns on the schematic to 33.6 ns, and the worst transition of the all-transitions run from 55.9 to 56.7 ns. The full-scale steps, limited by the buffer's slew, stayed the worst.
 
+**Extracted blocks slowed every bench.** With every block extracted the whole DAC has about 640 devices against about 300 in the schematics, because Magic gives each finger of the bias's 134-finger reference and leg, and of the buffer's pair and output stage, a device of its own. An operating point at slow_cold took 3.2 s against 0.65 s, and the first signoff run of the whole DAC took 50 min on six cores (240 min of CPU time). Each operating point still needs about 600 Newton iterations, because it falls back to gmin stepping, also when it starts from the previous code's solution in a DC sweep. The decks that run operating points and transients now use the KLU solver, which gives the same figures to about 1e-11 V and took 1.0 s against 3.2 s an operating point. .noise refuses KLU, so the noise bench and the model bench's noise runs keep Sparse. The model bench sources the whole circuit once for each solver, and a second source of the same header draws the same mismatch (checked on two samples, OUT and a tap equal to the last digit).
+
+**Planted faults' builds collided in TMPDIR.** The kit's PCell library writes a file of fixed name into TMPDIR as it loads and removes it again. The three layout faults of the whole DAC are built side by side, and two of the builds failed when another one removed that file (`No such file or directory: '/tmp/via_stack_code_pre.py'`), which signoff counts as no catch. `make layout` now gives every klayout run a TMPDIR of its own.
+
 ## Layout
 
 **Metal1 area at the driver input.** The via pad on the first inverter's gate contact came to about 0.06 um², under the 0.09 um² minimum (M1.d), at all six drivers. The pad is now widened to the left, away from the output stripe.
@@ -57,6 +71,22 @@ Failures met while building the first cut, each with its cause and fix.
 **String in the core's own configuration.** The on-resistance bench first included the string, which has no layout, so signoff held the core's row open with the string as an unlaid cell. The bench now feeds the top tap from the string's Thevenin equivalent at code 63 (0.3953 V behind 492 ohm) and ties every other tap to VREFL, so it measures the core alone.
 
 **The kit's deck and our rule script disagree on two cases.** Our script measures LU.b as the largest Euclidean distance from any point of N+ outside NWell to a substrate tie. The kit's deck flags only N+ areas that lie wholly beyond 20 um of every tie, so a long N+ area whose far end is 25 um out passes the kit and fails ours. The kit's wide-line space rules (M1.e, Mn.e, Mn.f, TM2.bR) check a layer against its own wide part with shielding on, so two wide lines facing each other are not flagged. Both were seen with the kit's `run_drc.py` on small test layouts. Our script turns shielding off and runs on the drawn core in CI. Like the kit, it takes a run as one pair of facing edges, so a jog on the facing side splits a run, and that case is a listed miss in `tests/test_rules.py`.
+
+**Vias in the string current path.** The first drawn string carried each link between units on Metal3 through two Via1/Via2 stacks, which put four single vias in series with every 500 ohm unit: 9 ohm each nominal in Magic's extraction and 5 to 20 ohm over its corners. A capacitance-only extraction hides that resistance and its mismatch. The string current now runs on Metal1 links, each tap's Metal3 line carries no current and only senses, and VREFL and VREFH enter their end links away from the tap-0 stack.
+
+**Floating rppd bodies.** Magic gives each rppd body a net of its own, with about 0.85 fF to VSS and 0.18 fF to each head, and signoff ties each such net to ground through 1e15 ohm. A tap then carries about 0.84 fF to VSS against the 5 fF first estimated, and the settle row at slow_cold did not move.
+
+**The string's outline is checked by a test.** The planted string fault draws unit 3 twice as long, which widens the block to 10.01 um. A layout script that refused a wrong outline would stop the fault's `make layout` before inl could fail, so `tests/test_string_layout.py` checks the outline and the 64 tap-line ends on the built GDS instead.
+
+**Spare position of the trim array.** The 4 x 8 array holds 31 units and one spare, whose gate stays on its row's BN line to keep the row alike. LVS does not drop it as a shorted dummy, so the trim schematic has it as `xspare`. The dummy rows, wholly on VSS, are dropped.
+
+**DRC on the first cuts.** Buffer: the hold PMOS left its pSD 0.24 um from the output source's (pSD.b, 0.31 um) and was moved 0.2 um, and the hold NMOS drain's lone via had too little Metal1 and Metal2 (M1.d, M2.d). Trim: the antenna diodes sat 0.96 um from the well tie's nBuLay (NBL.e), the VSS tie's pSD 0.27 um from the switch gates (pSD.j), and a gate via pad was under minimum area (M1.d). Bias: the BP diode's gate-contact poly came within 0.04 um of the switch gates above it (Gat.b), L-shaped joins left necks (M2.a, M3.a), via stacks and a lone pad were under minimum area (M1.d, M2.d), and a via on the BP bar came too close to a source stripe (M1.b). Each was moved or widened.
+
+**klayout -r drops the exit message.** Run by `klayout -zz -r`, a script that calls `sys.exit("text")` exits with status 0 and prints nothing, so a layout script that failed that way let `make layout` go on. Every layout script now prints its message to stderr and exits 1.
+
+**Blocks placed by their outline.** The first assembly placed each block by the lower left corner of its bounding box. The core's NWell reaches 0.24 um left of its origin, so the core landed 0.24 um right and its tap lines missed the string's by that much. Blocks are now placed by their own origin, which the string's tap lines were drawn against. A block mirrored to hang below the channel was first placed upside down above it, which the macro's picture showed.
+
+**VREFL's via onto the channel.** The first assembly left out the Via4 where VREFL's riser meets its Metal5 track, so the clamp's source in the bias was cut off from VREFL. LVS of the macro reported it as one NMOS source missing from VREFL.
 
 ## Model
 
