@@ -48,9 +48,11 @@ lef: layout
 test:
 	python3 -m pytest -q tests
 
-# Every configuration runs side by side, the whole DAC on every core and each block
-# on two, and each log is printed whole once all have ended.
-JOBS ?= $(shell nproc)
+# Every configuration runs side by side, each block and the macro on two cores, and each
+# log is printed whole once all have ended. The whole DAC gets half as many jobs again as
+# there are cores: with one job a core, its planted string fault ran the 30 inl samples
+# only two at a time, long after the other faults had ended.
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 check: netlists layout rules antenna test
 	@mkdir -p build/check; pids=""; \

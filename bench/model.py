@@ -47,7 +47,7 @@ def header_lines(title, header, netlist):
 
 # block decks
 
-def buffer_deck(header, netlist, vrefl, vrefh):
+def buffer_deck(header, netlist, vrefl, vrefh, solver):
     """Buffer, trim and bias with an ideal input, as the tree would drive them."""
     middle = (vrefl + vrefh) / 2
     return "\n".join(header_lines("* feltap model bench, buffer block", header, netlist) + [
@@ -60,6 +60,7 @@ def buffer_deck(header, netlist, vrefl, vrefh):
         *code_sources(0),
         *word_sources(WORD),
         "vpd pd_drive 0 0",
+        f".option {solver}",
         ".end", ""])
 
 
@@ -119,8 +120,9 @@ def set_code(session, code, supply, prefix="vd"):
         session.command(f"alter {prefix}{bit} dc = {supply * ((code >> bit) & 1)}")
 
 
-def buffer_block(session, vrefl, vrefh):
+def buffer_block(session, decks, vrefl, vrefh):
     """Input-range error, closed-loop gain, input capacitance, slew and input noise of the buffer."""
+    session.command(f"source {decks['buffer']}")
     session.command(f"dc vin {vrefl - 0.02} {vrefh + 0.02} 0.005")
     vin, out = session.vector("v(inp)"), session.vector("v(out)")
     middle = (vrefl + vrefh) / 2
@@ -138,15 +140,16 @@ def buffer_block(session, vrefl, vrefh):
     capacitance = float(np.interp(math.log(PROBE_FREQUENCY), np.log(frequency), np.abs(np.imag(current)))
                         / (2 * math.pi * PROBE_FREQUENCY))
 
-    session.command(f"noise v(out) vin dec 20 {NOISE_START} {NOISE_STOP}")
-    spectrum_plot(session)
-    noise_frequency = np.real(session.vector("frequency"))
-    noise_density = np.real(session.vector("inoise_spectrum"))
-
     session.command("tran 0.2n 3u")
     time, step = session.vector("time"), session.vector("v(out)")
     slew_rise = edge_slew(time, step, 1e-6, 2e-6, vrefl, vrefh)
     slew_fall = edge_slew(time, step, 2e-6, 3e-6, vrefh, vrefl)
+
+    session.command(f"source {decks['buffer_noise']}")
+    session.command(f"noise v(out) vin dec 20 {NOISE_START} {NOISE_STOP}")
+    spectrum_plot(session)
+    noise_frequency = np.real(session.vector("frequency"))
+    noise_density = np.real(session.vector("inoise_spectrum"))
 
     return dict(range_centre=middle, range_coefficients=coefficients, bandwidth=bandwidth,
                 input_capacitance=capacitance, slew_rise=slew_rise, slew_fall=slew_fall,
@@ -300,7 +303,8 @@ def main(argv=None):
     tolerance = lsb / 2
 
     decks = {}
-    for name, text in (("buffer", buffer_deck(header, netlist, vrefl, vrefh)),
+    for name, text in (("buffer", buffer_deck(header, netlist, vrefl, vrefh, "klu")),
+                       ("buffer_noise", buffer_deck(header, netlist, vrefl, vrefh, "sparse")),
                        ("core", core_deck(header, netlist, vrefl, vrefh)),
                        ("circuit", circuit_deck(header, netlist, "klu")),
                        ("noise", circuit_deck(header, netlist, "sparse"))):
@@ -310,8 +314,7 @@ def main(argv=None):
     # ngspice keeps every sourced circuit and runs the last one sourced. Each source of the
     # same header draws the same mismatch, so the noise copy is the same sample.
     session = Session()
-    session.command(f"source {decks['buffer']}")
-    buffer_fit = buffer_block(session, vrefl, vrefh)
+    buffer_fit = buffer_block(session, decks, vrefl, vrefh)
     session.command(f"source {decks['core']}")
     tree = model.Tree(**core_block(session, supply, netlist))
     session.command(f"source {decks['circuit']}")
