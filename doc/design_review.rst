@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working from the specification and the plan alone. The table keeps each finding with its failing case, severity, fix and the test or run that covers it now. Every bench simulates the extracted switch-tree core with the other four blocks from their schematics. Figures of the rows come from the signoff run of ``signoff/feltap.toml`` made with this table, and those of the design-review runs from ``make dr2``, ``make dr4``, ``make dr6``, ``make transitions`` and ``make crossings``, each run once on this revision. The model's long records come from ``make records``.
+The plan was reviewed before any design work by reviewers who had no part in it, working from the specification and the plan alone. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. The figures of the first three tables and of the corner crossings were made on the revision with only the switch-tree core drawn, where every bench simulated the extracted core with the other four blocks from their schematics: the rows from the signoff run of ``signoff/feltap.toml`` of that revision, and the design-review runs from ``make dr2``, ``make dr4``, ``make dr6``, ``make transitions`` and ``make crossings``, each run once then. They were not run again with every block drawn, and the figures of the same rows with every block extracted are in the README and ``doc/datasheet.md``. The fourth table's figures come from the runs with every block drawn.
 
 Findings on the plan
 --------------------
@@ -112,6 +112,40 @@ The first cut, built and signed off on the schematic, was reviewed against the s
      - The current that the string draws from VREFH in power-down was not stated.
      - The power bench prints the VREFH current in both windows.
      - 9.36 uA at typical, 8.61 uA at slow_cold and 10.24 uA at fast_hot, the same active and in power-down.
+
+Review of the extracted core and the model
+------------------------------------------
+
+The design with the drawn core and the model was reviewed again before the other four blocks were drawn. Each repair below has its failing case, the fix and the run that covers it, and the figures come from the signoff runs of every configuration made by ``.ci/run`` at a49a88e, with every block drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR8
+     - A whole CI run took 1023 s with two configurations run one after another, and drawing the other blocks adds five more configurations and slower benches.
+     - ``make check`` starts the signoff run of every configuration side by side (the whole DAC with half as many jobs again as cores, each block and the macro on two) and fails if any fails. The model bench's transistor settle block moved to the bench ``model_settling``, which only ``make records`` runs. The operating-point and transient benches use the KLU solver (``doc/notes.md``). No row, corner, sample count or fault changed.
+     - The wall time that ``.ci/run`` prints: {WALL} s on this machine's 8 cores, with seven configurations, against 1800 s.
+   * - R4.2
+     - Released from power-down to code 0 at slow_cold and word 16, OUT rose about 20 mV (4.3 LSB) above its final value during and after the start-up hold. No bench released to any code but 63.
+     - The wakeup bench also releases to code 0 and to code 32 at word 16, and prints the largest rise of OUT over every release, taken above both its level at release and its final value. Wider clamps (4 and 8 um) and softer releases of the clamp and of the mirror tie were tried on the schematic and none brought it under 2 LSB, because most of it is LA's step at the end of the hold, which reaches OUT through the Miller capacitor. The cause and the trials are in ``doc/notes.md``, and the clamp stays at 2 um.
+     - ``overshoot_lsb`` of the wakeup bench: 3.03, 3.78 and 5.18 LSB at typical, slow_cold and fast_hot, all from the release to code 0. The wakeup row, the worst of all six windows, reads 470.8 ns at worst.
+   * - DR10
+     - The kit's cap_cmim takes its top plate first, so ``xcomp OUT ZERO cap_cmim`` put the top plate on OUT, and the drawn capacitor with its bottom plate on OUT would fail LVS.
+     - ``xcomp ZERO OUT cap_cmim``, drawn with the Metal5 bottom plate on OUT. The Miller fault's patch moved to the buffer's layout script.
+     - LVS of ``signoff/feltap_amp.toml`` matches. ``phase_margin`` reads 66.1 deg at worst, and the Miller fault reads 8.6, 14.3 and 0.05 deg at the three corners, a fail.
+   * - DR11
+     - T0 of the string touched only its estimated wire load, so without it the schematic's T0 was an empty port.
+     - T0 left the string's ports in ``ip/generate.py``, ``ip/feltap.sp`` and the stability bench. The string's VREFL end is the tap-0 line that abuts the core's T0.
+     - LVS of ``signoff/feltap_string.toml`` and of the macro match.
+   * - DR9
+     - A code pin's first gates (0.234 um²) allow 47 um² of metal under the kit's Ant.b ratio of 200, less than a wire across the core, and TRIM0 allows 36 um². Nothing checked antennas.
+     - An antenna diode on every D, TRIM and PD input, in the schematics and the drawing: P+ in NWell (dpantenna), because the kit's dantenna stops ngspice transients (``doc/notes.md``). The LEF gives each input's gate and diffusion area from the drawing. ``make antenna``, which ``make check`` runs, runs the kit's antenna deck on the macro as drawn and on a copy with a 500 um Metal2 stub on each of the 12 inputs, and fails on any error or a deck that can't run.
+     - ``make antenna`` in CI: 0 errors as drawn and 0 with the stubs. The drawn core alone with the same stubs on its six code pins and no diodes gave 72 errors (Ant.b, Metal2 to TopMetal2), a run made while writing the check.
 
 Corner crossings
 ----------------

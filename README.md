@@ -11,62 +11,75 @@ feltap is a 6-bit voltage-output resistor-string DAC, a hard macro in IHP SG13G2
  feltap_string              IBIAS, PD ─► feltap_bias ─► BN, BP, start-up hold, clamp (OUT to VREFL)
 ```
 
-Every block is transistors. There is no synthesised logic, because the code, the trim word and power-down are pins and the tree decodes the code itself. The core (the tree and its drivers) is drawn by a klayout.db script and every bench simulates its extracted netlist. On release from power-down a start-up hold keeps OUT clamped for about 300 ns while the buffer biases itself, so OUT does not overshoot.
+Every block is transistors. There is no synthesised logic, because the code, the trim word and power-down are pins and the tree decodes the code itself. Each of the five blocks is drawn by a short klayout.db script in `ip/layout/`, and `ip/layout/feltap.py` assembles them into the hard macro, with its VDD and VSS rings, its pins on the edges and its LEF (`lef/feltap.lef`). `ip/feltap.v` gives the macro's ports to a digital integrator. Every bench simulates the extracted netlists of the drawn blocks. On release from power-down a start-up hold keeps OUT clamped for about 350 to 400 ns while the buffer biases itself, so OUT does not overshoot on its way up.
 
 ## Results
 
-Figures from the signoff run of `signoff/feltap.toml` made by `.ci/run` on a clean clone of this revision (verdict SIGNOFF PASS). Every bench simulated the extracted switch-tree core together with the schematics of the string, buffer, trim and bias, which carry junction areas and estimated wire loads. signoff reports such a mix as "met on the schematic", because four of the five blocks are not drawn. Rows with mismatch ran 10 samples at each of the three corners, and the trim rows also at -40, 27 and 85 C.
+Figures from the signoff runs of every configuration made by `.ci/run` on a clean clone of a49a88e, each ending in SIGNOFF PASS. Every bench of `signoff/feltap.toml` simulated the extracted netlists of all five blocks (capacitance extracted by Magic), and signoff reports each row as met on the extracted netlists. Rows with mismatch ran 10 samples at each of the three corners, and the trim rows also at -40, 27 and 85 C.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | function_typical, staircase error | at most 2 LSB | 0.253 LSB | typical |
 | function_corners, staircase error | at most 2 LSB | 0.268 LSB | fast_hot |
-| inl, end-point fit with mismatch | at most 0.5 LSB | 0.062 LSB | slow_cold |
-| zero_code_trimmed | within ±4 mV | -0.97 mV | fast_hot, -40 C |
+| inl, end-point fit with mismatch | at most 0.5 LSB | 0.085 LSB | fast_hot |
+| zero_code_trimmed | within ±4 mV | -0.91 mV | slow_cold, 85 C |
 | settling, worst transition to 0.5 LSB | at most 300 ns | 70.1 ns | slow_cold, word 0, 0 to 63 |
-| wakeup, PD release to code 63 | at most 1000 ns | 385.1 ns | slow_cold, after a long sleep |
+| wakeup, PD release, worst window | at most 1000 ns | 470.8 ns | slow_cold |
 | active_power | at most 150 uW | 90.4 uW | typical |
 | pd_current | at most 1 uA | 0.134 uA | fast_hot |
-| phase_margin | at least 55 deg | 67.6 deg | fast_hot, word 0, code 32 |
-| model_agreement, model INL against transistor INL | at most 0.2 LSB | 0.0095 LSB | fast_hot |
-| zero_code_untrimmed (stretch) | within ±20 mV | 2.64 mV | slow_cold, 85 C |
-| noise, 1 kHz to 10 MHz (stretch) | at most 300 uV rms | 89.8 uV rms | typical |
-| full_scale_trimmed (stretch) | within ±0.5 LSB | -0.396 LSB | fast_hot, 85 C |
-| pd_clamp, OUT against VREFL before release (own row) | at most 0.5 LSB | 0.039 LSB | fast_hot |
+| phase_margin | at least 55 deg | 66.1 deg | fast_hot |
+| model_agreement, model INL against transistor INL | at most 0.2 LSB | 0.013 LSB | fast_hot |
+| zero_code_untrimmed (stretch) | within ±20 mV | 2.45 mV | slow_cold, 85 C |
+| noise, 1 kHz to 10 MHz (stretch) | at most 300 uV rms | 90.2 uV rms | typical |
+| full_scale_trimmed (stretch) | within ±0.5 LSB | -0.404 LSB | slow_cold, 85 C |
+| pd_clamp, OUT against VREFL before release (own row) | at most 0.5 LSB | 0.040 LSB | fast_hot |
 
-The core's own configuration, `signoff/feltap_core.toml`, signs off its layout: zero DRC errors, an LVS match, and the largest switch on-resistance at code 63 at 1.80 kohm (slow_cold) against its own limit of 3 kohm, from the extracted netlist. `doc/datasheet.md` has the ports, the figures by corner, the model and its long records, the trim procedure, the main curves and the layout, and `doc/design_review.rst` the design-review runs. The model's figures are marked as such there.
+Each drawn block and the macro has a configuration of its own, with zero DRC errors in the kit's deck, an LVS match and one row on its extracted netlist:
 
-Both configurations also apply planted faults, each a patch on a copy, and every one was caught in the same run:
+| configuration | row | limit | worst figure |
+|---|---|---|---|
+| `signoff/feltap_string.toml` | largest tap error against the end-point line, 10 samples a corner | at most 0.25 LSB | 0.044 LSB (slow_cold) |
+| `signoff/feltap_core.toml` | largest switch on-resistance at code 63 | at most 3 kohm | 1.80 kohm (slow_cold) |
+| `signoff/feltap_amp.toml` | buffer alone, loop phase margin into 1 pF, bias from a bench diode | at least 55 deg | 68.9 deg (fast_hot) |
+| `signoff/feltap_trim.toml` | largest word-step error, 10 samples a corner | at most 0.67 units | 0.47 units (slow_cold) |
+| `signoff/feltap_bias.toml` | start-up hold, PD's fall to the clamp's release | 200 to 850 ns | 351.7 to 400.3 ns |
+| `signoff/feltap_macro.toml` | worst transition of the settle bench on the extracted whole macro | at most 300 ns | 70.1 ns (slow_cold) |
+
+The macro's configuration also checks `lef/feltap.lef` against the drawing and holds it equal to the one the assembly script has just written. The macro is 201.5 x 234.0 um. `make antenna` runs the kit's antenna deck on it as our own check, since signoff does not check antennas: no error as drawn, and none with a 500 um Metal2 stub on each of the 12 inputs. Our rule script reads 16.5 um from the farthest N+ to a substrate tie (LU.b, limit 20 um). `doc/datasheet.md` has the ports and pins, the figures by corner, the model and its long records, the trim procedure, the main curves and the layout, and `doc/design_review.rst` the design-review runs. The model's figures are marked as such there.
+
+The configurations also apply planted faults, each a patch on a copy, and every one was caught in the same run:
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/miller_on_diode.patch` | Miller capacitor and nulling resistor tied to the mirror diode instead of the first-stage output | phase_margin |
-| `tests/faults/clamp_gate_low.patch` | power-down clamp gate tied to VSS | pd_clamp |
-| `tests/faults/string_unit_long.patch` | string unit 3 drawn at 7.2 um, two units long | inl. The model moves with it: on a patched copy at typical without mismatch (outside CI) the model bench read 0.865 LSB of INL on the transistors and 0.867 LSB in the model, whose unit errors then have a sigma of 11 % |
+| `tests/faults/miller_on_diode.patch` | in the buffer's drawing, the nulling resistor's end jogged onto the mirror diode LB instead of LA | phase_margin: 8.6, 14.3 and 0.05 deg at typical, slow_cold and fast_hot |
+| `tests/faults/clamp_gate_low.patch` | in the bias's drawing, the clamp's gate strapped to VSS instead of HOLD | pd_clamp: 21 to 38 LSB |
+| `tests/faults/string_unit_long.patch` | in the string's drawing, unit 3 drawn 7.2 um long, two units | inl: 0.846 to 0.873 LSB. The model moves with it: on a patched copy at typical without mismatch (outside CI) the model bench read 0.865 LSB of INL on the transistors and 0.867 LSB in the model, whose unit errors then have a sigma of 11 % |
 | `tests/faults/core_gate_swapped.patch` | switch 5 of level 3 in the drawn core strapped to DB2 instead of DT2 | lvs of `feltap_core` |
 
 ## Ports
 
-The ports and operating conditions are in `doc/datasheet.md`. In short: VDD and VSS, the string ends VREFH and VREFL, the 10 uA reference IBIAS, the code D[5:0], the trim word TRIM[4:0], PD (active high) and OUT into 1 pF.
+The ports, the pins of the LEF and the operating conditions are in `doc/datasheet.md`. In short: VDD and VSS, the string ends VREFH and VREFL, the 10 uA reference IBIAS, the code D5 to D0, the trim word TRIM4 to TRIM0, PD (active high) and OUT into 1 pF. The LEF, the GDS labels and `ip/feltap.v` all name the bus bits as separate pins (D0, TRIM0), as the SPICE netlist does.
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS today. The two rows left in `signoff/pending` are gaps of the kit's DRC deck, for which our own rule script stands in.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, and one is the 7-bit mode, which is not built yet.
 
 | command | what it does |
 |---|---|
-| `make` | types out the regular netlists, draws the core and runs the whole DAC at typical (the staircase), printing its figures |
-| `make layout` | draws the core into `build/gds/feltap_core.gds` |
-| `make rules` | measures LU.b and the wide-line space rules on the drawn core with our own script |
-| `make check` | draws the core, runs the rule script, the Python tests and `signoff run` on each configuration in `signoff/` |
+| `make` | types out the regular netlists, draws every block and the macro and runs the whole DAC at typical (the staircase), printing its figures |
+| `make layout` | draws the five blocks into `build/gds/` and assembles the macro into `build/gds/feltap.gds` and `build/lef/feltap.lef` |
+| `make lef` | copies the LEF just written to `lef/feltap.lef`, after a change of the drawing (the macro's configuration fails while the two differ) |
+| `make rules` | measures LU.b and the wide-line space rules on every block and on the macro with our own script |
+| `make antenna` | the kit's antenna deck on the macro, as drawn and with a 500 um Metal2 stub on every input |
+| `make check` | draws everything, runs the rule script, the antenna check, the Python tests and `signoff run` on every configuration in `signoff/`, side by side |
 | `make dr2`, `make dr4`, `make dr6` | the design-review runs (switch on-resistance, pair headroom, power-down current by branch), outside CI |
-| `make transitions` | settling of all 4032 ordered code transitions at slow_cold, eight chunks side by side, outside CI (about 7 min) |
+| `make transitions` | settling of all 4032 ordered code transitions at slow_cold, eight chunks side by side, outside CI |
 | `make crossings` | each block's shortest bench and the settle bench at the three corner crossings, outside CI |
-| `make records` | the model's long records: 10,000 model parts a corner trimmed by `feltap/trim.py`, the model's ranking of every transition, and its noise spectrum, outside CI (about 12 min) |
-| `make plots` | the trim-word sweep and the datasheet curves from the last `make check` (needs matplotlib) |
+| `make records` | the model's long records: 10,000 model parts a corner trimmed by `feltap/trim.py`, the model bench with the transistor settle block (`model_settling`), the model's ranking of every transition, and its noise spectrum, outside CI |
+| `make plots` | the trim-word sweep, the datasheet curves from the last `make check` and the layout pictures (needs matplotlib) |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone with an empty HOME took 704 s of wall time on this machine's 8 cores (64 min of CPU time), with the extracted core in every bench. The model bench, one ngspice session of about a minute for each of its 30 samples, takes the largest share.
+A whole `.ci/run` on a clean clone with an empty HOME took {WALL} s of wall time on this machine's 8 cores ({REV_CI}). The whole DAC's configuration takes nearly all of it. Its model bench (30 samples of about two minutes each) and its inl bench with the planted string fault (30 samples each of 64 operating points) take the largest shares, because Magic extracts every finger of the bias's reference and of the buffer as a device of its own (`doc/notes.md`).
 
 The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used by CI).
 
@@ -74,18 +87,21 @@ The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used
 
 | path | contents |
 |---|---|
-| `ip/` | one SPICE subcircuit per block and the top level `feltap.sp`; `generate.py` types out the string and the core |
-| `ip/layout/` | the layout script of the core |
+| `ip/` | one SPICE subcircuit per block, the top level `feltap.sp` and the Verilog port view `feltap.v`; `generate.py` types out the string and the core |
+| `ip/layout/` | one layout script per block and the assembly script of the macro, `feltap.py` |
+| `lef/` | the macro's LEF, written by `ip/layout/feltap.py` |
 | `bench/` | ngspice testbenches, the shared fixture, the command benches `trim.py`, `model.py` and `dr6_branch.py` with their shared ngspice session (`session.py`), the records script `records.py`, and the configurations of the all-transitions run and the crossings; `sequences.py` types out the settle and all-transitions decks |
-| `feltap/` | measurement code (`measure.py`), the production trim procedure (`trim.py`), the error, settling and noise model (`model.py`) and the layout rule script (`rules.py`) |
+| `feltap/` | measurement code (`measure.py`), the production trim procedure (`trim.py`), the error, settling and noise model (`model.py`), the layout rule script (`rules.py`) and the antenna check (`antenna.py`) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `doc/` | datasheet, model records, design review, design notes, and `plots.py`, which makes the datasheet's curves |
+| `signoff/` | the sign-off configurations of the whole DAC, of each drawn block and of the macro, the locked limits and the pending list |
+| `doc/` | datasheet, model records, design review, design notes, and `plots.py`, which makes the datasheet's curves and pictures |
 
 ## Open items
 
-`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other.
+`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet.
 
-The model's settling is a ranking tool and no row depends on it. It reads the mid-scale carries up to 6 ns short of the transistors and the mid-scale steps up from code 0 at fast_hot 11 to 14 ns short (`doc/datasheet.md`).
+Released from power-down to code 0, OUT rises 3.0 to 5.2 LSB above its final value (wakeup bench, the three corners). No row limits it, and the wider clamps and softer releases tried did not bring it under 2 LSB (`doc/notes.md`).
+
+The model's settling is a ranking tool and no row depends on it. It reads the mid-scale carries up to 6 ns short of the transistors and the mid-scale steps up from code 0 at fast_hot 11 to 14 ns short (`doc/datasheet.md`, figures from the revision with only the core drawn).
 
 The unit test in which a model of another transistor sample must fail the 0.2 LSB agreement is a listed miss (a strict xfail in `tests/test_model.py`). The drawn units match to about 0.55 %, so two samples differ by far less than 0.2 LSB.

@@ -2,7 +2,7 @@
 
 feltap converts a 6-bit code into a voltage between VREFL and VREFH for the slicer threshold of a burst-mode optical receiver. The code pins drive the switch tree directly, so a new code reaches OUT with no clock. In power-down the buffer and its bias are off, the IBIAS input draws no current, and OUT is clamped to VREFL, so the next burst starts from a known level.
 
-Each figure says where it comes from. "Extracted core" means a simulation of the drawn and extracted switch-tree core (capacitance extracted by Magic) together with the schematics of the string, buffer, trim and bias, which carry junction areas and estimated wire loads. Every bench simulates the macro this way, so no figure comes from the schematic core alone. "Model" means the Python model of `feltap/model.py`, fitted in the same run. The figures by corner are from the signoff run of `signoff/feltap.toml` named in the README, and the others name their own run.
+Each figure says where it comes from. "Extracted" means a simulation of the drawn and extracted blocks (capacitance extracted by Magic): every bench of the signoff runs simulates the string, the core, the buffer, the trim and the bias that way, and the macro's own configuration simulates the extracted whole macro. "Model" means the Python model of `feltap/model.py`, fitted in the same run. The figures by corner are from the signoff runs made by `.ci/run` on a clean clone of a49a88e. The all-transitions table, the trim sweep, the model's long records and the corner crossings were made on the revision with only the core drawn (the other blocks as schematics with estimated wire loads) and were not run again. Each of those sections says so.
 
 ## Ports
 
@@ -11,10 +11,28 @@ Each figure says where it comes from. "Extracted core" means a simulation of the
 | VDD, VSS | supply | 1.08 to 1.32 V, ground (also the substrate and the rppd body) |
 | VREFH, VREFL | in | string ends, 0.40 V and 0.10 V |
 | IBIAS | in | 10 uA reference current sunk by the macro while active, none in power-down |
-| D[5:0] | in | code, straight binary, CMOS levels |
-| TRIM[4:0] | in | offset trim word, 0 to 31, 16 is mid-scale |
+| D5 to D0 | in | code, straight binary, CMOS levels |
+| TRIM4 to TRIM0 | in | offset trim word, 0 to 31, 16 is mid-scale |
 | PD | in | power-down, active high |
 | OUT | out | 0.100 to 0.395 V into 1 pF, pulled to VREFL in power-down |
+
+## Pins
+
+The macro is 201.53 x 234.00 um. `lef/feltap.lef` gives every pin as a 0.3 um wide strip, 2 um long, that crosses the band outside the supply rings from the macro's edge. VDD and VSS are the two Metal5 rings (VDD outside, 3 um wide each), each with a 2 um wide tab to the left edge (VDD at y = 118.5 um, VSS at y = 128.5 um). Everything inside the band is an obstruction on Metal1 to TopMetal1. The antenna figures are the gate and diffusion area on each pin's net, taken from the drawing by the assembly script. Every D, TRIM and PD input has a P+ in NWell antenna diode (0.78 x 0.78 um) beside it.
+
+| pin | layer | edge | gate area (um²) | diffusion area (um²) |
+|---|---|---|---|---|
+| D0 to D5 | Metal2 | bottom, x = 20.54 to 50.54 um, 6 um apart | 0.234 | 0.608 |
+| VREFL | Metal3 | bottom, x = 15.00 um | | 1.360 |
+| VREFH | Metal3 | top, x = 15.00 um | | |
+| TRIM0 to TRIM4 | Metal4 | top, x = 60.44, 64.44, 75.44, 79.44, 90.44 um | 0.182 | 0.608 |
+| IBIAS | Metal4 | top, x = 129.45 um | | 1.360 |
+| PD | Metal4 | top, x = 137.90 um | 0.325 | 0.608 |
+| OUT | Metal4 | right, y = 134.38 um | 40.0 | 31.08 |
+| VDD | Metal5 | ring, tab on the left | | |
+| VSS | Metal5, tab on Metal4 | ring, tab on the left | | |
+
+`ip/feltap.v` is the Verilog port view of the macro, a black box with the same pin names.
 
 ## Operating conditions
 
@@ -32,38 +50,42 @@ Each figure says where it comes from. "Extracted core" means a simulation of the
 
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Mismatch rows give the range over 10 samples, and the trim rows the range over -40, 27 and 85 C as well.
 
-All figures in this table are from the extracted core except the model rows.
+All figures in this table are extracted except the model rows.
 
 | figure | typical | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
 | staircase error, trim word 16 (LSB) | 0.253 | 0.237 | 0.268 | 2 |
-| INL, end-point fit (LSB) | 0.062 | 0.062 | 0.055 | 0.5 |
-| zero-code error before trim (mV) | -1.87 to 2.52 | -1.77 to 2.64 | -1.98 to 2.42 | ±20 |
-| zero-code error after trim (mV) | -0.82 to 0.71 | -0.80 to 0.91 | -0.97 to 0.55 | ±4 |
-| full-scale error after trim (LSB) | -0.39 to -0.05 | -0.38 to 0.01 | -0.40 to -0.07 | ±0.5 |
-| worst settling to 0.5 LSB (ns) | 63.4 | 70.1 | 60.7 | 300 |
-| wake-up to 0.5 LSB (ns) | 366.0 | 385.1 | 351.3 | 1000 |
-| overshoot of OUT on release to code 63 (LSB) | 0.07 | 0.02 | 0.65 | |
-| phase margin, worst of codes 0, 32, 63 at words 0, 16, 31 (deg) | 73.1 | 77.9 | 67.6 | 55 |
-| OUT - VREFL just before PD release (LSB) | 0.001 | 0.0001 | 0.039 | 0.5 |
+| INL, end-point fit (LSB) | 0.068 | 0.066 | 0.085 | 0.5 |
+| zero-code error before trim (mV) | -0.34 to 2.34 | -0.26 to 2.45 | -0.43 to 2.26 | ±20 |
+| zero-code error after trim (mV) | -0.45 to 0.76 | -0.91 to 0.86 | -0.43 to 0.63 | ±4 |
+| full-scale error after trim (LSB) | -0.31 to 0.00 | -0.40 to 0.03 | -0.33 to -0.02 | ±0.5 |
+| worst settling to 0.5 LSB (ns) | 63.4 | 70.1 | 61.3 | 300 |
+| worst settling, extracted whole macro (ns) | 63.3 | 70.1 | 62.2 | 300 |
+| wake-up to 0.5 LSB, worst of six releases (ns) | 439.8 | 470.8 | 414.3 | 1000 |
+| overshoot of OUT on release to code 63 (LSB) | 0.09 | 0.03 | 0.88 | |
+| overshoot of OUT on release to code 0 (LSB) | 3.03 | 3.78 | 5.18 | |
+| phase margin, worst of codes 0, 32, 63 at words 0, 16, 31 (deg) | 71.7 | 76.6 | 66.1 | 55 |
+| OUT - VREFL just before PD release (LSB) | 0.001 | 0.0002 | 0.040 | 0.5 |
 | active power (uW) | 90.4 | | 103.6 | 150 at typical |
 | power-down current (uA) | 0.007 | | 0.134 | 1 at fast_hot |
-| VREFH current, active and power-down (uA) | 9.36 | 8.61 | 10.24 | |
-| output noise, 1 kHz to 10 MHz (uV rms) | 89.8 | | | 300 |
-| model INL less transistor INL, largest over codes (LSB), model | 0.0050 | 0.0020 | 0.0095 | 0.2 |
-| output noise, 1 kHz to 10 MHz (uV rms), model | 87.4 to 88.4 | 74.3 to 75.1 | 99.2 to 100.5 | |
-| worst settling of the settle bench's transitions at word 16 (ns), model | 55.7 to 59.4 | 61.1 to 66.1 | 50.5 to 53.3 | |
-| the same on transistors in the model bench (ns) | 50.4 to 54.1 | 55.7 to 60.1 | 48.8 to 54.1 | |
+| VREFH current, active and power-down (uA) | 9.36 | 8.56 to 8.58 | 10.24 | |
+| output noise, 1 kHz to 10 MHz (uV rms) | 90.2 | | | 300 |
+| model INL less transistor INL, largest over codes (LSB), model | 0.0050 | 0.0025 | 0.0131 | 0.2 |
+| output noise, 1 kHz to 10 MHz (uV rms), model | 87.7 to 88.4 | 74.4 to 75.1 | 99.7 to 100.6 | |
+| the same from .noise in the model bench (uV rms) | 89.9 to 90.6 | 76.4 to 77.0 | 102.3 to 103.1 | |
+| worst settling of the settle bench's transitions at word 16 (ns), model | 55.7 to 61.9 | 61.5 to 69.8 | 50.6 to 54.9 | |
 
-Active power counts VDD x (I(VDD) + I(IBIAS)), because a system draws the reference from the same rail. At fast_hot the VDD pin carries 0.134 uA in power-down. `make dr6` prints that current device by device: 97.7 nA in the code drivers and the pass-switch gates they hold high (about half of it gate tunnelling, 0.83 nA a gate), 15.8 nA in the buffer, 15.3 nA in the bias and 5.7 nA in the trim.
+The VREFH current at slow_cold is from the string's own configuration (10 samples), which the power bench does not run at that corner. The wake-up row takes the worst of all six releases of the wakeup bench. The release to code 63 at word 0 is the slowest at typical and slow_cold (after a long sleep, 439.8 and 470.8 ns), and at word 16 at fast_hot (414.3 ns). The releases to codes 0 and 32 take 379 to 435 ns.
+
+Active power counts VDD x (I(VDD) + I(IBIAS)), because a system draws the reference from the same rail. At fast_hot the VDD pin carries 0.134 uA in power-down. `make dr6` printed that current device by device on the revision with only the core drawn, where the pin also read 0.134 uA: 97.7 nA in the code drivers and the pass-switch gates they hold high (about half of it gate tunnelling, 0.83 nA a gate), 15.8 nA in the buffer, 15.3 nA in the bias and 5.7 nA in the trim.
 
 ## Reference currents
 
-IBIAS is sunk only while the macro is active. The string stays connected to VREFH and VREFL in power-down, so that wake-up needs no string settling, and a system designer must budget its current in both states: 9.36 uA at typical, 8.61 uA at slow_cold and 10.24 uA at fast_hot (power bench, the same within 1 nA in both windows).
+IBIAS is sunk only while the macro is active. The string stays connected to VREFH and VREFL in power-down, so that wake-up needs no string settling, and a system designer must budget its current in both states: 9.36 uA at typical and 10.24 uA at fast_hot (power bench, the same within 1 nA in both windows), and 8.56 to 8.58 uA at slow_cold (the string's own bench, 10 samples).
 
 ## Settling
 
-The worst transitions are the full-scale steps and those next to them, where the buffer slews for most of the 0.3 V. `make transitions` runs every one of the 4032 ordered code transitions at slow_cold, word 16, with the extracted core, at 250 ns a code. Its ten slowest were:
+The worst transitions are the full-scale steps and those next to them, where the buffer slews for most of the 0.3 V. `make transitions` runs every one of the 4032 ordered code transitions at slow_cold, word 16, at 250 ns a code. Its last run was on the revision with only the core drawn, and its ten slowest were:
 
 | from | to | settling (ns) |
 |---|---|---|
@@ -78,11 +100,11 @@ The worst transitions are the full-scale steps and those next to them, where the
 | 2 | 62 | 54.5 |
 | 63 | 1 | 54.4 |
 
-The settle bench of the signoff run holds the first five of these, together with 31 to 32, 32 to 31, 0 to 31, 31 to 0, 0 to 32 and 63 to 32 (where every tree node holds the charge of the far end of its subtree), at trim words 0, 16 and 31. Word 0 is the slowest, because the trim sinks then draw the most from the tail that slews the Miller capacitor.
+The settle bench of the signoff run holds the first five of these (at word 0 they read 63.3 to 70.1 ns at slow_cold on the extracted whole macro), together with 31 to 32, 32 to 31, 0 to 31, 31 to 0, 0 to 32 and 63 to 32 (where every tree node holds the charge of the far end of its subtree), at trim words 0, 16 and 31. Word 0 is the slowest, because the trim sinks then draw the most from the tail that slews the Miller capacitor.
 
 ![Settling of the full-scale steps at word 16](settling.png)
 
-The map shows every transition of `make transitions`. The full-scale corners are the slowest, and the small steps across a carry of a high bit take 30 to 40 ns, because every node of the tree changes tap there and the string has to recharge them.
+The map shows every transition of that run of `make transitions`. The full-scale corners are the slowest, and the small steps across a carry of a high bit take 30 to 40 ns, because every node of the tree changes tap there and the string has to recharge them.
 
 ![Settling of every ordered transition at slow_cold, word 16](transitions.png)
 
@@ -92,13 +114,15 @@ The map shows every transition of `make transitions`. The full-scale corners are
 
 ## Power-down and wake-up
 
-OUT falls to VREFL within a few ns of PD going high, because the clamp is a low-resistance NMOS switch to VREFL. On release BN and BP recharge first. The macro then holds OUT on VREFL for about 300 to 330 ns more, with the buffer's mirror tied, so that its first stage brings the second stage's gate to bias before OUT is let go. OUT then settles with at most 0.65 LSB of overshoot, the same after a long sleep as after 2 us of power-down. Released to code 0, OUT first sits up to about 20 mV above VREFL during the hold, so it can rise 2 to 8 LSB above its word-0 value at slow_cold (a run outside the bench, `doc/notes.md`).
+OUT falls to VREFL within a few ns of PD going high, because the clamp is a low-resistance NMOS switch to VREFL. On release BN and BP recharge first. The macro then holds OUT on VREFL for about 350 to 400 ns more (the bias's own row reads 351.7 ns at fast_hot and 400.3 ns at slow_cold), with the buffer's mirror tied, so that its first stage brings the second stage's gate to bias before OUT is let go. Released to code 63, OUT then settles with at most 0.88 LSB of overshoot (fast_hot, word 31), the same after a long sleep as after 2 us of power-down. On the release edge itself OUT moves by up to -11 and +25 mV for a few ns while the clamp still holds it (fast_hot).
+
+Released to code 0, OUT rises 3.0, 3.8 and 5.2 LSB above its final value at typical, slow_cold and fast_hot (word 16). The second stage's source turns on before the first stage has brought up the output stage's gate and pushes its current through the clamp, and at the end of the hold the gate must still step up to hold the output stage at 0.1 V of drain, which OUT sees through the Miller capacitor. Wider clamps and softer releases did not bring it under 2 LSB (`doc/notes.md`). Released to code 32 it is at most 1.2 LSB.
 
 ![Power-down from code 63 and release at trim word 0](wakeup.png)
 
 ## Trim
 
-Raising the trim word by one raises OUT by 1.26 mV at typical, so the 32 words span about -20 to +20 mV. The trim bench reads that step as code 0 at word 17 less word 16 on every part of the signoff run. At 27 C and 1.2 V it is 1.22 to 1.28 mV at typical, 1.25 to 1.31 mV at slow_cold and 1.19 to 1.25 mV at fast_hot. It grows with temperature, because the unit current over the pair's gm does (1.01 to 1.07 mV at -40 C and 1.40 to 1.46 mV at 85 C at typical). The production test reads codes 0 and 63 at 27 C and 1.2 V with the trim pins at word 16 and writes a tester file:
+Raising the trim word by one raises OUT by 1.26 mV at typical, so the 32 words span about -20 to +20 mV. The trim bench reads that step as code 0 at word 17 less word 16 on every part of the signoff run. At 27 C and 1.2 V it is 1.20 to 1.32 mV at typical, 1.23 to 1.35 mV at slow_cold and 1.17 to 1.29 mV at fast_hot. It grows with temperature, because the unit current over the pair's gm does (0.99 to 1.11 mV at -40 C and 1.38 to 1.49 mV at 85 C at typical). The production test reads codes 0 and 63 at 27 C and 1.2 V with the trim pins at word 16 and writes a tester file:
 
 ```
 # feltap tester readings
@@ -124,7 +148,7 @@ code_63_v = 0.39711
 
 The file must end with a newline, and lines starting with `#` are comments. The trim bench of the signoff run writes such a file for every sample from the transistors, trims it with `feltap/trim.py` and reads the part again at the corner's supply and temperature.
 
-The trim span was read on the `trim_sweep` bench (`make plots`, no mismatch, extracted core, code 0 at every word). One word moves the zero-code output by 1.27 mV at typical, 1.11 mV at slow_cold and 1.40 mV at fast_hot, and the 31 steps span 39.5, 34.4 and 43.2 mV. A zero-code error of ±17 mV can therefore be trimmed at every corner.
+The trim span was read on the `trim_sweep` bench (`make plots`, no mismatch, code 0 at every word), on the revision with only the core drawn. One word moves the zero-code output by 1.27 mV at typical, 1.11 mV at slow_cold and 1.40 mV at fast_hot, and the 31 steps span 39.5, 34.4 and 43.2 mV. A zero-code error of ±17 mV can therefore be trimmed at every corner.
 
 ![Zero-code error against trim word](trim_sweep.png)
 
@@ -132,17 +156,17 @@ The trim span was read on the `trim_sweep` bench (`make plots`, no mismatch, ext
 
 `feltap/model.py` holds the DAC's errors and noise in a few equations, so that records too long for transistors can be run on it. The string has 64 units R_k = R_u (1 + g x_k + e_k), with a linear gradient g along the string and a unit error e_k. The buffer adds its offset, the trim step per word and an input-range error r(VIN), a cubic in VIN for the finite gain and common-mode error, so OUT = VIN + offset + (word - 16) step + r(VIN) - r(VREFL). For settling, the string and the whole tree are one RC network (126 nodes) with each level's on-resistance at the tap it carries, the extracted wiring capacitance and the switches' own capacitance. Each code change starts from the voltages the previous code left on every node, and each level's two gate lines move at their own delay and hand over their switches' charge during their edge. TOUT then drives the buffer, one pole with slew limits. Noise is 4kT of the tap's source resistance and the path's switches, plus the buffer's input noise, through the buffer's closed-loop gain.
 
-The model bench (`bench/model.py`) fits the model in one ngspice session per mismatch sample. It reads the whole circuit's taps and OUT at every code, so the model's string is the same draw as the circuit it is compared with. Block simulations in the same session give the rest: a DC sweep, AC, .noise and a step of the buffer alone, and the core alone on an ideal tap ladder for the on-resistance, the switch capacitance and charge, and the gate lines' delays and edges. The model's INL then differs from the transistors' by at most 0.0095 LSB over the 30 samples of the signoff run.
+The model bench (`bench/model.py`) fits the model in one ngspice session per mismatch sample. It reads the whole circuit's taps and OUT at every code, so the model's string is the same draw as the circuit it is compared with. Block simulations in the same session give the rest: a DC sweep, AC, .noise and a step of the buffer alone, and the core alone on an ideal tap ladder for the on-resistance, the switch capacitance and charge, and the gate lines' delays and edges. The model's INL then differs from the transistors' by at most 0.0131 LSB over the 30 samples of the signoff run.
 
 | parameter (model bench, 10 samples) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| unit error sigma (%) | 0.50 to 0.67 | 0.49 to 0.66 | 0.51 to 0.69 |
-| gradient g (%) | -0.11 to 0.63 | -0.07 to 0.66 | -0.58 to 0.15 |
-| trim step, word 17 less word 16 at code 0 (mV) | 1.22 to 1.28 | 1.05 to 1.11 | 1.34 to 1.40 |
-| input-range error, VREFH less VREFL (mV) | -0.64 to -0.55 | -0.49 to -0.35 | -0.91 to -0.85 |
-| buffer bandwidth (MHz) | 19.5 to 21.1 | 18.5 to 20.2 | 21.7 to 23.2 |
-| slew rise, fall (V/us) | 7.5 to 8.5, 7.4 to 7.8 | 6.5 to 7.5, 6.3 to 6.8 | 8.5 to 9.3, 8.3 to 8.8 |
-| buffer input capacitance (fF) | 18.7 to 18.8 | 19.1 to 19.2 | 18.7 |
+| unit error sigma (%) | 0.50 to 0.67 | 0.49 to 0.66 | 0.52 to 0.67 |
+| gradient g (%) | -0.40 to 0.53 | -0.36 to 0.57 | -0.87 to 0.06 |
+| trim step, word 17 less word 16 at code 0 (mV) | 1.20 to 1.32 | 1.03 to 1.16 | 1.33 to 1.43 |
+| input-range error, VREFH less VREFL (mV) | -0.65 to -0.49 | -0.50 to -0.22 | -0.92 to -0.84 |
+| buffer bandwidth (MHz) | 19.1 to 21.4 | 17.8 to 20.5 | 21.2 to 23.3 |
+| slew rise, fall (V/us) | 7.1 to 8.4, 7.4 to 7.8 | 6.1 to 7.4, 6.4 to 6.7 | 8.0 to 9.3, 8.3 to 8.7 |
+| buffer input capacitance (fF) | 21.2 to 21.3 | 21.6 to 21.8 | 21.1 to 21.2 |
 | largest switch on-resistance (kohm) | 1.08 to 1.11 | 1.79 to 1.91 | 0.94 to 0.95 |
 | switch charge as its gate rises (fC) | 5.7 to 5.9 | 4.3 to 4.4 | 7.3 to 7.5 |
 | slowest gate line delay (ns) | 2.3 to 2.4 | 3.2 to 3.4 | 1.8 to 1.9 |
@@ -150,13 +174,13 @@ The model bench (`bench/model.py`) fits the model in one ngspice session per mis
 
 ![INL of the transistors and the model](inl.png)
 
-The model bench also runs the settle bench's transitions at word 16 on the transistors, so both sides of each transition come from the same sample. The model's worst transition is within about 10 % of the transistors' worst at every corner. Single transitions differ by up to about 15 ns. The largest gaps are 63 to 0 at typical, which some samples settle in 41 ns against the model's 56 ns, and the mid-scale steps up from code 0 at fast_hot, which the transistors settle in about 45 ns and the model in 32 to 36 ns. The cause of the second has not been looked into. Across the mid-scale carry the model gives 31 to 32 within 4.5 ns of the transistors and 32 to 31 3 to 6 ns short (30.9 to 33.6 ns against 36.9 to 37.8 ns at slow_cold). Its noise is within 3 % of .noise, a little low above 1 MHz.
+The bench `model_settling`, which `make records` runs, is the model bench with the settle bench's transitions at word 16 also run on the transistors, so both sides of each transition come from the same sample. Its last run was on the revision with only the core drawn. The model's worst transition was then within about 10 % of the transistors' worst at every corner, and single transitions differed by up to about 15 ns. The largest gaps were 63 to 0 at typical, which some samples settled in 41 ns against the model's 56 ns, and the mid-scale steps up from code 0 at fast_hot, which the transistors settled in about 45 ns and the model in 32 to 36 ns. The cause of the second has not been looked into. Across the mid-scale carry the model gave 31 to 32 within 4.5 ns of the transistors and 32 to 31 3 to 6 ns short (30.9 to 33.6 ns against 36.9 to 37.8 ns at slow_cold). In the signoff run with every block extracted the model's worst transition reads 55.7 to 61.9, 61.5 to 69.8 and 50.6 to 54.9 ns at typical, slow_cold and fast_hot, against 63.4, 70.1 and 61.3 ns for the settle bench's transistors at all three trim words. Its noise is within 3 % of .noise (87.7 to 100.6 against 89.9 to 103.1 uV rms over the three corners), a little low above 1 MHz.
 
 ![Output noise at code 32, transistors and model](noise.png)
 
 ### Long records
 
-`make records` runs the model and trim benches at the three corners with 10 samples, fits a population to them and draws 10,000 model parts a corner (seeds 1001, 1002 and 1003). Each part's tester file at 27 C and 1.2 V is written by the model and trimmed by `feltap/trim.py`, and its zero-code error is then taken at -40, 27 and 85 C with the offset drift of the transistor trim bench. Yields are out of 10,000.
+`make records` runs the model bench (`model_settling`) and the trim bench at the three corners with 10 samples, fits a population to them and draws 10,000 model parts a corner (seeds 1001, 1002 and 1003). The figures below are from its last run, on the revision with only the core drawn. Each part's tester file at 27 C and 1.2 V is written by the model and trimmed by `feltap/trim.py`, and its zero-code error is then taken at -40, 27 and 85 C with the offset drift of the transistor trim bench. Yields are out of 10,000.
 
 | record | typical | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
@@ -174,8 +198,20 @@ The model's settling ranks the 4032 transitions at slow_cold with a rank correla
 
 ## Layout
 
-The switch-tree core (`feltap_core`) is drawn by `ip/layout/feltap_core.py`. Its outline is 37.0 x 198.6 um (7445 um² by signoff's count of the drawn shapes). The 64 taps enter on Metal3 at the left edge in string order at a 3 um pitch, so a drawn string can abut them. The six levels stand in columns 6 um apart, each switch midway between the two it joins, so every path from a tap to TOUT has the same devices and wiring. Each level's true and complement gate lines run the full height of its column on Metal2 from the drivers at the bottom. TOUT leaves on Metal3 at the right edge and the code pins on Metal2 at the bottom. Substrate tie strips run beside columns 1, 3 and 5 and under the drivers.
+Each block is drawn by a short klayout.db script in `ip/layout/` that places the kit's PCells one at a time, and each has its own configuration with zero DRC errors in the kit's deck and an LVS match (signoff runs of a49a88e). The areas are signoff's count of the drawn shapes, and LU.b is our own rule script's farthest N+ from a substrate tie, against 20 um.
 
-The signoff run of `signoff/feltap_core.toml` gives zero DRC errors, an LVS match, 479 fF of extracted wiring capacitance and a largest switch on-resistance of 1.80 kohm at slow_cold (1.08 kohm at typical, 0.94 kohm at fast_hot) against 3 kohm. Our own rule script (`python3 -m feltap.rules`) reads 3.58 um from the farthest N+ to a substrate tie against 20 um (LU.b). The core has two Metal1 lines wider than 0.3 um (the rails) with no line facing them within the search distance, and no wide line on Metal2 to Metal5 or TopMetal2.
+| block | outline (um) | drawn as | LU.b (um) |
+|---|---|---|---|
+| feltap_string | 7.5 x 201.0 | 64 rppd units of 2 x 3.6 um along x in one column at the core's 3 um tap pitch, current left to right, a dummy at each end, Metal1 links and a Metal3 sense line per tap that ends on the right edge, ptap strips on three sides | no N+ |
+| feltap_core | 37.0 x 198.6 | the six tree levels in columns 6 um apart, each switch midway between the two it joins, gate lines on Metal2, the drivers at the bottom | 3.6 |
+| feltap_amp | 66.2 x 28.5 | input pair as 16 fingers of 5 um, two at a time in ABBAABBA order, with a dummy at each end in its own well, mirror load interdigitated with dummies, second stage, the MIM Miller capacitor with its Metal5 bottom plate on OUT and the nulling rppd beside it | 4.8 |
+| feltap_trim | 62.0 x 25.8 | the 31 units in a 4 x 8 common-centroid array with a dummy row above and below, group 4 as a checkerboard and the other groups in point-symmetric pairs, steering switches and inverters beneath | 6.8 |
+| feltap_bias | 61.8 x 117.4 | the reference and the BP leg as two columns each of 67 trim-unit fingers, on the side that faces the trim array, then the power-down switches, the hold timer with its MIM and the clamp by the OUT pad | 16.5 |
+
+`ip/layout/feltap.py` assembles the macro. The string abuts the core, so each tap line runs on into the core's. The buffer sits right of the core with its input level with TOUT, which crosses the 3 um gap on Metal3, clear of the gate lines. The trim sits above a 10 um channel and the bias, mirrored, below it beside the buffer, so every pad of the three blocks faces the channel. There each net has its own Metal5 track, reached by Metal4 risers from the pads, so two nets only ever cross on two layers. VREFL runs down the gap beside the core and under it to the string's foot. VSS and VDD form two 3 um Metal5 rings, and the pins cross a 2 um band outside them. The macro is 201.5 x 234.0 um (47,158 um²) with 3.07 pF of extracted wiring capacitance, and its own configuration gives zero DRC errors, an LVS match, a LEF that the lef check accepts and that equals the one just built, and a worst settling of 70.1 ns on the extracted whole macro. Our rule script reads 16.5 um for LU.b on the macro. The rings and the MIM plates are its wide lines, and the closest facing runs are 0.45 um on Metal5 and 0.42 um on Metal1, against 0.24 and 0.22 um.
+
+![The macro: string and core on the left, buffer, trim and bias on the right, within the supply rings](macro_layout.png)
+
+The core's own configuration also gives 479 fF of extracted wiring capacitance and a largest switch on-resistance of 1.80 kohm at slow_cold (1.08 kohm at typical, 0.94 kohm at fast_hot) against 3 kohm.
 
 ![The drawn core, taps on the left, drivers at the bottom](core_layout.png)
