@@ -26,16 +26,14 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # floorplan, um, with the core's lower left corner at the origin
 CORE_TAP0_Y = 8.0
 STRING_TAP0_Y = 4.5
-CHANNEL = 3.0
-RIGHT_X = 37.0 + CHANNEL
+CORE_GAP = 3.0
+RIGHT_X = 37.0 + CORE_GAP
 WIRE = 0.3
-SUPPLY_WIRE = 2.0
 
 # ring of VDD outside VSS on Metal5, with a clear band outside it where only the pins run
 RING_WIDTH = 3.0
 RING_SPACE = 1.0
 BAND = 2.0
-MARGIN = 3.0
 
 # code pins straight below the core's D lines, each with its antenna diode beside it
 DIODE = {"w": "0.78u", "l": "0.78u"}
@@ -263,7 +261,7 @@ def write_lef(macro, areas, obstructions):
 
 # channel between the buffer below and the trim and bias above: a Metal5 track a net,
 # reached by Metal4 risers from the pads, so that two nets only ever cross on two layers
-CHANNEL = ["VSS", "LA", "LB", "PD", "PDB", "BP", "OUT", "BN", "VREFL", "VDD"]
+TRACKS = ["VSS", "LA", "LB", "PD", "PDB", "BP", "OUT", "BN", "VREFL", "VDD"]
 SUPPLY_TRACK = 1.0
 TRACK_SPACE = 0.45
 CHANNEL_HEIGHT = 10.0
@@ -289,7 +287,7 @@ VSS_TAB_Y = 110.0
 
 def track_ys(bottom):
     ys, y = {}, bottom + 0.6
-    for net in CHANNEL:
+    for net in TRACKS:
         width = SUPPLY_TRACK if net in ("VDD", "VSS") else WIRE
         ys[net] = (y + width / 2, width)
         y += width + TRACK_SPACE
