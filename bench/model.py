@@ -56,7 +56,7 @@ def buffer_deck(header, netlist, vrefl, vrefh, solver):
         "xtrim trim4 trim3 trim2 trim1 trim0 la lb bn vdd 0 feltap_trim",
         "xbias ibias pd pdb bn bp out vrefl vdd 0 feltap_bias",
         "cload out 0 {cload}",
-        f"vin inp 0 dc {middle} ac 1 pwl(0 {vrefl} 1u {vrefl} 1.0005u {vrefh} 2u {vrefh} 2.0005u {vrefl})",
+        f"vin inp 0 dc {middle} ac 1 pwl(0 {vrefl} 0.3u {vrefl} 0.3005u {vrefh} 0.6u {vrefh} 0.6005u {vrefl})",
         *code_sources(0),
         *word_sources(WORD),
         "vpd pd_drive 0 0",
@@ -140,10 +140,10 @@ def buffer_block(session, decks, vrefl, vrefh):
     capacitance = float(np.interp(math.log(PROBE_FREQUENCY), np.log(frequency), np.abs(np.imag(current)))
                         / (2 * math.pi * PROBE_FREQUENCY))
 
-    session.command("tran 0.2n 3u")
+    session.command("tran 0.2n 0.9u")
     time, step = session.vector("time"), session.vector("v(out)")
-    slew_rise = edge_slew(time, step, 1e-6, 2e-6, vrefl, vrefh)
-    slew_fall = edge_slew(time, step, 2e-6, 3e-6, vrefh, vrefl)
+    slew_rise = edge_slew(time, step, 0.3e-6, 0.6e-6, vrefl, vrefh)
+    slew_fall = edge_slew(time, step, 0.6e-6, 0.9e-6, vrefh, vrefl)
 
     session.command(f"source {decks['buffer_noise']}")
     session.command(f"noise v(out) vin dec 20 {NOISE_START} {NOISE_STOP}")
