@@ -128,8 +128,8 @@ The design with the drawn core and the model was reviewed again before the other
      - Test or run
    * - DR8
      - A whole CI run took 1023 s with two configurations run one after another, and drawing the other blocks adds five more configurations and slower benches.
-     - ``make check`` starts the signoff run of every configuration side by side (the whole DAC with half as many jobs again as cores, each block and the macro on two) and fails if any fails. The model bench's transistor settle block moved to the bench ``model_settling``, which only ``make records`` runs. The operating-point and transient benches use the KLU solver (``doc/notes.md``). No row, corner, sample count or fault changed.
-     - The wall time that ``.ci/run`` prints: {WALL} s on this machine's 8 cores, with seven configurations, against 1800 s.
+     - ``make check`` starts the signoff run of every configuration side by side (the whole DAC with half as many jobs again as cores, each block and the macro on two) and fails if any fails. The model bench's transistor settle block moved to the bench ``model_settling``, which only ``make records`` runs. The operating-point and transient benches use the KLU solver (``doc/notes.md``), the whole DAC's run gets half as many jobs again as cores, and the model bench's buffer step waits 0.3 us a level instead of 1 us (the same slew to the last digit at slow_cold). No row, corner, sample count or fault changed.
+     - The wall time that ``.ci/run`` prints on a clean clone of 32c7613: 1854 s on this machine's 8 cores with seven configurations, against 1800 s, so this item is not met and stays in ``signoff/pending``. The whole DAC's signoff run takes 1239 s for its rows and 561 s for its faults, most of it in the model bench and in the inl bench's 30 samples under the string fault. The first run with every block extracted, before these changes, took 50 min on six cores.
    * - R4.2
      - Released from power-down to code 0 at slow_cold and word 16, OUT rose about 20 mV (4.3 LSB) above its final value during and after the start-up hold. No bench released to any code but 63.
      - The wakeup bench also releases to code 0 and to code 32 at word 16, and prints the largest rise of OUT over every release, taken above both its level at release and its final value. Wider clamps (4 and 8 um) and softer releases of the clamp and of the mirror tie were tried on the schematic and none brought it under 2 LSB, because most of it is LA's step at the end of the hold, which reaches OUT through the Miller capacitor. The cause and the trials are in ``doc/notes.md``, and the clamp stays at 2 um.

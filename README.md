@@ -62,7 +62,7 @@ The ports, the pins of the LEF and the operating conditions are in `doc/datashee
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, and one is the 7-bit mode, which is not built yet.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, one is the CI time, which is 54 s over its aim, and one is the 7-bit mode, which is not built yet.
 
 | command | what it does |
 |---|---|
@@ -79,7 +79,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots` | the trim-word sweep, the datasheet curves from the last `make check` and the layout pictures (needs matplotlib) |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone with an empty HOME took {WALL} s of wall time on this machine's 8 cores ({REV_CI}). The whole DAC's configuration takes nearly all of it. Its model bench (30 samples of about two minutes each) and its inl bench with the planted string fault (30 samples each of 64 operating points) take the largest shares, because Magic extracts every finger of the bias's reference and of the buffer as a device of its own (`doc/notes.md`).
+A whole `.ci/run` on a clean clone of 32c7613 with an empty HOME took 1854 s of wall time on this machine's 8 cores, every configuration ending in SIGNOFF PASS. That is 54 s over the 30 minutes that CI aims at, and the overrun is listed in `signoff/pending`. The whole DAC's configuration takes nearly all of it. Its model bench (30 samples of about two minutes each) and its inl bench with the planted string fault (30 samples each of 64 operating points) take the largest shares, because Magic extracts every finger of the bias's reference and of the buffer as a device of its own (`doc/notes.md`).
 
 The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used by CI).
 
@@ -98,7 +98,7 @@ The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used
 
 ## Open items
 
-`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet.
+`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet, and the CI time: 1854 s against 1800 s. The next saving would come from simulating the extracted blocks with their parallel fingers merged, which signoff allows through its `extracted` key on an extraction of our own that matches the schematic, and which was not tried.
 
 Released from power-down to code 0, OUT rises 3.0 to 5.2 LSB above its final value (wakeup bench, the three corners). No row limits it, and the wider clamps and softer releases tried did not bring it under 2 LSB (`doc/notes.md`).
 
