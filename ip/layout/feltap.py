@@ -321,13 +321,11 @@ def draw_rings(macro, inner):
 
 def to_ring(macro, rings, net, x, y, edge):
     """A Metal4 strap from x, y straight out to the ring of the net on the given side, up by Via4."""
-    ring = rings[net]
+    end = rings[net][edge]
     if edge in ("bottom", "top"):
-        end = ring[edge]
         macro.wire("Metal4", [(x, y), (x, end)])
         macro.via("Via4", x, end)
     else:
-        end = ring[edge]
         macro.wire("Metal4", [(x, y), (end, y)])
         macro.via("Via4", end, y)
 
