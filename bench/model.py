@@ -54,7 +54,7 @@ def buffer_deck(header, netlist, vrefl, vrefh, solver):
         f".include {ROOT}/bench/fixture.sp",
         "xamp inp out out la lb bp pd pdb vdd 0 feltap_amp",
         "xtrim trim4 trim3 trim2 trim1 trim0 la lb bn vdd 0 feltap_trim",
-        "xbias ibias pd pdb bn bp out vrefl vdd 0 feltap_bias",
+        "xbias ibias pd pdb bn bp lb out vrefl vdd 0 feltap_bias",
         "cload out 0 {cload}",
         f"vin inp 0 dc {middle} ac 1 pwl(0 {vrefl} 0.3u {vrefl} 0.3005u {vrefh} 0.6u {vrefh} 0.6005u {vrefl})",
         *code_sources(0),

@@ -11,7 +11,7 @@ xcore T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T4
 + T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VREFL D5 D4 D3 D2 D1 D0 TOUT VDD 0 feltap_core
 xamp TOUT INM OUT LA LB BP PD PDB VDD 0 feltap_amp
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LA LB BN VDD 0 feltap_trim
-xbias IBIAS PD PDB BN BP OUT VREFL VDD 0 feltap_bias
+xbias IBIAS PD PDB BN BP LB OUT VREFL VDD 0 feltap_bias
 cload out 0 {cload}
 
 * DC closed through the choke, AC driven at INM

@@ -16,7 +16,7 @@ xcore T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48
 * buffer as a follower
 xamp TOUT OUT OUT LA LB BP PD PDB VDD VSS feltap_amp
 xtrim TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LA LB BN VDD VSS feltap_trim
-xbias IBIAS PD PDB BN BP OUT VREFL VDD VSS feltap_bias
+xbias IBIAS PD PDB BN BP LB OUT VREFL VDD VSS feltap_bias
 
 * antenna diodes on the code pins, drawn beside each pin, since a code pin's first gates
 * (0.234 um2) allow only 47 um2 of metal under the kit's antenna ratio
