@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Assembles the feltap macro from the five drawn blocks into build/gds/feltap.gds and build/lef/feltap.lef."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -17,8 +18,9 @@ LAYERS = {
     "Metal2": (10, 0), "Metal2.text": (10, 25), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Metal3.text": (30, 25), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Metal4.text": (50, 25), "Via4": (66, 0), "Metal5": (67, 0), "Metal5.text": (67, 25),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal1.text": (126, 25), "PolyRes": (128, 0),
 }
+PIN_DATATYPE = 2
 VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
         "Via4": ("Metal4", "Metal5")}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -34,6 +36,20 @@ WIRE = 0.3
 RING_WIDTH = 3.0
 RING_SPACE = 1.0
 BAND = 2.0
+
+# TopMetal1 straps over the rings for a chip's power grid. Straps as wide as the rings would
+# stand 1 um apart against TM1.b's 1.64 um, so they are 2.2 um wide with two rows of TopVia1.
+STRAP_WIDTH = 2.2
+TOP_VIA = 0.42
+TOP_VIA_PITCH = 0.84
+TOP_METAL_SPACE = 1.64
+
+# grid of the ORFS ihp-sg13g2 platform, from the die's origin: its CoreSite (0.48 x 3.78 um)
+# and the routing tracks it makes on the pins' layers, all at offset 0. The width is a whole
+# number of 3.36 um, so that a pin stays on its track with the macro mirrored.
+GRID_X = 3.36
+GRID_Y = 3.78
+TRACK_PITCH = {"Metal2": 0.42, "Metal3": 0.48, "Metal4": 0.42}
 
 # code pins straight below the core's D lines, each with its antenna diode beside it
 DIODE = {"w": "0.78u", "l": "0.78u"}
@@ -141,19 +157,43 @@ class Macro:
                 fail(f"wire from {x1, y1} to {x2, y2} is not Manhattan")
             self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-    def pin(self, net, layer, x, y, edge, direction):
-        """A pin across the band from the macro's edge, on the layer of the wire that arrives there."""
+    def pin_box(self, layer, shape):
+        """The pin's shape again on the kit's pin datatype, over metal already drawn."""
+        self.top.shapes(self.layout.layer(LAYERS[layer][0], PIN_DATATYPE)).insert(db.DBox(*shape))
+
+    def reach(self, edge):
+        """Where a wire that ends in a pin on this edge stops, just inside the band."""
+        outline = self.outline
+        return {"bottom": outline.bottom + BAND + WIRE / 2, "top": outline.top - BAND - WIRE / 2,
+                "left": outline.left + BAND + WIRE / 2, "right": outline.right - BAND - WIRE / 2}[edge]
+
+    def on_track(self, layer, position, edge):
+        """The platform's track nearest to a position along an edge, counted from the outline's corner."""
+        origin = self.outline.left if edge in ("bottom", "top") else self.outline.bottom
+        pitch = TRACK_PITCH[layer]
+        return round(origin + round((position - origin) / pitch) * pitch, 3)
+
+    def pin(self, net, layer, position, edge, direction):
+        """A pin across the band from the macro's edge on the nearest track, with a jog from the
+        position where the wire reached the band."""
         half = WIRE / 2
         outline = self.outline
+        track = self.on_track(layer, position, edge)
+        line = self.reach(edge)
         if edge == "bottom":
-            shape = (x - half, outline.bottom, x + half, outline.bottom + BAND)
+            self.wire(layer, [(position, line), (track, line), (track, outline.bottom + half)])
+            shape = (track - half, outline.bottom, track + half, outline.bottom + BAND)
         elif edge == "top":
-            shape = (x - half, outline.top - BAND, x + half, outline.top)
+            self.wire(layer, [(position, line), (track, line), (track, outline.top - half)])
+            shape = (track - half, outline.top - BAND, track + half, outline.top)
         elif edge == "left":
-            shape = (outline.left, y - half, outline.left + BAND, y + half)
+            self.wire(layer, [(line, position), (line, track), (outline.left + half, track)])
+            shape = (outline.left, track - half, outline.left + BAND, track + half)
         else:
-            shape = (outline.right - BAND, y - half, outline.right, y + half)
+            self.wire(layer, [(line, position), (line, track), (outline.right - half, track)])
+            shape = (outline.right - BAND, track - half, outline.right, track + half)
         self.box(layer, *shape)
+        self.pin_box(layer, shape)
         self.label(layer, net, (shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2)
         self.pins.append({"net": net, "direction": direction, "use": "SIGNAL", "layer": layer, "shapes": [(layer, shape)]})
 
@@ -319,6 +359,54 @@ def draw_rings(macro, inner):
     return rings
 
 
+def draw_straps(macro, rings):
+    """A TopMetal1 strap centred on each ring, joined to it by two rows of TopVia1 along every side."""
+    straps = {}
+    half = STRAP_WIDTH / 2
+    for net, ring in rings.items():
+        left, bottom, right, top = ring["left"], ring["bottom"], ring["right"], ring["top"]
+        rects = [(left - half, bottom - half, right + half, bottom + half),
+                 (left - half, top - half, right + half, top + half),
+                 (left - half, bottom - half, left + half, top + half),
+                 (right - half, bottom - half, right + half, top + half)]
+        for rect in rects:
+            macro.box("TopMetal1", *rect)
+
+        # the long sides' rows run into the corners, the short sides' stop two pitches short
+        offsets = (-TOP_VIA_PITCH / 2, TOP_VIA_PITCH / 2)
+        centres = []
+        for step in range(int((right - left) / TOP_VIA_PITCH) + 1):
+            x = left + step * TOP_VIA_PITCH
+            centres += [(x, y + offset) for y in (bottom, top) for offset in offsets]
+        for step in range(2, int((top - bottom) / TOP_VIA_PITCH) - 1):
+            y = bottom + step * TOP_VIA_PITCH
+            centres += [(x + offset, y) for x in (left, right) for offset in offsets]
+        for x, y in centres:
+            macro.box("TopVia1", x - TOP_VIA / 2, y - TOP_VIA / 2, x + TOP_VIA / 2, y + TOP_VIA / 2)
+        straps[net] = rects
+    return straps
+
+
+def top_metal_obstructions(macro):
+    """The blocks' own TopMetal1 (MIM plates, via stacks), each piece's bounding box grown by
+    TM1.b, with the straps cut out."""
+    layout = macro.layout
+    layer = macro.layer("TopMetal1")
+    shapes = macro.top.begin_shapes_rec(layer)
+    shapes.min_depth = 1
+    boxes = db.Region()
+    for polygon in db.Region(shapes).merged().each():
+        boxes.insert(polygon.bbox().enlarged(round(TOP_METAL_SPACE / layout.dbu)))
+    boxes -= db.Region(macro.top.shapes(layer))
+    rects = []
+    for piece in boxes.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        if not piece.is_box():
+            fail(f"TopMetal1 obstruction {piece} is not a rectangle")
+        box = piece.bbox().to_dtype(layout.dbu)
+        rects.append((box.left, box.bottom, box.right, box.top))
+    return sorted(rects)
+
+
 def to_ring(macro, rings, net, x, y, edge):
     """A Metal4 strap from x, y straight out to the ring of the net on the given side, up by Via4."""
     end = rings[net][edge]
@@ -348,8 +436,14 @@ def main():
         blocks += block["outline"]
     inner = db.DBox(blocks.left - 2.0, min(blocks.bottom - 2.0, VREFL_RUN_Y - 2.5), blocks.right + 4.0, blocks.top + 2.0)
     edge = 2 * RING_WIDTH + RING_SPACE + BAND
+
+    # the rings' right and top sides move out to bring the size onto the platform's grid
+    width = math.ceil(round((inner.width() + 2 * edge) / GRID_X, 6)) * GRID_X
+    height = math.ceil(round((inner.height() + 2 * edge) / GRID_Y, 6)) * GRID_Y
+    inner = db.DBox(inner.left, inner.bottom, inner.left + width - 2 * edge, inner.bottom + height - 2 * edge)
     macro.outline = db.DBox(inner.left - edge, inner.bottom - edge, inner.right + edge, inner.top + edge)
     rings = draw_rings(macro, inner)
+    straps = draw_straps(macro, rings)
 
     # TOUT straight across to the buffer's input, on the core's own Metal3
     amp_input = macro.pad("feltap_amp", "INP")
@@ -380,8 +474,8 @@ def main():
 
     out_y = tracks["OUT"][0]
     macro.via("Via4", exit_x, out_y)
-    macro.wire("Metal4", [(exit_x, out_y), (macro.outline.right - WIRE / 2, out_y)])
-    macro.pin("OUT", "Metal4", 0, out_y, "right", "OUTPUT")
+    macro.wire("Metal4", [(exit_x, out_y), (macro.reach("right"), out_y)])
+    macro.pin("OUT", "Metal4", out_y, "right", "OUTPUT")
     vdd_y = tracks["VDD"][0]
     macro.via("Via4", exit_x, vdd_y)
     to_ring(macro, rings, "VDD", exit_x, vdd_y, "right")
@@ -394,32 +488,32 @@ def main():
     foot = macro.pad("feltap_string", "VREFL", lowest=True)
     macro.wire("Metal5", [(CORE_CHANNEL_X, VREFL_RUN_Y), (foot[0], VREFL_RUN_Y)])
     macro.stack(foot[0], VREFL_RUN_Y, "Metal3", "Metal5")
-    macro.wire("Metal3", [foot, (foot[0], macro.outline.bottom + WIRE / 2)])
-    macro.pin("VREFL", "Metal3", foot[0], 0, "bottom", "INPUT")
+    macro.wire("Metal3", [foot, (foot[0], macro.reach("bottom"))])
+    macro.pin("VREFL", "Metal3", foot[0], "bottom", "INPUT")
     head = macro.pad("feltap_string", "VREFH")
-    macro.wire("Metal3", [head, (head[0], macro.outline.top - WIRE / 2)])
-    macro.pin("VREFH", "Metal3", head[0], 0, "top", "INPUT")
+    macro.wire("Metal3", [head, (head[0], macro.reach("top"))])
+    macro.pin("VREFH", "Metal3", head[0], "top", "INPUT")
 
     # top pins straight up from their pads, over the trim or across the channel, on Metal4
     for block, net in [("feltap_trim", f"TRIM{bit}") for bit in range(5)] + [("feltap_bias", "IBIAS"), ("feltap_bias", "PD")]:
         x, y = macro.pad(block, net)
         if net != "PD":
             macro.via("Via3", x, y)
-        macro.wire("Metal4", [(x, y), (x, macro.outline.top - WIRE / 2)])
-        macro.pin(net, "Metal4", x, 0, "top", "INPUT")
+        macro.wire("Metal4", [(x, y), (x, macro.reach("top"))])
+        macro.pin(net, "Metal4", x, "top", "INPUT")
 
     # code pins below the core, each with its antenna diode beside it in an NWell that joins
     # the drivers' own, which the core ties to VDD
     macro.box("NWell", 0.5, DIODE_Y - 0.9, 36.5, 0.6)
     for bit in range(6):
         x = macro.blocks["feltap_core"]["pads"][f"D{bit}"][0][0]
-        macro.box("Metal2", x - 0.12, macro.outline.bottom, x + 0.12, 0.2)
+        macro.box("Metal2", x - 0.12, macro.reach("bottom"), x + 0.12, 0.2)
         diode_x, diode_y = x + 0.9, DIODE_Y - 0.39
         macro.device("dpantenna", DIODE, diode_x, diode_y)
         macro.box("Metal1", diode_x + 0.09, diode_y + 0.09, diode_x + 0.69, diode_y + 0.69)
         macro.wire("Metal2", [(x, DIODE_Y), (diode_x + 0.39, DIODE_Y)], 0.24)
         macro.via("Via1", diode_x + 0.39, DIODE_Y)
-        macro.pin(f"D{bit}", "Metal2", x, 0, "bottom", "INPUT")
+        macro.pin(f"D{bit}", "Metal2", x, "bottom", "INPUT")
 
     # supplies of the core and the string, straight down to the rings
     macro.stack(*CORE_VDD, "Metal1", "Metal4")
@@ -430,7 +524,8 @@ def main():
     macro.via("Via3", *string_vss)
     to_ring(macro, rings, "VSS", *string_vss, "bottom")
 
-    # supply pins: the rings, each with a tab to the left edge, VSS's under VDD's ring on Metal4
+    # supply pins: the rings and their straps, each ring with a tab to the left edge, VSS's
+    # under VDD's ring on Metal4
     vdd_tab = (macro.outline.left, VDD_TAB_Y - 1.0, rings["VDD"]["left"], VDD_TAB_Y + 1.0)
     macro.box("Metal5", *vdd_tab)
     macro.label("Metal5", "VDD", macro.outline.left + BAND / 2, VDD_TAB_Y)
@@ -438,20 +533,25 @@ def main():
     macro.box("Metal4", *vss_tab)
     macro.via("Via4", rings["VSS"]["left"], VSS_TAB_Y)
     macro.label("Metal4", "VSS", macro.outline.left + BAND / 2, VSS_TAB_Y)
-    macro.pins.append({"net": "VDD", "direction": "INOUT", "use": "POWER", "layer": "Metal5",
-                       "shapes": [("Metal5", vdd_tab)] + [("Metal5", rect) for rect in rings["VDD"]["rects"]]})
-    macro.pins.append({"net": "VSS", "direction": "INOUT", "use": "GROUND", "layer": "Metal4",
-                       "shapes": [("Metal4", vss_tab)] + [("Metal5", rect) for rect in rings["VSS"]["rects"]]})
+    for net, use, tab in (("VDD", "POWER", ("Metal5", vdd_tab)), ("VSS", "GROUND", ("Metal4", vss_tab))):
+        shapes = [tab] + [("Metal5", rect) for rect in rings[net]["rects"]] + [("TopMetal1", rect) for rect in straps[net]]
+        for layer, rect in shapes:
+            macro.pin_box(layer, rect)
+        strap = straps[net][2]
+        macro.label("TopMetal1", net, (strap[0] + strap[2]) / 2, VDD_TAB_Y if net == "VDD" else VSS_TAB_Y)
+        macro.pins.append({"net": net, "direction": "INOUT", "use": use, "layer": tab[0], "shapes": shapes})
 
     macro.strip_labels()
     macro.move_to_origin()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     macro.layout.write(str(OUTPUT))
 
-    # LEF: pins in the band, everything inside it an obstruction
+    # LEF: pins in the band, everything inside it an obstruction up to Metal5, and TopMetal1
+    # only where the blocks draw it
     areas = net_areas(macro.layout, macro.top, macro.pins)
     core_area = macro.outline.enlarged(-BAND, -BAND)
-    obstructions = {layer: [(core_area.left, core_area.bottom, core_area.right, core_area.top)] for layer in METALS}
+    obstructions = {layer: [(core_area.left, core_area.bottom, core_area.right, core_area.top)] for layer in METALS[:5]}
+    obstructions["TopMetal1"] = top_metal_obstructions(macro)
     write_lef(macro, areas, obstructions)
     outline = macro.outline
     print(f"feltap: {outline.width():.2f} x {outline.height():.2f} um, written to "
