@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layout rules antenna lef test check dr2 dr4 dr6 transitions crossings records plots clean
+.PHONY: all netlists layout rules antenna lef integrate test check dr2 dr4 dr6 transitions crossings records plots clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -45,6 +45,16 @@ antenna: layout
 lef: layout
 	cp build/lef/feltap.lef lef/feltap.lef
 
+# The committed LEF in a small top of the ORFS platform: placed, joined to the chip's power
+# grid and routed. The whole log goes to build/integrate and only the figures are printed.
+integrate:
+	@mkdir -p build/integrate
+	@echo "openroad -exit flow/integrate.tcl"
+	@openroad -no_init -no_splash -exit flow/integrate.tcl > build/integrate/openroad.log 2>&1; status=$$?; \
+		grep -E '^[a-z_]+( [A-Z0-9]+)? = |ERROR|^Error' build/integrate/openroad.log; \
+		[ $$status -eq 0 ] || echo "integrate failed, log in build/integrate/openroad.log"; \
+		exit $$status
+
 test:
 	python3 -m pytest -q tests
 
@@ -54,7 +64,7 @@ test:
 # only two at a time, long after the other faults had ended.
 JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
-check: netlists layout rules antenna test
+check: netlists layout rules antenna integrate test
 	@mkdir -p build/check; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); jobs=2; \
