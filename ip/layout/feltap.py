@@ -306,11 +306,7 @@ SUPPLY_TRACK = 1.0
 TRACK_SPACE = 0.45
 CHANNEL_HEIGHT = 10.0
 BLOCK_GAP = 2.0
-PADS_IN_CHANNEL = {
-    "feltap_amp": ["VDD", "VSS", "BP", "INM", "PD", "PDB", "LB", "LA", "OUT"],
-    "feltap_trim": ["LA", "LB", "VSS", "VDD", "BN"],
-    "feltap_bias": ["BN", "BP", "PD", "PDB", "OUT", "VREFL", "VDD", "VSS"],
-}
+CHANNEL_BLOCKS = ["feltap_amp", "feltap_trim", "feltap_bias"]
 TRACK_OF = {"INM": "OUT"}
 
 # below the core: the VREFL run on Metal5 and the code pins' diodes
@@ -449,10 +445,14 @@ def main():
     amp_input = macro.pad("feltap_amp", "INP")
     macro.wire("Metal3", [(tout[0], tout[1]), (amp_input[0], tout[1])])
 
-    # channel tracks and the risers from each pad
+    # channel tracks and a riser from every Metal3 pad of a channel net, so that a pad a block
+    # gains joins its track
     tracks = track_ys(amp.top)
     spans = {}
-    for block, nets in PADS_IN_CHANNEL.items():
+    for block in CHANNEL_BLOCKS:
+        pads = macro.blocks[block]["pads"]
+        nets = [net for net in pads if TRACK_OF.get(net, net) in TRACKS
+                and any(layer == "Metal3" for *_, layer in pads[net])]
         for net in nets:
             x, y = macro.pad(block, net)
             track = TRACK_OF.get(net, net)
