@@ -17,12 +17,18 @@ read_liberty $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_verilog flow/feltap_top.v
 link_design feltap_top
 
-# floorplan
-# Every corner below is a whole number of 3.36 um in x and of 3.78 um in y from the die's
-# origin, where the tracks start, so the macro's pins land on their tracks and its edges on
-# the rows.
+# floorplan around the macro, with room for the buffers on its left and below it
+# Every corner is a whole number of 3.36 um in x and of 3.78 um in y from the die's origin,
+# where the tracks start, so the macro's pins land on their tracks and its edges on the rows.
+proc on_grid {value step} { expr {ceil($value / $step - 1e-9) * $step} }
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
-initialize_floorplan -die_area {0 0 302.40 317.52} -core_area {20.16 18.90 282.24 298.62} -site CoreSite
+set master [[ord::get_db] findMaster feltap]
+set macro_x 60.48
+set macro_y 52.92
+set core_right [on_grid [expr {$macro_x + [$master getWidth] / double($dbu) + 20.16}] 3.36]
+set core_top [on_grid [expr {$macro_y + [$master getHeight] / double($dbu) + 11.34}] 3.78]
+initialize_floorplan -die_area [list 0 0 [expr {$core_right + 20.16}] [expr {$core_top + 18.90}]] \
+    -core_area [list 20.16 18.90 $core_right $core_top] -site CoreSite
 source $platform/make_tracks.tcl
 
 set dac [[ord::get_db_block] findInst dac]
@@ -30,7 +36,7 @@ if {$dac == "NULL" || [[$dac getMaster] getName] != "feltap"} {
     error "no instance dac of the feltap macro in the top"
 }
 $dac setOrient R0
-$dac setLocation [expr round(60.48 * $dbu)] [expr round(52.92 * $dbu)]
+$dac setLocation [expr {round($macro_x * $dbu)}] [expr {round($macro_y * $dbu)}]
 $dac setPlacementStatus FIRM
 cut_rows -halo_width_x 6.72 -halo_width_y 7.56
 
