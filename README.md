@@ -45,7 +45,7 @@ Each drawn block and the macro has a configuration of its own, with zero DRC err
 | `signoff/feltap_bias.toml` | start-up hold, PD's fall to the clamp's release | 200 to 850 ns | 351.7 to 400.3 ns |
 | `signoff/feltap_macro.toml` | worst transition of the settle bench on the extracted whole macro | at most 300 ns | 70.1 ns (slow_cold) |
 
-The macro's configuration also checks `lef/feltap.lef` against the drawing and holds it equal to the one the assembly script has just written. The macro is 201.5 x 234.0 um. `make antenna` runs the kit's antenna deck on it as our own check, since signoff does not check antennas: no error as drawn, and none with a 500 um Metal2 stub on each of the 12 inputs. Our rule script reads 16.5 um from the farthest N+ to a substrate tie (LU.b, limit 20 um). `doc/datasheet.md` has the ports and pins, the figures by corner, the model and its long records, the trim procedure, the main curves and the layout, and `doc/design_review.rst` the design-review runs. The model's figures are marked as such there.
+The macro's configuration also checks `lef/feltap.lef` against the drawing and holds it equal to the one the assembly script has just written. The macro is 201.6 x 234.4 um, 420 sites by 62 rows of the ORFS ihp-sg13g2 platform's CoreSite, with its signal pins on the platform's tracks and TopMetal1 straps over its supply rings for the chip's grid. `make integrate` places it in a small OpenROAD top of that platform, joins it to the platform's power grid and routes it, with no routing or antenna violation and both supplies connected in its run on 62362f4. `make antenna` runs the kit's antenna deck on it as our own check, since signoff does not check antennas: no error as drawn, and none with a 500 um Metal2 stub on each of the 12 inputs. Our rule script reads 16.5 um from the farthest N+ to a substrate tie (LU.b, limit 20 um). `doc/datasheet.md` has the ports and pins, the figures by corner, the model and its long records, the trim procedure, the main curves and the layout, and `doc/design_review.rst` the design-review runs. The model's figures are marked as such there.
 
 The configurations also apply planted faults, each a patch on a copy, and every one was caught in the same run:
 
@@ -62,7 +62,7 @@ The ports, the pins of the LEF and the operating conditions are in `doc/datashee
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, one is the CI time, which is 54 s over its aim, and one is the 7-bit mode, which is not built yet.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, OpenROAD with the ORFS platform ihp-sg13g2 under `$FLOW_HOME`, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, one is the CI time, which is 54 s over its aim, and one is the 7-bit mode, which is not built yet.
 
 | command | what it does |
 |---|---|
@@ -71,7 +71,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make lef` | copies the LEF just written to `lef/feltap.lef`, after a change of the drawing (the macro's configuration fails while the two differ) |
 | `make rules` | measures LU.b and the wide-line space rules on every block and on the macro with our own script |
 | `make antenna` | the kit's antenna deck on the macro, as drawn and with a 500 um Metal2 stub on every input |
-| `make check` | draws everything, runs the rule script, the antenna check, the Python tests and `signoff run` on every configuration in `signoff/`, side by side |
+| `make integrate` | places the committed LEF in a small OpenROAD top of the ORFS platform (`flow/`), builds the platform's power grid onto its straps, routes it on one thread and fails on any violation or unconnected supply, in a few seconds |
+| `make check` | draws everything, runs the rule script, the antenna check, the integration run, the Python tests and `signoff run` on every configuration in `signoff/`, side by side |
 | `make dr2`, `make dr4`, `make dr6` | the design-review runs (switch on-resistance, pair headroom, power-down current by branch), outside CI |
 | `make transitions` | settling of all 4032 ordered code transitions at slow_cold, eight chunks side by side, outside CI |
 | `make crossings` | each block's shortest bench and the settle bench at the three corner crossings, outside CI |
@@ -90,6 +91,7 @@ The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used
 | `ip/` | one SPICE subcircuit per block, the top level `feltap.sp` and the Verilog port view `feltap.v`; `generate.py` types out the string and the core |
 | `ip/layout/` | one layout script per block and the assembly script of the macro, `feltap.py` |
 | `lef/` | the macro's LEF, written by `ip/layout/feltap.py` |
+| `flow/` | the OpenROAD script of `make integrate` and its Verilog top |
 | `bench/` | ngspice testbenches, the shared fixture, the command benches `trim.py`, `model.py` and `dr6_branch.py` with their shared ngspice session (`session.py`), the records script `records.py`, and the configurations of the all-transitions run and the crossings; `sequences.py` types out the settle and all-transitions decks |
 | `feltap/` | measurement code (`measure.py`), the production trim procedure (`trim.py`), the error, settling and noise model (`model.py`), the layout rule script (`rules.py`) and the antenna check (`antenna.py`) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -18,19 +18,27 @@ Each figure says where it comes from. "Extracted" means a simulation of the draw
 
 ## Pins
 
-The macro is 201.53 x 234.00 um. `lef/feltap.lef` gives every pin as a 0.3 um wide strip, 2 um long, that crosses the band outside the supply rings from the macro's edge. VDD and VSS are the two Metal5 rings (VDD outside, 3 um wide each), each with a 2 um wide tab to the left edge (VDD at y = 118.5 um, VSS at y = 128.5 um). Everything inside the band is an obstruction on Metal1 to TopMetal1. The antenna figures are the gate and diffusion area on each pin's net, taken from the drawing by the assembly script. Every D, TRIM and PD input has a P+ in NWell antenna diode (0.78 x 0.78 um) beside it.
+The macro is 201.60 x 234.36 um, which is 420 sites by 62 rows of the CoreSite (0.48 x 3.78 um) of the ORFS platform ihp-sg13g2. `lef/feltap.lef` gives every signal pin as a 0.3 um wide strip, 2 um long, that crosses the band outside the supply rings from the macro's edge. Each strip is centred on a routing track of its layer, counted from the macro's origin with the platform's pitches (0.42 um on Metal2 and Metal4, 0.48 um on Metal3), and a short jog just inside the band joins it to the wire from its block's pad. The GDS repeats every pin shape on the kit's pin datatype (Metal2 10/2, Metal3 30/2, Metal4 50/2, Metal5 67/2, TopMetal1 126/2) under its label.
+
+VDD and VSS are the two Metal5 rings (VDD outside, 3 um wide each, 1 um apart). A TopMetal1 strap, 2.2 um wide, is centred over each ring and joined to it by two rows of TopVia1 along every side, so the straps stand 1.8 um apart against the 1.64 um of TM1.b. Each ring also has a 2 um wide tab to the left edge (VDD at y = 118.5 um on Metal5, VSS at y = 128.5 um on Metal4). Inside the band the LEF obstructs Metal1 to Metal5 everywhere, and TopMetal1 only over the buffer's Miller capacitor and the bias's hold capacitor, each taken as its bounding box grown by 1.64 um, so the straps themselves are never obstructed. The antenna figures are the gate and diffusion area on each pin's net, taken from the drawing by the assembly script. Every D, TRIM and PD input has a P+ in NWell antenna diode (0.78 x 0.78 um) beside it.
 
 | pin | layer | edge | gate area (um²) | diffusion area (um²) |
 |---|---|---|---|---|
-| D0 to D5 | Metal2 | bottom, x = 20.54 to 50.54 um, 6 um apart | 0.234 | 0.608 |
-| VREFL | Metal3 | bottom, x = 15.00 um | | 1.360 |
-| VREFH | Metal3 | top, x = 15.00 um | | |
-| TRIM0 to TRIM4 | Metal4 | top, x = 60.44, 64.44, 75.44, 79.44, 90.44 um | 0.182 | 0.608 |
-| IBIAS | Metal4 | top, x = 129.45 um | | 1.360 |
-| PD | Metal4 | top, x = 137.90 um | 0.325 | 0.608 |
-| OUT | Metal4 | right, y = 134.38 um | 40.0 | 31.08 |
-| VDD | Metal5 | ring, tab on the left | | |
-| VSS | Metal5, tab on Metal4 | ring, tab on the left | | |
+| D0 to D5 | Metal2 | bottom, x = 20.58, 26.46, 32.34, 38.64, 44.52, 50.40 um | 0.234 | 0.608 |
+| VREFL | Metal3 | bottom, x = 14.88 um | | 1.360 |
+| VREFH | Metal3 | top, x = 14.88 um | | |
+| TRIM0 to TRIM4 | Metal4 | top, x = 60.48, 64.26, 75.60, 79.38, 90.30 um | 0.182 | 0.608 |
+| IBIAS | Metal4 | top, x = 129.36 um | | 1.360 |
+| PD | Metal4 | top, x = 137.76 um | 0.325 | 0.608 |
+| OUT | Metal4 | right, y = 134.40 um | 40.0 | 31.08 |
+| VDD | TopMetal1 strap over the Metal5 ring | ring, tab on the left on Metal5 | | |
+| VSS | TopMetal1 strap over the Metal5 ring | ring, tab on the left on Metal4 | | |
+
+### Placing the macro
+
+We place the macro FIRM with its origin on a multiple of 3.36 um in x and of 3.78 um in y from the die's origin, where the platform's tracks start. Its pins then lie on their tracks and its edges on the rows. The width is a whole number of 3.36 um, so this also holds with the macro mirrored. The rows are cut around it with a halo of 6.72 um by 7.56 um (`cut_rows`), and the chip's grid supplies it from above. We source the platform's own `pdn.tcl`, then add a macro grid for the instance with `-grid_over_boundary` and `add_pdn_connect -layers {TopMetal1 TopMetal2}`, so the platform's TopMetal2 stripes run across the macro and drop TopVia2 onto both straps. A grid that gets stripes of its own instead stops at the macro's edge and is left as an island (design notes, Integration). OUT must reach the slicer with no buffer on it, so its net gets `set_dont_touch` and is kept out of `buffer_ports`.
+
+`make integrate` does exactly this with the platform's files where they are installed. Its top (`flow/feltap_top.v`) drives D0 to D5, TRIM0 to TRIM4 and PD through one sg13g2_buf_1 each and takes VREFH, VREFL, IBIAS and OUT straight to ports. The script routes on Metal2 to Metal5 on one thread and fails on any figure other than the one expected, on a missing file and on any tool error. In the run of `make integrate` on 62362f4 the detailed router left 0 violations and every net was routed. check_antennas found 0 violations on each of the macro's 16 signal nets and 0 in the whole top, after repair_antennas had put one diode on the long wire from the D4 port to its buffer. All 16 pins were on a track of their layer, OUT joined the macro to its port with nothing in between, and check_power_grid found VDD and VSS each connected in one piece, macro included (three TopMetal2 stripes of each net cross the macro, each with a TopVia2 on its own net's strap at the left and at the right). The run took 3 s of wall time (2.8 s inside OpenROAD).
 
 `ip/feltap.v` is the Verilog port view of the macro, a black box with the same pin names.
 
@@ -208,7 +216,7 @@ Each block is drawn by a short klayout.db script in `ip/layout/` that places the
 | feltap_trim | 62.0 x 25.8 | the 31 units in a 4 x 8 common-centroid array with a dummy row above and below, group 4 as a checkerboard and the other groups in point-symmetric pairs, steering switches and inverters beneath | 6.8 |
 | feltap_bias | 61.8 x 117.4 | the reference and the BP leg as two columns each of 67 trim-unit fingers, on the side that faces the trim array, then the power-down switches, the hold timer with its MIM and the clamp by the OUT pad | 16.5 |
 
-`ip/layout/feltap.py` assembles the macro. The string abuts the core, so each tap line runs on into the core's. The buffer sits right of the core with its input level with TOUT, which crosses the 3 um gap on Metal3, clear of the gate lines. The trim sits above a 10 um channel and the bias, mirrored, below it beside the buffer, so every pad of the three blocks faces the channel. There each net has its own Metal5 track, reached by Metal4 risers from the pads, so two nets only ever cross on two layers. VREFL runs down the gap beside the core and under it to the string's foot. VSS and VDD form two 3 um Metal5 rings, and the pins cross a 2 um band outside them. The macro is 201.5 x 234.0 um (47,158 um²) with 3.07 pF of extracted wiring capacitance, and its own configuration gives zero DRC errors, an LVS match, a LEF that the lef check accepts and that equals the one just built, and a worst settling of 70.1 ns on the extracted whole macro. Our rule script reads 16.5 um for LU.b on the macro. The rings and the MIM plates are its wide lines, and the closest facing runs are 0.45 um on Metal5 and 0.42 um on Metal1, against 0.24 and 0.22 um.
+`ip/layout/feltap.py` assembles the macro. The string abuts the core, so each tap line runs on into the core's. The buffer sits right of the core with its input level with TOUT, which crosses the 3 um gap on Metal3, clear of the gate lines. The trim sits above a 10 um channel and the bias, mirrored, below it beside the buffer, so every pad of the three blocks faces the channel. There each net has its own Metal5 track, reached by Metal4 risers from the pads, so two nets only ever cross on two layers. VREFL runs down the gap beside the core and under it to the string's foot. VSS and VDD form two 3 um Metal5 rings under their TopMetal1 straps, and the pins cross a 2 um band outside them. The macro is 201.6 x 234.4 um (47,247 um²) with 3.18 pF of extracted wiring capacitance in the signoff run of its configuration on 62362f4, which gives zero DRC errors, an LVS match, a LEF that the lef check accepts and that equals the one just built, and a worst settling of 70.1 ns on the extracted whole macro. Our rule script reads 16.5 um for LU.b on the macro. The rings and the MIM plates are its wide lines, and the closest facing runs are 0.45 um on Metal5 and 0.42 um on Metal1, against 0.24 and 0.22 um.
 
 ![The macro: string and core on the left, buffer, trim and bias on the right, within the supply rings](macro_layout.png)
 

@@ -88,6 +88,18 @@ Failures met while building the first cut, each with its cause and fix.
 
 **VREFL's via onto the channel.** The first assembly left out the Via4 where VREFL's riser meets its Metal5 track, so the clamp's source in the bias was cut off from VREFL. LVS of the macro reported it as one NMOS source missing from VREFL.
 
+## Integration
+
+**Macro grid blocked by our own obstruction.** The first LEF gave the supplies only as the Metal5 rings and obstructed TopMetal1 over the whole block, so a macro grid in OpenROAD stopped with "[ERROR PDN-0006] VDD on Metal5 is blocked by obstructions on TopMetal1", and check_power_grid then found the macro unconnected (PSM-0069). The rings now carry 2.2 um TopMetal1 straps with two rows of TopVia1, the straps are the supply pins, and TopMetal1 is obstructed only over the two MIM capacitors, grown by 1.64 um.
+
+**Pins between the tracks.** In the same run no platform track crossed D2, TRIM1 or TRIM2, and the size was 419.85 sites by 61.9 rows. That run still routed every pin, but a pin off its track leaves the router fewer access points, and where it falls moves with every redraw of a block. The assembly script now snaps each pin to the nearest track, counted from the macro's origin, with a jog of at most half a pitch inside the band, and grows the rings' right and top sides until the size is a whole number of 3.36 um by 3.78 um. With the previous LEF at the same placement, the pin check of `make integrate` finds all 16 pins off their tracks.
+
+**Macro grid as an island.** A macro grid with TopMetal2 stripes of its own joined them to the straps, but the stripes stopped at the macro's edge, and the core grid is cut around the macro, so check_power_grid reported every supply shape of the macro unconnected (PSM-0038, PSM-0069). The macro grid now has no stripes and `-grid_over_boundary`, so the platform's own TopMetal2 stripes cross the macro and its connect rule drops TopVia2 onto the straps.
+
+**The port view hid the macro.** With `ip/feltap.v` read beside the top, OpenROAD took feltap as an empty module of the hierarchy rather than the LEF's macro, so the top had no instance dac to place. `make integrate` reads the top alone, and the script stops with a message when dac is not the macro.
+
+**Antenna violation on a port wire.** The first routed top had one antenna violation, on the wire from the D4 port to its input buffer, which is the top's net and not the macro's. The script runs repair_antennas after global routing, as the platform's own flow does, which put one diode there. The macro's 16 nets had no violation either way.
+
 ## Model
 
 **Tap 0 has no source resistance.** The first tree ladder took the tap's Thevenin resistance from the string, which is zero at code 0, and divided by it. The string and tree are now one network whose ends are the driven VREFL and VREFH pins, so no tap is a special case.
