@@ -15,7 +15,16 @@ PIN = "xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 tr
 # PSP reports a PMOS's terminal currents with the sign turned, so a PMOS's figure is negated
 # to give the current flowing from VDD into the device.
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
+
+# PSP also names drain and source by bias, not by the netlist: its drain is the higher terminal
+# of an NMOS and its source the higher of a PMOS. A channel end on VDD is therefore read as ide
+# of an NMOS and ise of a PMOS, whichever end the extraction wrote first.
+CHANNEL_END_ON_SUPPLY = {"sg13_lv_nmos": "ide", "sg13_lv_pmos": "ise"}
 TERMINALS = ("ide", "ige", "ise", "ibe")
+
+# The kit's antenna diodes are subcircuits of three junctions (area, perimeter, corners), whose
+# current id flows from the anode, the first pin, to the cathode.
+DIODES = {"dpantenna": ("d1", "d2", "d3"), "dantenna": ("d1", "d2", "d3")}
 
 # Capacitors carry no current once power-down has settled.
 NO_CURRENT = ("c",)
@@ -80,9 +89,14 @@ def supply_devices(subcircuits, name, nets, path, block, found):
         if model in subcircuits:
             supply_devices(subcircuits, model, outer, f"{path}.{instance}", block or instance.removeprefix("x"), found)
         elif model in DEVICES:
-            on_supply = [terminal for terminal, net in zip(TERMINALS, outer) if net == "vdd"]
+            on_supply = list(dict.fromkeys(CHANNEL_END_ON_SUPPLY[model] if terminal in ("ide", "ise") else terminal
+                                           for terminal, net in zip(TERMINALS, outer) if net == "vdd"))
             other = outer[2] if outer[0] == "vdd" else outer[0]
             found.append((block, f"n.{path}.{instance}.n{model}", DEVICES[model], on_supply, instance, other))
+        elif model in DIODES:
+            sign, other = (-1, outer[0]) if outer[1] == "vdd" else (1, outer[1])
+            for junction in DIODES[model]:
+                found.append((block, f"d.{path}.{instance}.{junction}", sign, ["id"], f"{instance}_{junction}", other))
         elif model is None and instance[0] in NO_CURRENT:
             continue
         else:

@@ -31,11 +31,14 @@ vpd pd_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.5005u 0 2u 0 2.0005u {vdd} 4u {vdd} 4.00
 + 18u 0 18.0005u {vdd} 20u {vdd} 20.0005u 0
 + 22u 0 22.0005u {vdd} 24u {vdd} 24.0005u 0)
 
+* half the supply, for the hold's edge
+vhalf half 0 {vdd / 2}
+
 * KLU solves the extracted macro about three times faster than Sparse
 .option klu
 
 .control
-save v(out) v(vrefl) v(vrefh) v(xdut.xamp.tail) v(xdut.lb)
+save v(out) v(vrefl) v(vrefh) v(xdut.xamp.tail) v(xdut.lb) v(xdut.bn) v(xdut.xbias.hold) v(half)
 tran 1n 26u
 
 * the long sleep holds its DC state until the release
@@ -82,6 +85,24 @@ let overshoot_lsb = max(max(overshoot_sleep_lsb, overshoot_w0_lsb), max(overshoo
 let overshoot_lsb = max(overshoot_lsb, max(overshoot_c0_lsb, overshoot_c32_lsb))
 print sleep_drift_mv pd_out_error_lsb overshoot_sleep_lsb overshoot_w0_lsb overshoot_w16_lsb overshoot_w31_lsb
 print overshoot_c0_lsb overshoot_c32_lsb overshoot_lsb
+
+* BN's rise, from release until BN stays within 1 % of its level at the window's end, and the hold
+* A failed meas keeps the old value, so each starts from 1 s, which no window passes.
+let bn_rise_ns = 0
+let hold_ns = 0
+foreach release 0.5 4 10 16 20 24
+  let start = $release * 1e-6
+  let stop = start + 1.498e-6
+  let bn_settled = 1
+  let hold_end = 1
+  meas tran bn_final find v(xdut.bn) at=$&stop
+  let bn_band = abs(v(xdut.bn) - bn_final) - 0.01 * bn_final
+  meas tran bn_settled when bn_band=0 cross=last from=$&start to=$&stop
+  meas tran hold_end when v(xdut.xbias.hold)=v(half) fall=1 from=$&start to=$&stop
+  let bn_rise_ns = max(bn_rise_ns, (bn_settled - start) * 1e9)
+  let hold_ns = max(hold_ns, (hold_end - start) * 1e9)
+end
+print bn_rise_ns hold_ns
 
 set wr_singlescale
 set wr_vecnames
