@@ -36,6 +36,16 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Mismatch draws moved with the extracted string.** Magic lists the string's 66 rppd (units and dummies) in its own order, so the whole-DAC samples with the extracted string are different parts. INL at fast_hot went from 0.055 to 0.085 LSB at worst. With the same seeds the string alone reads 0.017 to 0.066 LSB as a schematic and 0.022 to 0.044 LSB extracted, so the change comes from the draw and not from the layout.
 
+**Kick into BN ended late.** The first lean bias stopped BN's kick once four replica units on BN carried more than a 0.3u/1u PMOS on BP. DET only started to fall with BN already at its level, so the kick ran on for about 10 ns and BN overshot by 19 mV at slow_cold and 29 mV at fast_hot, which took another 60 to 80 ns to decay (schematic bias in the extracted macro, wakeup bench). Eight replica units against the same pull-up end the kick near a quarter of their final current and left 3 to 4 mV of overshoot. A weaker pull-up (0.3u/2u) ended the kick too early at fast_hot, where BN then crept up on the unit leg alone and took 157 ns to come within 1 %.
+
+**Trim step grew with the lean bias.** With the unit diode at 134 fingers fed from a copy of the tail, the trim step at 27 C and 1.2 V came to 1.385 to 1.399 mV over the three process corners, against the 1.26 mV that `STEP_V` in `feltap/trim.py` assumes. The leg's drain sits at BN, about 0.3 V lower than the tail's, so its 1 um PMOS carries a few percent more, and the step follows the unit current over the pair's current. The diode is now 148 fingers (two columns of 74), which gave 1.256 to 1.269 mV over the three process corners (trim bench, schematic bias, no mismatch). The spread over process is half what the old reference diode gave.
+
+**Power-down current of the first lean bias.** The first cut drew 191 nA at the VDD pin at fast_hot against 134 nA before. `make dr6` showed 72 nA in the bias, mostly the precharged sense nodes leaking through their long NMOS sinks (LOADED 25 nA through the 2u/1u load replica, DET 9 nA through the eight replica units), and 2 to 3 nA in each of nine minimum inverters and NANDs. A short switch on ENABLE now opens the sources of all the long sinks, one AOI gate replaces five gates of the hold logic, the unit leg has a series switch opened in power-down, and the logic PMOS are 0.2 um long, which leaks a third of 0.13 um at ff and 85 C (0.47 against 1.59 nA for a 0.3 um device). The pin now reads 132.5 nA, 13.5 nA of it in the bias (schematic bias with the other blocks extracted).
+
+**Load replica too close to its share.** With the replica's pull-up set for 70 % of half a load finger's current, one of ten mismatch samples at slow_cold never tripped LOADED, so WAIT ended the hold at 198 ns and wake-up read 253 ns. At slow_cold LOADED fell slowly even without mismatch, a sign that the two currents nearly balanced there. The pull-up is now 1u/1u, about half the replica's current, and the same sample wakes in 189 ns.
+
+**Overshoot on release to code 0 with the lean bias.** BP now comes up within about 30 ns of PD's fall, long before the first stage has brought LA up, so at code 0 the second stage's source pushes its current through the clamp for most of the hold. With the 2 um clamp OUT sat up to 27 mV above VREFL during the hold at slow_cold, and the overshoot row read 5.2, 5.7 and 4.5 LSB (typical, slow_cold, fast_hot). An 8 um clamp brings the level during the hold down and the row to 2.8, 3.2 and 2.5 LSB. What is left is LA's step at the end of the hold, about 15 mV at slow_cold. A slower fall of HOLD (its NMOS 2 um and 6 um long) changed the row by less than 0.2 LSB, so HOLD keeps its 0.13 um inverter. The row is a stretch row and stays unmet.
+
 ## Benches and measurement
 
 **Settling against the ideal code voltage.** A first settling measure compared OUT with the ideal tap voltage and failed at trim words 0 and 31, which move OUT by up to 20 mV on purpose. Settling is now measured against the value at the end of each window.
@@ -61,6 +71,8 @@ Failures met while building the first cut, each with its cause and fix.
 **Extracted blocks slowed every bench.** With every block extracted the whole DAC has about 640 devices against about 300 in the schematics, because Magic gives each finger of the bias's 134-finger reference and leg, and of the buffer's pair and output stage, a device of its own. An operating point at slow_cold took 3.2 s against 0.65 s, and the first signoff run of the whole DAC took 50 min on six cores (240 min of CPU time). Each operating point still needs about 600 Newton iterations, because it falls back to gmin stepping, also when it starts from the previous code's solution in a DC sweep. The decks that run operating points and transients now use the KLU solver, which gives the same figures to about 1e-11 V and took 1.0 s against 3.2 s an operating point. .noise refuses KLU, so the noise bench and the model bench's noise runs keep Sparse. The model bench sources the whole circuit once for each solver, and a second source of the same header draws the same mismatch (checked on two samples, OUT and a tap equal to the last digit).
 
 **Planted faults' builds collided in TMPDIR.** The kit's PCell library writes a file of fixed name into TMPDIR as it loads and removes it again. The three layout faults of the whole DAC are built side by side, and two of the builds failed when another one removed that file (`No such file or directory: '/tmp/via_stack_code_pre.py'`), which signoff counts as no catch. `make layout` now gives every klayout run a TMPDIR of its own.
+
+**Power-down branches read with the wrong sign.** Run on the extracted blocks, `make dr6` first stopped on the trim's antenna diodes, which it had no current figure for, and then summed 14.3 nA less than the VDD pin. PSP names a device's drain and source by bias rather than by the netlist, and the extraction writes some fingers of the buffer's output source with VDD on the netlist drain, so those fingers were read with their sign turned. The bench now reads a channel end on VDD as the PSP drain of an NMOS and the PSP source of a PMOS, and sums the three junctions of each of the kit's antenna diodes. The branches then add up to the pin within 0.01 nA.
 
 ## Layout
 
