@@ -21,11 +21,13 @@ xdiode BP BP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=4
 
 * unit diode on BN, fed by a copy of the tail from BP
 * The trim step follows Iunit / Itail, so both come from like 5u/1u PMOS fingers on BP and the
-* short mirror above cancels. 134 fingers of the trim unit keep BN's time constant near 30 ns.
+* short mirror above cancels. 148 fingers of the trim unit keep BN's time constant near 30 ns
+* and set the step to 1.26 mV. With 134 the step came to 1.39 mV, because the leg's drain sits
+* at BN, about 0.3 V lower than the tail's, and so carries a few percent more.
 xunit_leg BN BP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
-* drawn as two columns of 67 fingers, so it is two instances of half the width
-xunit_a BN BN VSS VSS sg13_lv_nmos w=26.8u l=14u ng=67 as=7.772p ad=7.772p ps=54.18u pd=54.18u
-xunit_b BN BN VSS VSS sg13_lv_nmos w=26.8u l=14u ng=67 as=7.772p ad=7.772p ps=54.18u pd=54.18u
+* drawn as two columns of 74 fingers, so it is two instances of half the width
+xunit_a BN BN VSS VSS sg13_lv_nmos w=29.6u l=14u ng=74 as=8.584p ad=8.584p ps=59.84u pd=59.84u
+xunit_b BN BN VSS VSS sg13_lv_nmos w=29.6u l=14u ng=74 as=8.584p ad=8.584p ps=59.84u pd=59.84u
 
 * power-down pulls
 xpd_ref REF PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
