@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws feltap_bias, the reference and BP leg fingers with the power-down, hold and clamp devices under them, into build/gds/feltap_bias.gds."""
+"""Draws feltap_bias, the unit diode and replica fingers over the mirror, kick, hold and clamp devices, into build/gds/feltap_bias.gds."""
 
 import os
 import sys
@@ -13,61 +13,104 @@ OUTPUT = ROOT / "build" / "gds" / "feltap_bias.gds"
 WIRE = 0.24
 PAD = 0.8
 
-# The clamp is drawn as fingers of 2 um. Room is left to its right for 8 um.
-CLAMP_WIDTH = 2.0
+CLAMP_WIDTH = 8.0
 CLAMP_FINGER = 2.0
 
 # fingers of the trim unit, as in the trim array: source stripe left, 14 um gate, drain stripe right
 UNIT = {"w": "0.4u", "l": "14u", "ng": "1"}
 UNIT_LENGTH = 14.68
-UNIT_PITCH = 15.0
 ROW_PITCH = 1.4
 GATE_TAB_X = 7.34
 DRAIN_X = 14.53
-LEG_LINE_X = 9.0
 
-# Columns 0 and 1 are the reference diode, on the side that faces the trim array, and
-# columns 2 and 3 the BP leg. Each column is one schematic instance of 67 fingers.
-COLUMNS = ("ref", "ref", "leg", "leg")
-ROWS = 67
+# Every finger's drain stub starts at the first line, as in the trim, and its via sits on the
+# line of its drain net. BN also takes the gates, through a via on the gate tab's Metal1.
+LINE_X = {"BN": 9.0, "DET": 10.0, "WAIT": 11.0, "MIN": 12.0}
+
+# Columns 0 and 1 are the two halves of the unit diode, 74 fingers each. Column 2 holds the
+# timers' sinks and the detector's replica, bottom up. A substrate tie runs up the left of
+# every column, so each finger is within 16 um of one (LU.b). The unit columns start just
+# above the VSS rail, over the Metal3 tracks, and the replica column above the capacitors'
+# via stacks, clear of the risers to the WAIT and MIN tracks.
+UNIT_ROWS = 74
+REPLICAS = ["WAIT", "WAIT", "MIN", "MIN"] + ["DET"] * 8
+COLUMN_PITCH = 16.3
 ARRAY_X = 1.4
-ARRAY_Y = 18.9
+UNIT_Y = 16.4
+REPLICA_Y = 21.4
+TIE_WIDTH = 0.6
+TIE_GAP = 0.5
 
-# Substrate ties run across the array below, between and above three bands of rows,
-# so every finger is within 17 um of one (LU.b).
-TIE_SLOTS = (0, 24, 47, 70)
-
-BN_STRAP_X = 0.4
-VSS_STRAP_X = 61.6
-
-# periphery: PMOS row on the VDD rail, NMOS row under the VSS rail, tracks below and above
+# periphery: PMOS row on the VDD rail, NMOS row under the VSS rail, gate contacts between them
 PMOS_Y = 4.2
 NMOS_Y = 10.3
 INPUT_Y = 7.5
-VSS_RAIL_Y = 15.2
 VDD_RAIL_Y = 2.6
-VDD_RAIL_END = 49.0
-LOWER_TRACK_Y = {"BP": 1.4, "ENABLE": 1.9}
-UPPER_TRACK_Y = {"ENABLE": 16.4, "BN": 16.9, "LEG": 17.4, "WAIT": 18.1}
+VSS_RAIL_Y = 15.2
+RAIL_LEFT = 0.3
+VDD_RAIL_END = 52.1
+VSS_RAIL_END = 53.1
+
+# Metal3 tracks below the VDD rail and above the VSS rail. WAIT and MIN get more room, because
+# the capacitors' via stacks land on them.
+LOWER_TRACK_Y = {"BP": 1.3, "DET": 1.8, "WAIT": 2.3, "MIN": 2.8, "LOADED": 3.3}
+UPPER_TRACK_Y = {"ENABLE": 16.4, "REF": 16.9, "LOADED": 17.4, "PDB": 17.9, "BN": 18.4, "DET": 18.9,
+                 "WAIT": 19.6, "MIN": 20.4}
 
 # pads on the bottom edge, centres in um
 PAD_Y = 0.4
-PAD_X = {"BN": BN_STRAP_X, "IBIAS": 2.75, "BP": 6.0, "PD": 11.2, "PDB": 31.66,
-         "OUT": 36.0, "VREFL": 37.6, "VDD": 48.0, "VSS": 50.0}
+PAD_X = {"IBIAS": 1.55, "BP": 3.3, "BN": 11.89, "PD": 23.5, "LB": 27.5, "PDB": 45.6,
+         "OUT": 48.7, "VREFL": 50.3, "VDD": 51.5, "VSS": 52.7}
 
-# device origins
+# device origins: the three 20u/1u PMOS share the BP gate bar
 DIODE_X = 1.4
-PD_BP_X = 8.2
-REF_SW_X = 2.6
-LEG_SW_X = 4.9
-PD_BN_X = 9.8
-ENABLE_X = 11.2
-WAIT_X = 14.6
-WAIT_PRE_X = 27.0
-PDB_X = 31.0
-HOLD_X = 32.6
-CLAMP_X = 34.4
-CAP_X = 40.0
+UNIT_LEG_X = 7.6
+KICK_SOURCE_X = 13.8
+BAR_Y = PMOS_Y + 5.4
+REF_SWITCH_X = 1.4
+REF_X = 2.6
+LEG_X = 4.7
+LEG_SWITCH_X = 6.8
+
+KICK_SWITCH_X = 20.2
+KB_X = 21.6
+ENABLE_X = 23.6
+PD_REF_X = 24.9
+PD_BN_X = 26.04
+PULL_UP_X = {"BP": 24.9, "DET": 26.2, "WAIT": 27.5, "MIN": 28.8, "LOADED": 30.1}
+DET_SOURCE_X = 31.4
+LOAD_SOURCE_X = 33.5
+LOAD_REPLICA_X = 27.4
+LOAD_LATCH_X = 29.7
+
+MIN1_X = 36.0
+EARLY_X = 37.2
+LOADED1_X = 39.0
+PDB_X = 40.7
+WAIT2_X = 42.4
+WAIT1_X = 44.09
+HOLD_X = 45.7
+CLAMP_X = 47.1
+
+# gate contact heights in the space between the rows
+ENABLE_LINE_Y = 5.9
+BP_LINE_Y = 6.6
+KB_Y = 6.65
+PDB_JUMP_Y = 6.4
+EARLY_JUMP_Y = 9.2
+SECOND_INPUT_Y = 8.1
+PD_STRAP_Y = 8.1
+LB_GATE_Y = 9.0
+
+# capacitors under the WAIT and MIN tracks, bottom plates joined and tied to the VSS rail
+WAIT_CAP_X = 36.0
+MIN_CAP_X = 42.3
+
+
+def fail(message):
+    # klayout -r drops the message of sys.exit(text) and exits 0, so print it and exit 1
+    print(f"feltap_bias layout: {message}", file=sys.stderr)
+    sys.exit(1)
 
 
 class Block:
@@ -79,12 +122,13 @@ class Block:
         self.top = self.layout.create_cell(name)
         self.layers = {}
         self.cells = {}
+        self.tracks = {}
 
     def layer(self, name):
         numbers = {
             "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
             "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Via2": (29, 0),
-            "Metal3": (30, 0), "Metal3.text": (30, 25), "NWell": (31, 0), "Metal5": (67, 0),
+            "Metal3": (30, 0), "Metal3.text": (30, 25), "NWell": (31, 0), "pSD": (14, 0), "Metal5": (67, 0),
             "TopMetal1": (126, 0),
         }
         if name not in self.layers:
@@ -102,8 +146,7 @@ class Block:
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(kind, "SG13_dev", parameters)
             if self.cells[key] is None:
-                print(f"{self.name} layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)", file=sys.stderr)
-                sys.exit(1)
+                fail(f"the kit's {kind} PCell did not load (KLAYOUT_PATH)")
         placement = db.DCplxTrans(1, rotation, False, x, y)
         self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), placement))
 
@@ -138,12 +181,6 @@ class Block:
         self.box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.via2(x, y)
 
-    def drop(self, x, y1, y2):
-        """Metal3 to Metal3 on a Metal2 line."""
-        self.via2(x, y1)
-        self.vline("Metal2", x, y1, y2, width=0.2)
-        self.via2(x, y2)
-
     def pad(self, text, x, y):
         """Metal3 landing pad for a Via3 from the assembly's Metal4, labelled on Metal3."""
         self.box("Metal3", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
@@ -165,148 +202,273 @@ class Block:
         self.box("Cont", x - 0.015, y - 0.08, x + 0.145, y + 0.08)
         self.box("Metal1", x - 0.065, y - 0.08, x + 0.195, y + 0.08)
 
+    # tracks: every riser notes its x, and each track then runs from its first to its last
+    def to_track(self, net, x, y, band):
+        track_y = (LOWER_TRACK_Y if band == "lower" else UPPER_TRACK_Y)[net]
+        self.riser(x, y, track_y)
+        self.tracks.setdefault((band, net), []).append(x)
+
+    def on_track(self, net, x, band):
+        self.tracks.setdefault((band, net), []).append(x)
+
+    def draw_tracks(self):
+        for (band, net), xs in self.tracks.items():
+            track_y = (LOWER_TRACK_Y if band == "lower" else UPPER_TRACK_Y)[net]
+            self.hline("Metal3", min(xs) - 0.145, max(xs) + 0.145, track_y)
+
+
+def stripe_x(x, length, index):
+    """Centre of a source or drain stripe of a PCell transistor at x."""
+    return x + 0.15 + index * (length + 0.38)
+
+
+def gate_x(x, length, index):
+    return x + 0.34 + index * (length + 0.38)
+
+
+# array
 
 def column_x(column):
-    return ARRAY_X + column * UNIT_PITCH
+    return ARRAY_X + column * COLUMN_PITCH
 
 
-def slot_y(slot):
-    return ARRAY_Y + slot * ROW_PITCH
-
-
-def row_slots():
-    return [slot for slot in range(TIE_SLOTS[-1] + 1) if slot not in TIE_SLOTS]
-
-
-def draw_finger(block, x, y, kind):
+def draw_finger(block, x, y, drain):
+    """One trim-unit finger with its gate on BN and its drain on the given net's line."""
     block.device("nmos", UNIT, x, y)
     block.box("GatPoly", x + GATE_TAB_X - 0.15, y + 0.5, x + GATE_TAB_X + 0.15, y + 0.89)
     block.box("Cont", x + GATE_TAB_X - 0.08, y + 0.66, x + GATE_TAB_X + 0.08, y + 0.82)
     block.box("Metal1", x + 0.07, y - 0.3, x + 0.23, y)
-    if kind == "ref":
-        # diode: drain up to the row's BN line
-        block.box("Metal1", x + DRAIN_X - 0.08, y + 0.4, x + DRAIN_X + 0.08, y + 0.7)
-    else:
-        block.box("Metal1", x + LEG_LINE_X - 0.145, y + 0.08, x + DRAIN_X + 0.08, y + 0.32)
-        block.via1(x + LEG_LINE_X, y + 0.2)
+    block.box("Metal1", x + LINE_X["BN"] - 0.145, y + 0.08, x + DRAIN_X + 0.08, y + 0.32)
+    block.via1(x + LINE_X[drain], y + 0.2)
+
+    # gate tab across to the BN line only, not along the row
+    block.box("Metal1", x + GATE_TAB_X - 0.13, y + 0.66, x + LINE_X["BN"], y + 0.82)
+    block.via1(x + LINE_X["BN"], y + 0.74)
 
 
 def draw_array(block):
-    slots = row_slots()
-    assert len(slots) == ROWS
-    right = column_x(len(COLUMNS) - 1) + UNIT_LENGTH
-    for slot in slots:
-        y = slot_y(slot)
-        for column, kind in enumerate(COLUMNS):
-            draw_finger(block, column_x(column), y, kind)
+    columns = [(UNIT_Y, ["BN"] * UNIT_ROWS), (UNIT_Y, ["BN"] * UNIT_ROWS), (REPLICA_Y, REPLICAS)]
+    for column, (bottom, drains) in enumerate(columns):
+        x = column_x(column)
+        top = bottom + (len(drains) - 1) * ROW_PITCH
+        for row, drain in enumerate(drains):
+            y = bottom + row * ROW_PITCH
+            draw_finger(block, x, y, drain)
+            # source to the column's tie on a short VSS stub
+            block.box("Metal1", x - TIE_GAP - 0.05, y - 0.38, x + 0.23, y - 0.18)
 
-        # VSS line below the row to the right strap, BN line above it from the left strap
-        block.box("Metal1", ARRAY_X - 0.1, y - 0.38, VSS_STRAP_X + 0.2, y - 0.18)
-        block.box("Metal1", BN_STRAP_X - 0.2, y + 0.66, right, y + 0.82)
+        # tie up the column's left side from the VSS rail, with Metal1 down onto the rail
+        tie_left = x - TIE_GAP - TIE_WIDTH
+        tie_bottom = VSS_RAIL_Y + 0.6 if bottom == UNIT_Y else bottom - 0.5
+        block.device("ptap1", {"w": f"{TIE_WIDTH:.2f}u", "l": f"{top + 0.8 - tie_bottom:.2f}u"}, tie_left, tie_bottom)
+        block.box("Metal1", tie_left + 0.05, VSS_RAIL_Y + 0.1, tie_left + TIE_WIDTH - 0.05, top + 0.72)
 
-    for slot in TIE_SLOTS:
-        block.ptap_strip(ARRAY_X - 0.1, VSS_STRAP_X + 0.2, slot_y(slot) - 0.1)
-
-    # leg drains down to their track
-    for column, kind in enumerate(COLUMNS):
-        if kind == "leg":
-            x = column_x(column) + LEG_LINE_X
-            block.vline("Metal2", x, slot_y(slots[-1]) + 0.3, UPPER_TRACK_Y["LEG"] - 0.12, width=0.2)
-            block.via2(x, UPPER_TRACK_Y["LEG"])
-            block.label("Metal2", "LEG", x, slot_y(slots[0]) + 0.2)
-
-    # straps: BN on the left from the top row down to its pad, VSS on the right down to the rail
-    top = slot_y(slots[-1]) + 0.82
-    block.box("Metal1", BN_STRAP_X - 0.2, PAD_Y - 0.145, BN_STRAP_X + 0.2, top)
-    block.stack(BN_STRAP_X, PAD_Y)
-    block.pad("BN", BN_STRAP_X, PAD_Y)
-    block.stack(BN_STRAP_X, UPPER_TRACK_Y["BN"])
-    block.box("Metal1", VSS_STRAP_X - 0.2, VSS_RAIL_Y, VSS_STRAP_X + 0.2, slot_y(TIE_SLOTS[-1]) + 0.5)
+        # drain lines down to their tracks, BN from the top finger, the replicas from their own
+        for net in dict.fromkeys(["BN"] + drains):
+            line = x + LINE_X[net]
+            rows = [row for row, drain in enumerate(drains) if drain == net]
+            highest = len(drains) - 1 if net == "BN" else rows[-1]
+            start = bottom + highest * ROW_PITCH + (0.74 if net == "BN" else 0.2)
+            block.vline("Metal2", line, start, min(UPPER_TRACK_Y[net] - 0.12, bottom + 0.2), width=0.29)
+            block.via2(line, UPPER_TRACK_Y[net])
+            block.on_track(net, line, "upper")
+            if net != "BN":
+                block.label("Metal2", net, line, start)
 
 
-def draw_inverter(block, x, pmos_width, nmos_width, input_via_x):
-    """PMOS on the VDD rail, NMOS under the VSS rail, gate contact between them at INPUT_Y."""
+# transistors in the rows
+
+def draw_inverter(block, x, pmos_width, nmos_width, input_y, flipped=False):
+    """PMOS on the VDD rail, NMOS under the VSS rail, shared gate contacted at input_y. A
+    flipped inverter has its output on the left stripe and its input pad on the right.
+    Returns the x of the output stripe and of the input via."""
     block.device("pmos", {"w": f"{pmos_width}u", "l": "0.13u", "ng": "1"}, x, PMOS_Y)
     block.device("nmos", {"w": f"{nmos_width}u", "l": "0.13u", "ng": "1"}, x, NMOS_Y)
     block.box("GatPoly", x + 0.34, PMOS_Y + pmos_width, x + 0.47, NMOS_Y)
-    block.box("GatPoly", x + 0.09, INPUT_Y - 0.15, x + 0.47, INPUT_Y + 0.15)
-    block.box("Cont", x + 0.16, INPUT_Y - 0.08, x + 0.32, INPUT_Y + 0.08)
-    block.box("Metal1", x - 0.2, INPUT_Y - 0.105, x + 0.385, INPUT_Y + 0.105)
-    if input_via_x is not None:
-        block.via1(input_via_x, INPUT_Y)
+    rail, output = (x + 0.66, x + 0.15) if flipped else (x + 0.15, x + 0.66)
+    if flipped:
+        block.box("GatPoly", x + 0.34, input_y - 0.15, x + 0.72, input_y + 0.15)
+        block.box("Cont", x + 0.49, input_y - 0.08, x + 0.65, input_y + 0.08)
+        block.box("Metal1", x + 0.425, input_y - 0.105, x + 1.01, input_y + 0.105)
+        input_x = x + 0.91
+    else:
+        block.box("GatPoly", x + 0.09, input_y - 0.15, x + 0.47, input_y + 0.15)
+        block.box("Cont", x + 0.16, input_y - 0.08, x + 0.32, input_y + 0.08)
+        block.box("Metal1", x - 0.2, input_y - 0.105, x + 0.385, input_y + 0.105)
+        input_x = x - 0.1
 
     # sources to the rails, drains joined
-    block.box("Metal1", x + 0.07, VDD_RAIL_Y + 0.9, x + 0.23, PMOS_Y)
-    block.box("Metal1", x + 0.07, NMOS_Y + nmos_width, x + 0.23, VSS_RAIL_Y + 0.15)
-    block.box("Metal1", x + 0.58, PMOS_Y + pmos_width, x + 0.74, NMOS_Y)
+    block.box("Metal1", rail - 0.08, VDD_RAIL_Y + 0.9, rail + 0.08, PMOS_Y)
+    block.box("Metal1", rail - 0.08, NMOS_Y + nmos_width, rail + 0.08, VSS_RAIL_Y + 0.15)
+    block.box("Metal1", output - 0.08, PMOS_Y + pmos_width, output + 0.08, NMOS_Y)
+    return output, input_x
 
 
-def draw_bp_leg(block):
-    """BP diode and its pull-up in the PMOS row, reference and leg switches above the diode."""
-    # BP diode, 4 fingers of 5 um, drains and gates on a bar just above it
+def draw_nand(block, x, first_y, second_y):
+    """Parallel PMOS pair, series NMOS pair with the first input's device at the output.
+    The first input is contacted left of its gate, the second right of its gate.
+    Returns the x of the output stripe."""
+    block.device("pmos", {"w": "1.2u", "l": "0.13u", "ng": "2"}, x, PMOS_Y)
+    block.device("nmos", {"w": "1.2u", "l": "0.13u", "ng": "2"}, x, NMOS_Y)
+    finger = 0.6
+    for index in range(2):
+        block.box("GatPoly", gate_x(x, 0.13, index), PMOS_Y + finger, gate_x(x, 0.13, index) + 0.13, NMOS_Y)
+    block.box("GatPoly", x + 0.09, first_y - 0.15, x + 0.47, first_y + 0.15)
+    block.box("Cont", x + 0.16, first_y - 0.08, x + 0.32, first_y + 0.08)
+    block.box("Metal1", x - 0.2, first_y - 0.105, x + 0.385, first_y + 0.105)
+    block.box("GatPoly", x + 0.85, second_y - 0.15, x + 1.23, second_y + 0.15)
+    block.box("Cont", x + 0.99, second_y - 0.08, x + 1.15, second_y + 0.08)
+    block.box("Metal1", x + 0.935, second_y - 0.105, x + 1.52, second_y + 0.105)
+
+    # PMOS sources down, NMOS source up, the output from the PMOS middle to the NMOS left stripe
+    for index in (0, 2):
+        sx = stripe_x(x, 0.13, index)
+        block.box("Metal1", sx - 0.08, VDD_RAIL_Y + 0.9, sx + 0.08, PMOS_Y)
+    sx = stripe_x(x, 0.13, 2)
+    block.box("Metal1", sx - 0.08, NMOS_Y + finger, sx + 0.08, VSS_RAIL_Y + 0.15)
+    output = stripe_x(x, 0.13, 1)
+    jog_y = NMOS_Y - 0.32
+    block.box("Metal1", output - 0.08, PMOS_Y + finger, output + 0.08, jog_y + 0.08)
+    block.box("Metal1", x + 0.07, jog_y - 0.08, output + 0.08, jog_y + 0.08)
+    block.box("Metal1", x + 0.07, jog_y, x + 0.23, NMOS_Y)
+    return output
+
+
+def draw_single(block, kind, x, width, length, fingers=1):
+    y = PMOS_Y if kind == "pmos" else NMOS_Y
+    block.device(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, y)
+
+
+def source_to_rail(block, kind, sx, height):
+    if kind == "pmos":
+        block.box("Metal1", sx - 0.08, VDD_RAIL_Y + 0.9, sx + 0.08, PMOS_Y)
+    else:
+        block.box("Metal1", sx - 0.08, NMOS_Y + height, sx + 0.08, VSS_RAIL_Y + 0.15)
+
+
+def gate_tab(block, x, length, edge, y):
+    """Poly from a gate's end at edge to a contact at y, centred on the gate, with its Metal1."""
+    centre = x + length / 2
+    block.box("GatPoly", x, min(edge, y - 0.15), x + length, max(edge, y + 0.15))
+    if length < 0.3:
+        block.box("GatPoly", centre - 0.15, y - 0.15, centre + 0.15, y + 0.15)
+    block.box("Cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+    block.box("Metal1", centre - 0.13, y - 0.08, centre + 0.13, y + 0.08)
+    return centre
+
+
+# groups
+
+def draw_mirror(block):
+    """BP diode, unit leg and kick source on one BP gate bar, and the short NMOS reference above."""
     top = PMOS_Y + 5.0
-    bar = top + 0.31
-    block.device("pmos", {"w": "20u", "l": "1u", "ng": "4"}, DIODE_X, PMOS_Y)
-    for finger in range(5):
-        stripe = DIODE_X + 0.15 + 1.38 * finger
-        if finger % 2 == 0:
-            block.box("Metal1", stripe - 0.08, VDD_RAIL_Y + 0.9, stripe + 0.08, PMOS_Y)
-        else:
-            block.box("Metal1", stripe - 0.08, top, stripe + 0.08, bar)
-    for finger in range(4):
-        gate = DIODE_X + 0.34 + 1.38 * finger
-        block.box("GatPoly", gate, top, gate + 1.0, bar + 0.15)
-        block.box("Cont", gate + 0.42, bar - 0.08, gate + 0.58, bar + 0.08)
-    block.box("Metal1", DIODE_X + 0.71, bar - 0.13, DIODE_X + 0.34 + 1.38 * 3 + 0.63, bar + 0.13)
-    bp_x = DIODE_X + 1.9
-    block.riser(bp_x, bar, LOWER_TRACK_Y["BP"])
-    block.label("Metal1", "BP", DIODE_X + 0.15 + 1.38, bar)
+    for x in (DIODE_X, UNIT_LEG_X, KICK_SOURCE_X):
+        draw_single(block, "pmos", x, 20, 1, fingers=4)
+        for index in (0, 2, 4):
+            source_to_rail(block, "pmos", stripe_x(x, 1, index), 5.0)
+        for index in range(4):
+            gate = gate_x(x, 1, index)
+            block.box("GatPoly", gate, top, gate + 1.0, BAR_Y + 0.15)
+            block.box("Cont", gate + 0.42, BAR_Y - 0.08, gate + 0.58, BAR_Y + 0.08)
+    block.box("Metal1", gate_x(DIODE_X, 1, 0) + 0.37, BAR_Y - 0.13, gate_x(KICK_SOURCE_X, 1, 3) + 0.63, BAR_Y + 0.13)
 
-    # BP pull-up in power-down, gate on ENABLE
-    x = PD_BP_X
-    block.device("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, x, PMOS_Y)
-    block.box("Metal1", x + 0.07, VDD_RAIL_Y + 0.9, x + 0.23, PMOS_Y)
-    block.riser(x + 0.66, PMOS_Y + 0.5, LOWER_TRACK_Y["BP"])
-    block.box("GatPoly", x + 0.34, PMOS_Y + 1.0, x + 0.47, PMOS_Y + 1.5)
-    block.gate_contact(x + 0.34, PMOS_Y + 1.5)
-    block.box("Metal1", x - 0.2, PMOS_Y + 1.395, x + 0.535, PMOS_Y + 1.605)
-    block.riser(x - 0.1, PMOS_Y + 1.5, LOWER_TRACK_Y["ENABLE"])
+    # diode drains up to the bar, which goes down to the BP track and pad
+    for index in (1, 3):
+        sx = stripe_x(DIODE_X, 1, index)
+        block.box("Metal1", sx - 0.08, top, sx + 0.08, BAR_Y)
+    block.label("Metal1", "BP", stripe_x(DIODE_X, 1, 1), BAR_Y)
+    block.riser(PAD_X["BP"], BAR_Y, PAD_Y)
+    block.via2(PAD_X["BP"], LOWER_TRACK_Y["BP"])
+    block.on_track("BP", PAD_X["BP"], "lower")
+    block.pad("BP", PAD_X["BP"], PAD_Y)
 
-    # reference switch, IBIAS to BN, gate contact above
-    x = REF_SW_X
-    block.device("nmos", {"w": "4u", "l": "0.13u", "ng": "1"}, x, NMOS_Y)
-    block.via1(x + 0.15, NMOS_Y + 0.3, vertical=True)
-    block.vline("Metal2", x + 0.15, NMOS_Y + 0.3, PAD_Y, width=0.2)
-    block.via2(x + 0.15, PAD_Y)
-    block.pad("IBIAS", x + 0.15, PAD_Y)
-    block.riser(x + 0.66, NMOS_Y + 3.0, UPPER_TRACK_Y["BN"])
+    # unit leg drains to BN, the last one straight down to the BN pad and up to the BN track
+    legs = [stripe_x(UNIT_LEG_X, 1, index) for index in (1, 3)]
+    jumper_y = PMOS_Y + 2.5
+    for sx in legs:
+        block.via1(sx, jumper_y, vertical=True)
+    block.hline("Metal2", legs[0], legs[1], jumper_y)
+    block.vline("Metal2", PAD_X["BN"], PAD_Y, UPPER_TRACK_Y["BN"], width=0.2)
+    block.via2(PAD_X["BN"], PAD_Y)
+    block.via2(PAD_X["BN"], UPPER_TRACK_Y["BN"])
+    block.on_track("BN", PAD_X["BN"], "upper")
+    block.pad("BN", PAD_X["BN"], PAD_Y)
+
+    # kick source drains across to the kick switch
+    kick_y = PMOS_Y + 0.6
+    kicks = [stripe_x(KICK_SOURCE_X, 1, index) for index in (1, 3)] + [stripe_x(KICK_SWITCH_X, 0.13, 0)]
+    for sx in kicks:
+        block.via1(sx, kick_y, vertical=True)
+    block.hline("Metal2", kicks[0], kicks[-1], kick_y)
+    block.label("Metal2", "KICK", kicks[0], kick_y)
+
+    # reference switch, IBIAS on the left stripe straight down to its pad, REF across to the diode
+    x = REF_SWITCH_X
+    draw_single(block, "nmos", x, 4, 0.13)
+    block.via1(stripe_x(x, 0.13, 0), NMOS_Y + 0.3, vertical=True)
+    block.vline("Metal2", PAD_X["IBIAS"], NMOS_Y + 0.3, PAD_Y, width=0.2)
+    block.via2(PAD_X["IBIAS"], PAD_Y)
+    block.pad("IBIAS", PAD_X["IBIAS"], PAD_Y)
     gate_y = NMOS_Y + 4.45
     block.box("GatPoly", x + 0.34, NMOS_Y + 4.0, x + 0.47, gate_y)
     block.gate_contact(x + 0.34, gate_y)
-    block.box("Metal1", x - 0.5, gate_y - 0.105, x + 0.535, gate_y + 0.105)
-    block.riser(x - 0.4, gate_y, UPPER_TRACK_Y["ENABLE"])
+    block.box("Metal1", x + 0.275, gate_y - 0.105, x + 0.9, gate_y + 0.105)
+    block.to_track("ENABLE", x + 0.405, gate_y, "upper")
 
-    # leg switch, LEG to BP, drain down onto the diode's bar
-    x = LEG_SW_X
-    block.device("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}, x, NMOS_Y)
-    block.box("Metal1", x + 0.58, bar, x + 0.74, NMOS_Y)
-    block.riser(x + 0.15, NMOS_Y + 1.0, UPPER_TRACK_Y["LEG"])
+    # REF diode and LEG, gates joined by a poly bar above them and contacted over the diode
+    draw_single(block, "nmos", REF_X, 4, 1)
+    draw_single(block, "nmos", LEG_X, 4, 1)
+    ref_stripe = stripe_x(REF_X, 1, 0)
+    block.box("Metal1", stripe_x(x, 0.13, 1) - 0.08, NMOS_Y + 1.9, ref_stripe + 0.08, NMOS_Y + 2.1)
+    source_to_rail(block, "nmos", stripe_x(REF_X, 1, 1), 4.0)
+    source_to_rail(block, "nmos", stripe_x(LEG_X, 1, 0), 4.0)
+    bar_y = NMOS_Y + 4.33
+    block.box("GatPoly", gate_x(REF_X, 1, 0), NMOS_Y + 4.15, gate_x(LEG_X, 1, 0) + 1.0, bar_y + 0.15)
+    contact_x = gate_x(REF_X, 1, 0) + 0.5
+    block.box("Cont", contact_x - 0.08, bar_y - 0.08, contact_x + 0.08, bar_y + 0.08)
+    block.box("Metal1", ref_stripe - 0.08, bar_y - 0.08, contact_x + 0.13, bar_y + 0.08)
+    block.box("Metal1", ref_stripe - 0.08, NMOS_Y + 4.0, ref_stripe + 0.08, bar_y)
+    block.to_track("REF", ref_stripe, NMOS_Y + 2.7, "upper")
+    block.label("Metal1", "REF", ref_stripe, NMOS_Y + 1.0)
+
+    # leg switch, LEG from the leg's drain, BP down onto the bar
+    x = LEG_SWITCH_X
+    draw_single(block, "nmos", x, 2, 0.13)
+    leg_stripe = stripe_x(LEG_X, 1, 1)
+    block.box("Metal1", leg_stripe - 0.08, NMOS_Y + 0.9, stripe_x(x, 0.13, 0) + 0.08, NMOS_Y + 1.1)
+    block.label("Metal1", "LEG", leg_stripe, NMOS_Y + 1.0)
+    block.box("Metal1", stripe_x(x, 0.13, 1) - 0.08, BAR_Y, stripe_x(x, 0.13, 1) + 0.08, NMOS_Y)
     gate_y = NMOS_Y + 2.45
     block.box("GatPoly", x + 0.34, NMOS_Y + 2.0, x + 0.47, gate_y)
     block.gate_contact(x + 0.34, gate_y)
     block.box("Metal1", x + 0.275, gate_y - 0.105, x + 1.05, gate_y + 0.105)
-    block.riser(x + 0.95, gate_y, UPPER_TRACK_Y["ENABLE"])
+    block.to_track("ENABLE", x + 0.95, gate_y, "upper")
 
-    block.drop(PAD_X["BP"], PAD_Y, LOWER_TRACK_Y["BP"])
-    block.pad("BP", PAD_X["BP"], PAD_Y)
+
+def draw_kick(block):
+    """Kick switch from KICK to BN with its gate on KB, the KB NAND beside it."""
+    x = KICK_SWITCH_X
+    draw_single(block, "pmos", x, 2, 0.13)
+    block.to_track("BN", stripe_x(x, 0.13, 1), PMOS_Y + 1.4, "upper")
+    block.box("GatPoly", x + 0.34, PMOS_Y + 2.0, x + 0.47, KB_Y)
+    block.gate_contact(x + 0.34, KB_Y)
+
+    output = draw_nand(block, KB_X, INPUT_Y, SECOND_INPUT_Y)
+    block.box("Metal1", x + 0.275, KB_Y - 0.08, output + 0.08, KB_Y + 0.08)
+    block.label("Metal1", "KB", output, KB_Y)
+    block.to_track("ENABLE", KB_X - 0.1, INPUT_Y, "upper")
+    det_x = KB_X + 1.35
+    block.via1(det_x, SECOND_INPUT_Y)
+    block.to_track("DET", det_x, SECOND_INPUT_Y, "upper")
+    block.to_track("DET", det_x, SECOND_INPUT_Y, "lower")
 
 
 def draw_enable(block):
-    """PD pad and its antenna diode in a tongue of the VDD well, the ENABLE inverter and the BN pull-down beside it."""
-    # the input via sits left on its pad, clear of the ENABLE riser beside it
+    """PD pad and its antenna diode, the ENABLE inverter, and the pulls on REF and BN beside it on PD."""
     x = ENABLE_X
     pad_x = PAD_X["PD"]
-    draw_inverter(block, x, 1, 0.5, pad_x)
+    output, _ = draw_inverter(block, x, 1, 0.5, INPUT_Y)
+    block.via1(pad_x, INPUT_Y)
     block.vline("Metal2", pad_x, PAD_Y, INPUT_Y, width=0.2)
     block.via2(pad_x, PAD_Y)
     block.pad("PD", pad_x, PAD_Y)
@@ -317,72 +479,129 @@ def draw_enable(block):
     block.box("Metal2", pad_x - 0.145, PAD_Y - 0.12, diode_x + 0.535, diode_y + 0.495)
     block.via1(diode_x + 0.39, diode_y + 0.39)
 
-    # ENABLE to both track bands
-    block.riser(x + 0.66, PMOS_Y + 0.5, LOWER_TRACK_Y["ENABLE"])
-    block.riser(x + 0.66, NMOS_Y + 0.25, UPPER_TRACK_Y["ENABLE"])
-    block.label("Metal1", "ENABLE", x + 0.66, INPUT_Y)
+    block.to_track("ENABLE", output, NMOS_Y + 0.25, "upper")
+    block.label("Metal1", "ENABLE", output, INPUT_Y)
 
-    # BN pull-down, gate joined to the inverter's input below the NMOS row
-    x = PD_BN_X
-    block.device("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, x, NMOS_Y)
-    block.box("Metal1", x + 0.07, NMOS_Y + 0.5, x + 0.23, VSS_RAIL_Y + 0.15)
-    block.riser(x + 0.66, NMOS_Y + 0.25, UPPER_TRACK_Y["BN"])
-    block.box("GatPoly", x + 0.34, INPUT_Y, x + 0.47, NMOS_Y)
-    block.gate_contact(x + 0.34, INPUT_Y)
-    block.box("Metal1", x + 0.275, INPUT_Y - 0.08, ENABLE_X, INPUT_Y + 0.08)
-
-
-def draw_timer(block):
-    """WAIT precharge and its two trim-unit sink fingers, the WAIT capacitor, PDB and HOLD inverters."""
-    # two sink fingers on BN, one above the other, with their own VSS and BN lines
-    right = WAIT_X + UNIT_LENGTH
-    for row in range(2):
-        y = NMOS_Y + row * ROW_PITCH
-        draw_finger(block, WAIT_X, y, "leg")
-        block.box("Metal1", WAIT_X - 0.1, y - 0.38, right + 0.46, y - 0.18)
-        block.box("Metal1", WAIT_X - 0.6, y + 0.66, right, y + 0.82)
-    block.box("Metal1", WAIT_X - 0.6, NMOS_Y + 0.66, WAIT_X - 0.36, NMOS_Y + ROW_PITCH + 0.82)
-    block.riser(WAIT_X - 0.48, NMOS_Y + ROW_PITCH + 0.5, UPPER_TRACK_Y["BN"])
-    block.box("Metal1", right + 0.22, NMOS_Y - 0.38, right + 0.46, VSS_RAIL_Y + 0.15)
-    block.vline("Metal2", WAIT_X + LEG_LINE_X, NMOS_Y + 0.2, UPPER_TRACK_Y["WAIT"], width=0.2)
-    block.via2(WAIT_X + LEG_LINE_X, UPPER_TRACK_Y["WAIT"])
-    block.label("Metal2", "WAIT", WAIT_X + LEG_LINE_X, NMOS_Y + 0.2)
-
-    # WAIT precharge, gate on ENABLE
-    x = WAIT_PRE_X
-    block.device("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, x, PMOS_Y)
-    block.box("Metal1", x + 0.07, VDD_RAIL_Y + 0.9, x + 0.23, PMOS_Y)
-    block.riser(x + 0.66, PMOS_Y + 0.25, UPPER_TRACK_Y["WAIT"])
-    block.box("GatPoly", x + 0.34, PMOS_Y + 0.5, x + 0.47, PMOS_Y + 1.0)
-    block.gate_contact(x + 0.34, PMOS_Y + 1.0)
-    block.box("Metal1", x - 0.2, PMOS_Y + 0.895, x + 0.535, PMOS_Y + 1.105)
-    block.riser(x - 0.1, PMOS_Y + 1.0, LOWER_TRACK_Y["ENABLE"])
-
-    # PDB and HOLD inverters, PDB from the first to the second at the gate row
-    draw_inverter(block, PDB_X, 0.6, 0.3, PDB_X + 0.24)
-    block.vline("Metal2", PDB_X + 0.24, INPUT_Y, UPPER_TRACK_Y["WAIT"], width=0.2)
-    block.via2(PDB_X + 0.24, UPPER_TRACK_Y["WAIT"])
-    block.riser(PDB_X + 0.66, PMOS_Y + 0.3, PAD_Y)
-    block.pad("PDB", PDB_X + 0.66, PAD_Y)
-    draw_inverter(block, HOLD_X, 0.6, 0.3, None)
-    block.box("Metal1", PDB_X + 0.58, INPUT_Y - 0.08, HOLD_X - 0.2, INPUT_Y + 0.08)
-
-    # WAIT capacitor: top plate up to the WAIT track, bottom plate down to the VSS rail
-    track = UPPER_TRACK_Y["WAIT"]
-    bottom = track - 5.71
-    block.device("cmim", {"w": "4.5u", "l": "4.5u"}, CAP_X, bottom)
-    block.box("TopMetal1", CAP_X + 1.43, bottom + 4.0, CAP_X + 3.07, track)
-    block.device("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
-                               "vt1_columns": 1, "vt1_rows": 1}, CAP_X + 2.25, track)
-    block.hline("Metal3", WAIT_X + LEG_LINE_X - 0.145, CAP_X + 2.25, track)
-    plate_y = VSS_RAIL_Y + 0.3
-    block.box("Metal5", CAP_X - 1.6, plate_y - 0.4, CAP_X - 0.6, plate_y + 0.4)
-    block.device("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
-                 CAP_X - 1.1, plate_y)
-    block.stack(CAP_X - 1.1, plate_y)
+    # the pulls' gates hang from a poly strap off the inverter's gate, under its output stripe
+    block.box("GatPoly", x + 0.34, PD_STRAP_Y - 0.15, PD_BN_X + 0.47, PD_STRAP_Y + 0.15)
+    for pull_x, net, side in ((PD_REF_X, "REF", 0), (PD_BN_X, "BN", 1)):
+        draw_single(block, "nmos", pull_x, 0.5, 0.13)
+        block.box("GatPoly", pull_x + 0.34, PD_STRAP_Y, pull_x + 0.47, NMOS_Y)
+        source_to_rail(block, "nmos", stripe_x(pull_x, 0.13, 1 - side), 0.5)
+        drain = stripe_x(pull_x, 0.13, side)
+        if net == "REF":
+            block.to_track("REF", drain, NMOS_Y + 0.25, "upper")
+        else:
+            # BN's drain sits under the unit diode's second column line, which comes down onto it
+            block.via1(drain, NMOS_Y + 0.25, vertical=True)
+            block.vline("Metal2", drain, NMOS_Y + 0.25, UPPER_TRACK_Y["BN"], width=0.2)
 
 
-def draw_clamp(block):
+def draw_pull_ups(block):
+    """PMOS precharges on ENABLE, the DET and LOADED sources on BP, each drain down to its track."""
+    for net, x in PULL_UP_X.items():
+        width = 1.0 if net == "BP" else 0.5
+        draw_single(block, "pmos", x, width, 0.13)
+        source_to_rail(block, "pmos", stripe_x(x, 0.13, 0), width)
+        block.box("GatPoly", x + 0.34, PMOS_Y + width, x + 0.47, ENABLE_LINE_Y)
+        block.gate_contact(x + 0.34, ENABLE_LINE_Y)
+        block.to_track(net, stripe_x(x, 0.13, 1), PMOS_Y + width / 2, "lower")
+    block.box("Metal1", ENABLE_X + 0.58, ENABLE_LINE_Y - 0.08, PULL_UP_X["LOADED"] + 0.535, ENABLE_LINE_Y + 0.08)
+
+    # the two 1u sources, gates on a BP line above the ENABLE line
+    contacts = []
+    for net, x, width in (("DET", DET_SOURCE_X, 0.3), ("LOADED", LOAD_SOURCE_X, 1.36)):
+        draw_single(block, "pmos", x, width, 1)
+        source_to_rail(block, "pmos", stripe_x(x, 1, 0), width)
+        contacts.append(gate_tab(block, gate_x(x, 1, 0), 1.0, PMOS_Y + width, BP_LINE_Y))
+        drain = stripe_x(x, 1, 1)
+        block.box("Metal1", drain - 0.08, PMOS_Y - 0.2, drain + 0.08, PMOS_Y + width + 0.2)
+        block.to_track(net, drain, PMOS_Y + width / 2, "lower")
+    via_x = DET_SOURCE_X - 0.15
+    block.box("Metal1", via_x, BP_LINE_Y - 0.08, contacts[-1] + 0.13, BP_LINE_Y + 0.08)
+    block.to_track("BP", via_x, BP_LINE_Y, "lower")
+
+
+def draw_load_replica(block):
+    """Replica of a load finger on LB and the latch on PDB, both on LOADED."""
+    x = LOAD_REPLICA_X
+    draw_single(block, "nmos", x, 2, 1)
+    source_to_rail(block, "nmos", stripe_x(x, 1, 0), 2.0)
+    drain = stripe_x(x, 1, 1)
+    block.box("GatPoly", gate_x(x, 1, 0), LB_GATE_Y - 0.15, gate_x(x, 1, 0) + 1.0, NMOS_Y)
+    contact_x = gate_x(x, 1, 0) + 0.25
+    block.box("Cont", contact_x - 0.08, LB_GATE_Y - 0.08, contact_x + 0.08, LB_GATE_Y + 0.08)
+    block.box("Metal1", PAD_X["LB"] - 0.145, LB_GATE_Y - 0.08, contact_x + 0.13, LB_GATE_Y + 0.08)
+    block.via1(PAD_X["LB"], LB_GATE_Y)
+    block.vline("Metal2", PAD_X["LB"], LB_GATE_Y, PAD_Y, width=0.2)
+    block.via2(PAD_X["LB"], PAD_Y)
+    block.pad("LB", PAD_X["LB"], PAD_Y)
+    block.to_track("LOADED", drain, NMOS_Y + 1.0, "upper")
+    block.label("Metal1", "LOADED", drain, NMOS_Y + 1.5)
+
+    # latch: LOADED on the left stripe, VSS round the right, gate contact above on PDB
+    x = LOAD_LATCH_X
+    draw_single(block, "nmos", x, 0.3, 0.13)
+    block.box("Metal1", drain - 0.08, NMOS_Y + 0.07, stripe_x(x, 0.13, 0) + 0.08, NMOS_Y + 0.23)
+    source = stripe_x(x, 0.13, 1)
+    block.box("Metal1", source - 0.08, NMOS_Y, source + 0.7, NMOS_Y + 0.3)
+    block.box("Metal1", source + 0.44, NMOS_Y, source + 0.7, VSS_RAIL_Y + 0.15)
+    gate_y = NMOS_Y + 0.75
+    block.box("GatPoly", x + 0.34, NMOS_Y + 0.3, x + 0.47, gate_y)
+    block.gate_contact(x + 0.34, gate_y)
+    block.box("Metal1", x - 0.445, gate_y - 0.105, x + 0.535, gate_y + 0.105)
+    block.to_track("PDB", x - 0.3, gate_y, "upper")
+
+
+def draw_hold(block):
+    """MIN1, EARLY, LOADED1, PDB, WAIT2, WAIT1 and HOLD, chained on Metal1 where they are neighbours."""
+    output, input_x = draw_inverter(block, MIN1_X, 0.6, 0.3, INPUT_Y)
+    block.to_track("MIN", input_x, INPUT_Y, "lower")
+    block.to_track("MIN", input_x, INPUT_Y, "upper")
+    block.box("Metal1", output - 0.08, INPUT_Y - 0.08, EARLY_X - 0.2, INPUT_Y + 0.08)
+    block.label("Metal1", "MIN1", output, INPUT_Y)
+
+    early = draw_nand(block, EARLY_X, INPUT_Y, SECOND_INPUT_Y)
+    block.label("Metal1", "EARLY", early, PMOS_Y + 1.6)
+
+    output, input_x = draw_inverter(block, LOADED1_X, 0.6, 0.3, INPUT_Y, flipped=True)
+    block.box("Metal1", EARLY_X + 1.5, SECOND_INPUT_Y - 0.08, output + 0.08, SECOND_INPUT_Y + 0.08)
+    block.to_track("LOADED", input_x, INPUT_Y, "lower")
+    block.to_track("LOADED", input_x, INPUT_Y, "upper")
+    block.label("Metal1", "LOADED1", output, SECOND_INPUT_Y)
+
+    # EARLY over LOADED1 to the PDB gate's first input on Metal3
+    pdb = draw_nand(block, PDB_X, EARLY_JUMP_Y, SECOND_INPUT_Y)
+    block.stack(early, EARLY_JUMP_Y)
+    block.stack(PDB_X - 0.1, EARLY_JUMP_Y)
+    block.hline("Metal3", early, PDB_X - 0.1, EARLY_JUMP_Y)
+
+    output, _ = draw_inverter(block, WAIT2_X, 0.6, 0.3, INPUT_Y, flipped=True)
+    block.box("Metal1", PDB_X + 1.5, SECOND_INPUT_Y - 0.08, output + 0.08, SECOND_INPUT_Y + 0.08)
+    block.label("Metal1", "WAIT2", output, SECOND_INPUT_Y)
+    output, input_x = draw_inverter(block, WAIT1_X, 0.6, 0.3, INPUT_Y, flipped=True)
+    block.box("Metal1", WAIT2_X + 0.99, INPUT_Y - 0.08, output + 0.08, INPUT_Y + 0.08)
+    block.label("Metal1", "WAIT1", output, INPUT_Y)
+    block.to_track("WAIT", input_x, INPUT_Y, "lower")
+    block.to_track("WAIT", input_x, INPUT_Y, "upper")
+
+    # PDB over WAIT2 and WAIT1 to the HOLD inverter, down to its pad and up to the latch
+    output, input_x = draw_inverter(block, HOLD_X, 0.6, 0.3, PDB_JUMP_Y)
+    block.stack(pdb, PDB_JUMP_Y)
+    block.stack(input_x, PDB_JUMP_Y)
+    block.hline("Metal3", pdb, input_x, PDB_JUMP_Y)
+    block.vline("Metal2", input_x, PDB_JUMP_Y, PAD_Y, width=0.2)
+    block.via2(input_x, PAD_Y)
+    block.pad("PDB", input_x, PAD_Y)
+    block.vline("Metal2", input_x, PDB_JUMP_Y, UPPER_TRACK_Y["PDB"], width=0.2)
+    block.via2(input_x, UPPER_TRACK_Y["PDB"])
+    block.on_track("PDB", input_x, "upper")
+    block.label("Metal1", "PDB", pdb, PMOS_Y + 1.6)
+    block.label("Metal1", "HOLD", output, INPUT_Y)
+    return output
+
+
+def draw_clamp(block, hold):
     """Clamp from OUT to VREFL, gate on HOLD from the hold inverter's output."""
     x = CLAMP_X
     fingers = round(CLAMP_WIDTH / CLAMP_FINGER)
@@ -395,21 +614,20 @@ def draw_clamp(block):
         block.box("GatPoly", x + 0.34 + 0.51 * finger, bar_y, x + 0.47 + 0.51 * finger, NMOS_Y)
     block.box("Cont", x - 0.23, bar_y - 0.08, x - 0.07, bar_y + 0.08)
     block.box("Metal1", x - 0.28, bar_y - 0.08, x - 0.02, bar_y + 0.08)
-    block.box("Metal1", HOLD_X + 0.58, bar_y - 0.08, x - 0.02, bar_y + 0.08)
-    block.label("Metal1", "HOLD", HOLD_X + 0.66, INPUT_Y)
+    block.box("Metal1", hold - 0.08, bar_y - 0.08, x - 0.02, bar_y + 0.08)
 
     # VREFL on the even stripes, OUT on the odd ones, each down to its pad
     out_y, vrefl_y = PAD_Y + 0.9, PAD_Y + 1.5
-    last_out = x + 0.15 + 0.51 * (fingers if fingers % 2 else fingers - 1)
+    odd = [stripe_x(x, 0.13, stripe) for stripe in range(1, fingers + 1, 2)]
     for stripe in range(fingers + 1):
-        sx = x + 0.15 + 0.51 * stripe
+        sx = stripe_x(x, 0.13, stripe)
         block.via1(sx, NMOS_Y + CLAMP_FINGER / 2, vertical=True)
         if stripe % 2:
             block.vline("Metal2", sx, NMOS_Y + CLAMP_FINGER / 2, out_y - 0.1, width=0.2)
         else:
             block.vline("Metal2", sx, NMOS_Y + CLAMP_FINGER / 2, vrefl_y, width=0.2)
             block.via2(sx, vrefl_y)
-    block.hline("Metal2", x + 0.56, max(last_out, PAD_X["OUT"]) + 0.1, out_y, width=0.2)
+    block.hline("Metal2", odd[0] - 0.1, max(odd[-1], PAD_X["OUT"]) + 0.1, out_y, width=0.2)
     block.vline("Metal2", PAD_X["OUT"], out_y + 0.1, PAD_Y, width=0.2)
     block.via2(PAD_X["OUT"], PAD_Y)
     block.pad("OUT", PAD_X["OUT"], PAD_Y)
@@ -418,36 +636,53 @@ def draw_clamp(block):
     block.pad("VREFL", PAD_X["VREFL"], PAD_Y)
 
 
+def draw_capacitors(block):
+    """WAIT and MIN capacitors, each top plate up to its track, the bottom plates joined down to VSS."""
+    for net, x, size in (("WAIT", WAIT_CAP_X, 4.5), ("MIN", MIN_CAP_X, 2.5)):
+        track = UPPER_TRACK_Y[net]
+        bottom = track - size - 1.21
+        centre = x + size / 2
+        block.device("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, bottom)
+        block.box("TopMetal1", centre - 0.82, bottom + size - 0.5, centre + 0.82, track)
+        block.device("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                                   "vt1_columns": 1, "vt1_rows": 1}, centre, track)
+        block.on_track(net, centre, "upper")
+
+    plate_y = VSS_RAIL_Y + 0.3
+    bridge_y = UPPER_TRACK_Y["MIN"] - 2.5 - 1.21 + 0.5
+    block.box("Metal5", WAIT_CAP_X + 4.5, bridge_y - 0.5, MIN_CAP_X, bridge_y + 0.5)
+    block.box("Metal5", WAIT_CAP_X - 1.6, plate_y - 0.4, WAIT_CAP_X - 0.6, plate_y + 0.4)
+    block.device("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+                 WAIT_CAP_X - 1.1, plate_y)
+    block.stack(WAIT_CAP_X - 1.1, plate_y)
+
+
 def draw_rails(block):
-    block.ntap_strip(ARRAY_X - 0.2, VDD_RAIL_END, VDD_RAIL_Y)
-    block.box("NWell", ARRAY_X - 0.44, VDD_RAIL_Y - 0.24, VDD_RAIL_END + 0.24, PMOS_Y + 5.31)
-    block.ptap_strip(ARRAY_X - 0.2, VSS_STRAP_X + 0.2, VSS_RAIL_Y)
+    block.ntap_strip(RAIL_LEFT + 0.6, VDD_RAIL_END, VDD_RAIL_Y)
+    block.box("NWell", RAIL_LEFT + 0.36, VDD_RAIL_Y - 0.24, VDD_RAIL_END + 0.24, PMOS_Y + 5.31)
+
+    # one pSD over the whole PMOS row, since the PCells' own pSD leave gaps under 0.31 um (pSD.b)
+    block.box("pSD", DIODE_X - 0.18, PMOS_Y - 0.3, HOLD_X + 0.99, PMOS_Y + 5.3)
+    block.ptap_strip(RAIL_LEFT, VSS_RAIL_END, VSS_RAIL_Y)
     block.riser(PAD_X["VDD"], VDD_RAIL_Y + 0.5, PAD_Y)
     block.pad("VDD", PAD_X["VDD"], PAD_Y)
     block.riser(PAD_X["VSS"], VSS_RAIL_Y + 0.3, PAD_Y)
     block.pad("VSS", PAD_X["VSS"], PAD_Y)
 
-    # tracks, each from its leftmost to its rightmost via
-    spans = {
-        ("lower", "BP"): (DIODE_X + 1.9, PD_BP_X + 0.66),
-        ("lower", "ENABLE"): (PD_BP_X - 0.1, WAIT_PRE_X - 0.1),
-        ("upper", "ENABLE"): (REF_SW_X - 0.4, ENABLE_X + 0.66),
-        ("upper", "BN"): (BN_STRAP_X, WAIT_X - 0.48),
-        ("upper", "LEG"): (LEG_SW_X + 0.15, column_x(3) + LEG_LINE_X),
-    }
-    for (band, net), (left, right) in spans.items():
-        track_y = (LOWER_TRACK_Y if band == "lower" else UPPER_TRACK_Y)[net]
-        block.hline("Metal3", left - 0.145, right + 0.145, track_y)
-
 
 def main():
     block = Block("feltap_bias")
     draw_array(block)
-    draw_bp_leg(block)
+    draw_mirror(block)
+    draw_kick(block)
     draw_enable(block)
-    draw_timer(block)
-    draw_clamp(block)
+    draw_pull_ups(block)
+    draw_load_replica(block)
+    hold = draw_hold(block)
+    draw_clamp(block, hold)
+    draw_capacitors(block)
     draw_rails(block)
+    block.draw_tracks()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     block.layout.write(str(OUTPUT))
     box = block.top.dbbox()
