@@ -18,7 +18,6 @@ CLAMP_FINGER = 2.0
 
 # fingers of the trim unit, as in the trim array: source stripe left, 14 um gate, drain stripe right
 UNIT = {"w": "0.4u", "l": "14u", "ng": "1"}
-UNIT_LENGTH = 14.68
 ROW_PITCH = 1.4
 GATE_TAB_X = 7.34
 DRAIN_X = 14.53
@@ -37,7 +36,7 @@ REPLICAS = ["WAIT", "WAIT", "MIN", "MIN"] + ["DET"] * 8
 COLUMN_PITCH = 16.3
 ARRAY_X = 1.4
 UNIT_Y = 16.4
-REPLICA_Y = 21.4
+REPLICA_Y = 21.9
 TIE_WIDTH = 0.6
 TIE_GAP = 0.5
 
@@ -48,19 +47,19 @@ INPUT_Y = 7.5
 VDD_RAIL_Y = 2.6
 VSS_RAIL_Y = 15.2
 RAIL_LEFT = 0.3
-VDD_RAIL_END = 52.1
-VSS_RAIL_END = 53.1
+VDD_RAIL_END = 47.6
+VSS_RAIL_END = 49.8
 
 # Metal3 tracks below the VDD rail and above the VSS rail. WAIT and MIN get more room, because
 # the capacitors' via stacks land on them.
-LOWER_TRACK_Y = {"BP": 1.3, "DET": 1.8, "WAIT": 2.3, "MIN": 2.8, "LOADED": 3.3}
-UPPER_TRACK_Y = {"ENABLE": 16.4, "REF": 16.9, "LOADED": 17.4, "PDB": 17.9, "BN": 18.4, "DET": 18.9,
-                 "WAIT": 19.6, "MIN": 20.4}
+LOWER_TRACK_Y = {"BP": 1.3, "DET": 1.8, "WAIT": 2.3, "MIN": 2.8, "LOADED": 3.3, "ULEG": 3.8}
+UPPER_TRACK_Y = {"ENABLE": 16.4, "REF": 16.9, "LOADED": 17.4, "PDB": 17.9, "FOOT": 18.4, "BN": 18.9,
+                 "DET": 19.4, "WAIT": 20.1, "MIN": 20.9}
 
 # pads on the bottom edge, centres in um
 PAD_Y = 0.4
-PAD_X = {"IBIAS": 1.55, "BP": 3.3, "BN": 11.89, "PD": 23.5, "LB": 27.5, "PDB": 45.6,
-         "OUT": 48.7, "VREFL": 50.3, "VDD": 51.5, "VSS": 52.7}
+PAD_X = {"IBIAS": 1.55, "BP": 3.3, "PD": 23.7, "BN": 25.76, "LB": 30.3, "PDB": 41.1,
+         "OUT": 44.2, "VREFL": 45.8, "VDD": 47.0, "VSS": 48.2}
 
 # device origins: the three 20u/1u PMOS share the BP gate bar
 DIODE_X = 1.4
@@ -74,33 +73,30 @@ LEG_SWITCH_X = 6.8
 
 KICK_SWITCH_X = 20.2
 KB_X = 21.6
-ENABLE_X = 23.6
-PD_REF_X = 24.9
-PD_BN_X = 26.04
-PULL_UP_X = {"BP": 24.9, "DET": 26.2, "WAIT": 27.5, "MIN": 28.8, "LOADED": 30.1}
-DET_SOURCE_X = 31.4
-LOAD_SOURCE_X = 33.5
-LOAD_REPLICA_X = 27.4
-LOAD_LATCH_X = 29.7
+ENABLE_X = 23.8
+UNIT_SWITCH_X = 25.1
+PD_REF_X = 25.1
+PD_BN_X = 26.55
+PULL_UP_X = {"BP": 26.4, "DET": 27.7, "WAIT": 29.0, "MIN": 30.3, "LOADED": 31.6}
+DET_SOURCE_X = 32.9
+LOAD_SOURCE_X = 35.0
+LOAD_LATCH_X = 28.1
+LOAD_REPLICA_X = 29.9
+FOOT_X = 31.9
 
-MIN1_X = 36.0
-EARLY_X = 37.2
-LOADED1_X = 39.0
-PDB_X = 40.7
-WAIT2_X = 42.4
-WAIT1_X = 44.09
-HOLD_X = 45.7
-CLAMP_X = 47.1
+# the AOI gate that drives PDB, one column for each input, then HOLD and the clamp
+AOI_X = {"WAIT": 37.3, "MIN": 38.6, "LOADED": 39.9}
+HOLD_X = 41.2
+CLAMP_X = 42.6
 
 # gate contact heights in the space between the rows
 ENABLE_LINE_Y = 5.9
 BP_LINE_Y = 6.6
 KB_Y = 6.65
-PDB_JUMP_Y = 6.4
-EARLY_JUMP_Y = 9.2
 SECOND_INPUT_Y = 8.1
 PD_STRAP_Y = 8.1
 LB_GATE_Y = 9.0
+PDB_JUMP_Y = 9.4
 
 # capacitors under the WAIT and MIN tracks, bottom plates joined and tied to the VSS rail
 WAIT_CAP_X = 36.0
@@ -241,7 +237,8 @@ def draw_finger(block, x, y, drain):
     block.box("Metal1", x + LINE_X["BN"] - 0.145, y + 0.08, x + DRAIN_X + 0.08, y + 0.32)
     block.via1(x + LINE_X[drain], y + 0.2)
 
-    # gate tab across to the BN line only, not along the row
+    # The gate tab goes across to the BN line only. A gate line along the whole row ran 0.2 um
+    # from the next row's VSS line and carried most of BN's wiring capacitance.
     block.box("Metal1", x + GATE_TAB_X - 0.13, y + 0.66, x + LINE_X["BN"], y + 0.82)
     block.via1(x + LINE_X["BN"], y + 0.74)
 
@@ -254,12 +251,24 @@ def draw_array(block):
         for row, drain in enumerate(drains):
             y = bottom + row * ROW_PITCH
             draw_finger(block, x, y, drain)
-            # source to the column's tie on a short VSS stub
+            # source across to the column's tie, or to the replicas' FOOT line
             block.box("Metal1", x - TIE_GAP - 0.05, y - 0.38, x + 0.23, y - 0.18)
 
-        # tie up the column's left side from the VSS rail, with Metal1 down onto the rail
-        tie_left = x - TIE_GAP - TIE_WIDTH
-        tie_bottom = VSS_RAIL_Y + 0.6 if bottom == UNIT_Y else bottom - 0.5
+        # A unit column has its tie up its left side from the VSS rail. The replicas' sources
+        # sit on FOOT, so their column has a FOOT line there and its tie on the right.
+        if drains is REPLICAS:
+            foot_x = x - TIE_GAP - TIE_WIDTH / 2
+            block.box("Metal1", foot_x - 0.25, bottom - 0.8, foot_x + 0.25, top + 0.72)
+            block.via1(foot_x, bottom - 0.6, vertical=True)
+            block.vline("Metal2", foot_x, bottom - 0.6, UPPER_TRACK_Y["FOOT"], width=0.2)
+            block.via2(foot_x, UPPER_TRACK_Y["FOOT"])
+            block.on_track("FOOT", foot_x, "upper")
+            block.label("Metal1", "FOOT", foot_x, bottom)
+            tie_left = x + DRAIN_X + 0.15 + TIE_GAP
+            tie_bottom = bottom - 0.5
+        else:
+            tie_left = x - TIE_GAP - TIE_WIDTH
+            tie_bottom = VSS_RAIL_Y + 0.6
         block.device("ptap1", {"w": f"{TIE_WIDTH:.2f}u", "l": f"{top + 0.8 - tie_bottom:.2f}u"}, tie_left, tie_bottom)
         block.box("Metal1", tie_left + 0.05, VSS_RAIL_Y + 0.1, tie_left + TIE_WIDTH - 0.05, top + 0.72)
 
@@ -278,57 +287,53 @@ def draw_array(block):
 
 # transistors in the rows
 
-def draw_inverter(block, x, pmos_width, nmos_width, input_y, flipped=False):
-    """PMOS on the VDD rail, NMOS under the VSS rail, shared gate contacted at input_y. A
-    flipped inverter has its output on the left stripe and its input pad on the right.
-    Returns the x of the output stripe and of the input via."""
-    block.device("pmos", {"w": f"{pmos_width}u", "l": "0.13u", "ng": "1"}, x, PMOS_Y)
+def draw_inverter(block, x, pmos_width, nmos_width, input_y, pmos_length=0.13):
+    """PMOS on the VDD rail, NMOS under the VSS rail, shared gate contacted left of it at
+    input_y. Returns the x of the output line and of the input via."""
+    block.device("pmos", {"w": f"{pmos_width}u", "l": f"{pmos_length}u", "ng": "1"}, x, PMOS_Y)
     block.device("nmos", {"w": f"{nmos_width}u", "l": "0.13u", "ng": "1"}, x, NMOS_Y)
     block.box("GatPoly", x + 0.34, PMOS_Y + pmos_width, x + 0.47, NMOS_Y)
-    rail, output = (x + 0.66, x + 0.15) if flipped else (x + 0.15, x + 0.66)
-    if flipped:
-        block.box("GatPoly", x + 0.34, input_y - 0.15, x + 0.72, input_y + 0.15)
-        block.box("Cont", x + 0.49, input_y - 0.08, x + 0.65, input_y + 0.08)
-        block.box("Metal1", x + 0.425, input_y - 0.105, x + 1.01, input_y + 0.105)
-        input_x = x + 0.91
-    else:
-        block.box("GatPoly", x + 0.09, input_y - 0.15, x + 0.47, input_y + 0.15)
-        block.box("Cont", x + 0.16, input_y - 0.08, x + 0.32, input_y + 0.08)
-        block.box("Metal1", x - 0.2, input_y - 0.105, x + 0.385, input_y + 0.105)
-        input_x = x - 0.1
+    block.box("GatPoly", x + 0.09, input_y - 0.15, x + 0.47, input_y + 0.15)
+    block.box("Cont", x + 0.16, input_y - 0.08, x + 0.32, input_y + 0.08)
+    block.box("Metal1", x - 0.2, input_y - 0.105, x + 0.385, input_y + 0.105)
 
-    # sources to the rails, drains joined
-    block.box("Metal1", rail - 0.08, VDD_RAIL_Y + 0.9, rail + 0.08, PMOS_Y)
-    block.box("Metal1", rail - 0.08, NMOS_Y + nmos_width, rail + 0.08, VSS_RAIL_Y + 0.15)
-    block.box("Metal1", output - 0.08, PMOS_Y + pmos_width, output + 0.08, NMOS_Y)
-    return output, input_x
+    # sources to the rails, drains joined, the PMOS drain 0.07 um further right for its 0.2 um gate
+    block.box("Metal1", x + 0.07, VDD_RAIL_Y + 0.9, x + 0.23, PMOS_Y)
+    block.box("Metal1", x + 0.07, NMOS_Y + nmos_width, x + 0.23, VSS_RAIL_Y + 0.15)
+    block.box("Metal1", x + 0.58, PMOS_Y + pmos_width, x + 0.74, NMOS_Y)
+    block.box("Metal1", x + 0.58, PMOS_Y + pmos_width, x + 0.66 + pmos_length, PMOS_Y + pmos_width + 0.3)
+    return x + 0.66, x - 0.1
 
 
 def draw_nand(block, x, first_y, second_y):
-    """Parallel PMOS pair, series NMOS pair with the first input's device at the output.
+    """Parallel 0.2 um PMOS pair, series NMOS pair with the first input's device at the output.
     The first input is contacted left of its gate, the second right of its gate.
     Returns the x of the output stripe."""
-    block.device("pmos", {"w": "1.2u", "l": "0.13u", "ng": "2"}, x, PMOS_Y)
+    block.device("pmos", {"w": "0.6u", "l": "0.2u", "ng": "2"}, x, PMOS_Y)
     block.device("nmos", {"w": "1.2u", "l": "0.13u", "ng": "2"}, x, NMOS_Y)
-    finger = 0.6
-    for index in range(2):
-        block.box("GatPoly", gate_x(x, 0.13, index), PMOS_Y + finger, gate_x(x, 0.13, index) + 0.13, NMOS_Y)
+    pmos_top, nmos_finger = PMOS_Y + 0.3, 0.6
+    block.box("GatPoly", x + 0.34, pmos_top, x + 0.47, NMOS_Y)
+
+    # the second gate steps 0.07 um left between the 0.2 um PMOS and the 0.13 um NMOS
+    block.box("GatPoly", x + 0.92, pmos_top, x + 1.05, pmos_top + 0.3)
+    block.box("GatPoly", x + 0.85, pmos_top + 0.18, x + 1.05, NMOS_Y - 0.8)
+    block.box("GatPoly", x + 0.85, NMOS_Y - 0.8, x + 0.98, NMOS_Y)
     block.box("GatPoly", x + 0.09, first_y - 0.15, x + 0.47, first_y + 0.15)
     block.box("Cont", x + 0.16, first_y - 0.08, x + 0.32, first_y + 0.08)
     block.box("Metal1", x - 0.2, first_y - 0.105, x + 0.385, first_y + 0.105)
-    block.box("GatPoly", x + 0.85, second_y - 0.15, x + 1.23, second_y + 0.15)
-    block.box("Cont", x + 0.99, second_y - 0.08, x + 1.15, second_y + 0.08)
-    block.box("Metal1", x + 0.935, second_y - 0.105, x + 1.52, second_y + 0.105)
+    block.box("GatPoly", x + 0.85, second_y - 0.15, x + 1.3, second_y + 0.15)
+    block.box("Cont", x + 1.06, second_y - 0.08, x + 1.22, second_y + 0.08)
+    block.box("Metal1", x + 1.01, second_y - 0.105, x + 1.6, second_y + 0.105)
 
     # PMOS sources down, NMOS source up, the output from the PMOS middle to the NMOS left stripe
     for index in (0, 2):
-        sx = stripe_x(x, 0.13, index)
+        sx = stripe_x(x, 0.2, index)
         block.box("Metal1", sx - 0.08, VDD_RAIL_Y + 0.9, sx + 0.08, PMOS_Y)
     sx = stripe_x(x, 0.13, 2)
-    block.box("Metal1", sx - 0.08, NMOS_Y + finger, sx + 0.08, VSS_RAIL_Y + 0.15)
-    output = stripe_x(x, 0.13, 1)
+    block.box("Metal1", sx - 0.08, NMOS_Y + nmos_finger, sx + 0.08, VSS_RAIL_Y + 0.15)
+    output = stripe_x(x, 0.2, 1)
     jog_y = NMOS_Y - 0.32
-    block.box("Metal1", output - 0.08, PMOS_Y + finger, output + 0.08, jog_y + 0.08)
+    block.box("Metal1", output - 0.08, pmos_top, output + 0.08, jog_y + 0.08)
     block.box("Metal1", x + 0.07, jog_y - 0.08, output + 0.08, jog_y + 0.08)
     block.box("Metal1", x + 0.07, jog_y, x + 0.23, NMOS_Y)
     return output
@@ -344,6 +349,13 @@ def source_to_rail(block, kind, sx, height):
         block.box("Metal1", sx - 0.08, VDD_RAIL_Y + 0.9, sx + 0.08, PMOS_Y)
     else:
         block.box("Metal1", sx - 0.08, NMOS_Y + height, sx + 0.08, VSS_RAIL_Y + 0.15)
+
+
+def source_round_to_rail(block, sx, height, side):
+    """An NMOS source up to the VSS rail beside its gate contact instead of through it."""
+    reach = sx + side * 0.9
+    block.box("Metal1", min(sx, reach) - 0.08, NMOS_Y, max(sx, reach) + 0.08, NMOS_Y + height)
+    block.box("Metal1", reach - 0.13, NMOS_Y, reach + 0.13, VSS_RAIL_Y + 0.15)
 
 
 def gate_tab(block, x, length, edge, y):
@@ -382,20 +394,17 @@ def draw_mirror(block):
     block.on_track("BP", PAD_X["BP"], "lower")
     block.pad("BP", PAD_X["BP"], PAD_Y)
 
-    # unit leg drains to BN, the last one straight down to the BN pad and up to the BN track
+    # unit leg drains to ULEG, down to its track and along to the unit switch
     legs = [stripe_x(UNIT_LEG_X, 1, index) for index in (1, 3)]
     jumper_y = PMOS_Y + 2.5
     for sx in legs:
         block.via1(sx, jumper_y, vertical=True)
     block.hline("Metal2", legs[0], legs[1], jumper_y)
-    block.vline("Metal2", PAD_X["BN"], PAD_Y, UPPER_TRACK_Y["BN"], width=0.2)
-    block.via2(PAD_X["BN"], PAD_Y)
-    block.via2(PAD_X["BN"], UPPER_TRACK_Y["BN"])
-    block.on_track("BN", PAD_X["BN"], "upper")
-    block.pad("BN", PAD_X["BN"], PAD_Y)
+    block.label("Metal2", "ULEG", legs[0], jumper_y)
+    block.to_track("ULEG", legs[1], jumper_y, "lower")
 
     # kick source drains across to the kick switch
-    kick_y = PMOS_Y + 0.6
+    kick_y = PMOS_Y + 0.25
     kicks = [stripe_x(KICK_SOURCE_X, 1, index) for index in (1, 3)] + [stripe_x(KICK_SWITCH_X, 0.13, 0)]
     for sx in kicks:
         block.via1(sx, kick_y, vertical=True)
@@ -448,26 +457,25 @@ def draw_mirror(block):
 def draw_kick(block):
     """Kick switch from KICK to BN with its gate on KB, the KB NAND beside it."""
     x = KICK_SWITCH_X
-    draw_single(block, "pmos", x, 2, 0.13)
-    block.to_track("BN", stripe_x(x, 0.13, 1), PMOS_Y + 1.4, "upper")
-    block.box("GatPoly", x + 0.34, PMOS_Y + 2.0, x + 0.47, KB_Y)
+    draw_single(block, "pmos", x, 0.5, 0.13)
+    block.to_track("BN", stripe_x(x, 0.13, 1), PMOS_Y + 0.25, "upper")
+    block.box("GatPoly", x + 0.34, PMOS_Y + 0.5, x + 0.47, KB_Y)
     block.gate_contact(x + 0.34, KB_Y)
 
     output = draw_nand(block, KB_X, INPUT_Y, SECOND_INPUT_Y)
     block.box("Metal1", x + 0.275, KB_Y - 0.08, output + 0.08, KB_Y + 0.08)
     block.label("Metal1", "KB", output, KB_Y)
     block.to_track("ENABLE", KB_X - 0.1, INPUT_Y, "upper")
-    det_x = KB_X + 1.35
-    block.via1(det_x, SECOND_INPUT_Y)
+    det_x = KB_X + 1.4
     block.to_track("DET", det_x, SECOND_INPUT_Y, "upper")
     block.to_track("DET", det_x, SECOND_INPUT_Y, "lower")
 
 
 def draw_enable(block):
-    """PD pad and its antenna diode, the ENABLE inverter, and the pulls on REF and BN beside it on PD."""
+    """PD pad and its antenna diode, the ENABLE inverter, and on PD beside it the unit switch and
+    the pulls on REF and BN."""
     x = ENABLE_X
-    pad_x = PAD_X["PD"]
-    output, _ = draw_inverter(block, x, 1, 0.5, INPUT_Y)
+    output, pad_x = draw_inverter(block, x, 0.3, 0.5, INPUT_Y, pmos_length=0.2)
     block.via1(pad_x, INPUT_Y)
     block.vline("Metal2", pad_x, PAD_Y, INPUT_Y, width=0.2)
     block.via2(pad_x, PAD_Y)
@@ -482,9 +490,24 @@ def draw_enable(block):
     block.to_track("ENABLE", output, NMOS_Y + 0.25, "upper")
     block.label("Metal1", "ENABLE", output, INPUT_Y)
 
-    # the pulls' gates hang from a poly strap off the inverter's gate, under its output stripe
+    # The gates on PD hang from a poly strap off the inverter's gate, under its output line.
+    # The unit switch's gate rises to it, the pull on REF drops to it at the same x.
     block.box("GatPoly", x + 0.34, PD_STRAP_Y - 0.15, PD_BN_X + 0.47, PD_STRAP_Y + 0.15)
-    for pull_x, net, side in ((PD_REF_X, "REF", 0), (PD_BN_X, "BN", 1)):
+    switch = UNIT_SWITCH_X
+    draw_single(block, "pmos", switch, 1, 0.13)
+    block.box("GatPoly", switch + 0.34, PMOS_Y + 1.0, switch + 0.47, PD_STRAP_Y)
+    block.to_track("ULEG", stripe_x(switch, 0.13, 0), PMOS_Y + 0.5, "lower")
+
+    # BN from its pad up through the unit switch's drain to the BN track
+    bn_x = PAD_X["BN"]
+    block.via1(bn_x, PMOS_Y + 0.5, vertical=True)
+    block.vline("Metal2", bn_x, PAD_Y, UPPER_TRACK_Y["BN"], width=0.2)
+    block.via2(bn_x, PAD_Y)
+    block.via2(bn_x, UPPER_TRACK_Y["BN"])
+    block.on_track("BN", bn_x, "upper")
+    block.pad("BN", bn_x, PAD_Y)
+
+    for pull_x, net, side in ((PD_REF_X, "REF", 0), (PD_BN_X, "BN", 0)):
         draw_single(block, "nmos", pull_x, 0.5, 0.13)
         block.box("GatPoly", pull_x + 0.34, PD_STRAP_Y, pull_x + 0.47, NMOS_Y)
         source_to_rail(block, "nmos", stripe_x(pull_x, 0.13, 1 - side), 0.5)
@@ -494,7 +517,7 @@ def draw_enable(block):
         else:
             # BN's drain sits under the unit diode's second column line, which comes down onto it
             block.via1(drain, NMOS_Y + 0.25, vertical=True)
-            block.vline("Metal2", drain, NMOS_Y + 0.25, UPPER_TRACK_Y["BN"], width=0.2)
+            block.vline("Metal2", drain, NMOS_Y + 0.25, UPPER_TRACK_Y["BN"], width=0.29)
 
 
 def draw_pull_ups(block):
@@ -510,7 +533,7 @@ def draw_pull_ups(block):
 
     # the two 1u sources, gates on a BP line above the ENABLE line
     contacts = []
-    for net, x, width in (("DET", DET_SOURCE_X, 0.3), ("LOADED", LOAD_SOURCE_X, 1.36)):
+    for net, x, width in (("DET", DET_SOURCE_X, 0.3), ("LOADED", LOAD_SOURCE_X, 1.0)):
         draw_single(block, "pmos", x, width, 1)
         source_to_rail(block, "pmos", stripe_x(x, 1, 0), width)
         contacts.append(gate_tab(block, gate_x(x, 1, 0), 1.0, PMOS_Y + width, BP_LINE_Y))
@@ -523,80 +546,96 @@ def draw_pull_ups(block):
 
 
 def draw_load_replica(block):
-    """Replica of a load finger on LB and the latch on PDB, both on LOADED."""
+    """Latch on PDB, replica of a load finger on LB, and the FOOT switch on ENABLE."""
+    # latch: VSS round the left of its gate contact, LOADED across to the replica
+    x = LOAD_LATCH_X
+    draw_single(block, "nmos", x, 0.3, 0.13)
+    source_round_to_rail(block, stripe_x(x, 0.13, 0), 0.3, -1)
+    gate_y = NMOS_Y + 0.75
+    block.box("GatPoly", x + 0.34, NMOS_Y + 0.3, x + 0.47, gate_y)
+    block.gate_contact(x + 0.34, gate_y)
+    block.box("Metal1", x + 0.275, gate_y - 0.105, x + 0.9, gate_y + 0.105)
+    block.to_track("PDB", x + 0.8, gate_y, "upper")
+
+    # replica, LOADED on the left, FOOT on the right, gate contacted below on LB
     x = LOAD_REPLICA_X
     draw_single(block, "nmos", x, 2, 1)
-    source_to_rail(block, "nmos", stripe_x(x, 1, 0), 2.0)
-    drain = stripe_x(x, 1, 1)
+    loaded, foot = stripe_x(x, 1, 0), stripe_x(x, 1, 1)
+    block.box("Metal1", stripe_x(LOAD_LATCH_X, 0.13, 1) - 0.08, NMOS_Y + 0.07, loaded + 0.08, NMOS_Y + 0.23)
+    block.to_track("LOADED", loaded, NMOS_Y + 1.0, "upper")
+    block.label("Metal1", "LOADED", loaded, NMOS_Y + 1.5)
     block.box("GatPoly", gate_x(x, 1, 0), LB_GATE_Y - 0.15, gate_x(x, 1, 0) + 1.0, NMOS_Y)
     contact_x = gate_x(x, 1, 0) + 0.25
     block.box("Cont", contact_x - 0.08, LB_GATE_Y - 0.08, contact_x + 0.08, LB_GATE_Y + 0.08)
-    block.box("Metal1", PAD_X["LB"] - 0.145, LB_GATE_Y - 0.08, contact_x + 0.13, LB_GATE_Y + 0.08)
+    block.box("Metal1", PAD_X["LB"] - 0.145, LB_GATE_Y - 0.105, contact_x + 0.13, LB_GATE_Y + 0.105)
     block.via1(PAD_X["LB"], LB_GATE_Y)
     block.vline("Metal2", PAD_X["LB"], LB_GATE_Y, PAD_Y, width=0.2)
     block.via2(PAD_X["LB"], PAD_Y)
     block.pad("LB", PAD_X["LB"], PAD_Y)
-    block.to_track("LOADED", drain, NMOS_Y + 1.0, "upper")
-    block.label("Metal1", "LOADED", drain, NMOS_Y + 1.5)
 
-    # latch: LOADED on the left stripe, VSS round the right, gate contact above on PDB
-    x = LOAD_LATCH_X
-    draw_single(block, "nmos", x, 0.3, 0.13)
-    block.box("Metal1", drain - 0.08, NMOS_Y + 0.07, stripe_x(x, 0.13, 0) + 0.08, NMOS_Y + 0.23)
-    source = stripe_x(x, 0.13, 1)
-    block.box("Metal1", source - 0.08, NMOS_Y, source + 0.7, NMOS_Y + 0.3)
-    block.box("Metal1", source + 0.44, NMOS_Y, source + 0.7, VSS_RAIL_Y + 0.15)
-    gate_y = NMOS_Y + 0.75
-    block.box("GatPoly", x + 0.34, NMOS_Y + 0.3, x + 0.47, gate_y)
+    # FOOT switch: FOOT from the replica, VSS round the right of its gate contact
+    x = FOOT_X
+    draw_single(block, "nmos", x, 1, 0.13)
+    block.box("Metal1", foot - 0.08, NMOS_Y + 0.42, stripe_x(x, 0.13, 0) + 0.08, NMOS_Y + 0.58)
+    source_round_to_rail(block, stripe_x(x, 0.13, 1), 1.0, 1)
+    block.to_track("FOOT", stripe_x(x, 0.13, 0), NMOS_Y + 0.5, "upper")
+    gate_y = NMOS_Y + 1.45
+    block.box("GatPoly", x + 0.34, NMOS_Y + 1.0, x + 0.47, gate_y)
     block.gate_contact(x + 0.34, gate_y)
-    block.box("Metal1", x - 0.445, gate_y - 0.105, x + 0.535, gate_y + 0.105)
-    block.to_track("PDB", x - 0.3, gate_y, "upper")
+    block.box("Metal1", x + 0.275, gate_y - 0.105, x + 0.9, gate_y + 0.105)
+    block.to_track("ENABLE", x + 0.8, gate_y, "upper")
 
 
 def draw_hold(block):
-    """MIN1, EARLY, LOADED1, PDB, WAIT2, WAIT1 and HOLD, chained on Metal1 where they are neighbours."""
-    output, input_x = draw_inverter(block, MIN1_X, 0.6, 0.3, INPUT_Y)
-    block.to_track("MIN", input_x, INPUT_Y, "lower")
-    block.to_track("MIN", input_x, INPUT_Y, "upper")
-    block.box("Metal1", output - 0.08, INPUT_Y - 0.08, EARLY_X - 0.2, INPUT_Y + 0.08)
-    block.label("Metal1", "MIN1", output, INPUT_Y)
+    """The AOI gate on WAIT, MIN and LOADED that drives PDB, and the HOLD inverter."""
+    # one column an input: PMOS and NMOS on a shared gate contacted at the left, its via up
+    # and down to the input's two tracks, which join there
+    for net, x in AOI_X.items():
+        draw_single(block, "pmos", x, 0.3, 0.2)
+        draw_single(block, "nmos", x, 0.3, 0.13)
+        block.box("GatPoly", x + 0.34, PMOS_Y + 0.3, x + 0.47, NMOS_Y)
+        block.box("GatPoly", x + 0.09, INPUT_Y - 0.15, x + 0.47, INPUT_Y + 0.15)
+        block.box("Cont", x + 0.16, INPUT_Y - 0.08, x + 0.32, INPUT_Y + 0.08)
+        block.box("Metal1", x - 0.2, INPUT_Y - 0.105, x + 0.385, INPUT_Y + 0.105)
+        block.to_track(net, x - 0.1, INPUT_Y, "lower")
+        block.to_track(net, x - 0.1, INPUT_Y, "upper")
+    wait, low, loaded = AOI_X["WAIT"], AOI_X["MIN"], AOI_X["LOADED"]
 
-    early = draw_nand(block, EARLY_X, INPUT_Y, SECOND_INPUT_Y)
-    block.label("Metal1", "EARLY", early, PMOS_Y + 1.6)
+    # PMOS: VDD | WAIT | PDB = PDB | MIN | EITHER = EITHER | LOADED | VDD
+    source_to_rail(block, "pmos", stripe_x(wait, 0.2, 0), 0.3)
+    source_to_rail(block, "pmos", stripe_x(loaded, 0.2, 1), 0.3)
+    for left, right in ((wait, low), (low, loaded)):
+        block.box("Metal1", stripe_x(left, 0.2, 1) - 0.08, PMOS_Y + 0.07, stripe_x(right, 0.2, 0) + 0.08, PMOS_Y + 0.23)
+    block.label("Metal1", "EITHER", stripe_x(low, 0.2, 1), PMOS_Y + 0.15)
 
-    output, input_x = draw_inverter(block, LOADED1_X, 0.6, 0.3, INPUT_Y, flipped=True)
-    block.box("Metal1", EARLY_X + 1.5, SECOND_INPUT_Y - 0.08, output + 0.08, SECOND_INPUT_Y + 0.08)
-    block.to_track("LOADED", input_x, INPUT_Y, "lower")
-    block.to_track("LOADED", input_x, INPUT_Y, "upper")
-    block.label("Metal1", "LOADED1", output, SECOND_INPUT_Y)
+    # NMOS: PDB | WAIT | BOTH, BOTH | MIN | VSS, VSS | LOADED | BOTH, BOTH joined under the row
+    source_to_rail(block, "nmos", stripe_x(low, 0.13, 1), 0.3)
+    source_to_rail(block, "nmos", stripe_x(loaded, 0.13, 0), 0.3)
+    both_y = NMOS_Y - 0.32
+    ends = [stripe_x(wait, 0.13, 1), stripe_x(low, 0.13, 0), stripe_x(loaded, 0.13, 1)]
+    block.box("Metal1", ends[0] - 0.08, both_y - 0.08, ends[-1] + 0.08, both_y + 0.08)
+    for end in ends:
+        block.box("Metal1", end - 0.08, both_y, end + 0.08, NMOS_Y)
+    block.label("Metal1", "BOTH", ends[1], both_y)
 
-    # EARLY over LOADED1 to the PDB gate's first input on Metal3
-    pdb = draw_nand(block, PDB_X, EARLY_JUMP_Y, SECOND_INPUT_Y)
-    block.stack(early, EARLY_JUMP_Y)
-    block.stack(PDB_X - 0.1, EARLY_JUMP_Y)
-    block.hline("Metal3", early, PDB_X - 0.1, EARLY_JUMP_Y)
+    # PDB from the PMOS drain up and across to the NMOS drain, then on Metal3 to HOLD
+    drain = stripe_x(wait, 0.2, 1)
+    block.box("Metal1", drain - 0.08, PMOS_Y + 0.3, drain + 0.08, PDB_JUMP_Y + 0.08)
+    block.box("Metal1", wait + 0.07, PDB_JUMP_Y - 0.15, drain + 0.08, PDB_JUMP_Y + 0.15)
+    block.box("Metal1", wait + 0.07, PDB_JUMP_Y, wait + 0.23, NMOS_Y)
+    block.label("Metal1", "PDB", drain, PMOS_Y + 1.5)
+    jump_x = wait + 0.44
+    block.stack(jump_x, PDB_JUMP_Y)
 
-    output, _ = draw_inverter(block, WAIT2_X, 0.6, 0.3, INPUT_Y, flipped=True)
-    block.box("Metal1", PDB_X + 1.5, SECOND_INPUT_Y - 0.08, output + 0.08, SECOND_INPUT_Y + 0.08)
-    block.label("Metal1", "WAIT2", output, SECOND_INPUT_Y)
-    output, input_x = draw_inverter(block, WAIT1_X, 0.6, 0.3, INPUT_Y, flipped=True)
-    block.box("Metal1", WAIT2_X + 0.99, INPUT_Y - 0.08, output + 0.08, INPUT_Y + 0.08)
-    block.label("Metal1", "WAIT1", output, INPUT_Y)
-    block.to_track("WAIT", input_x, INPUT_Y, "lower")
-    block.to_track("WAIT", input_x, INPUT_Y, "upper")
-
-    # PDB over WAIT2 and WAIT1 to the HOLD inverter, down to its pad and up to the latch
-    output, input_x = draw_inverter(block, HOLD_X, 0.6, 0.3, PDB_JUMP_Y)
-    block.stack(pdb, PDB_JUMP_Y)
+    output, input_x = draw_inverter(block, HOLD_X, 0.3, 0.3, PDB_JUMP_Y, pmos_length=0.2)
     block.stack(input_x, PDB_JUMP_Y)
-    block.hline("Metal3", pdb, input_x, PDB_JUMP_Y)
+    block.hline("Metal3", jump_x, input_x, PDB_JUMP_Y)
     block.vline("Metal2", input_x, PDB_JUMP_Y, PAD_Y, width=0.2)
     block.via2(input_x, PAD_Y)
     block.pad("PDB", input_x, PAD_Y)
     block.vline("Metal2", input_x, PDB_JUMP_Y, UPPER_TRACK_Y["PDB"], width=0.2)
     block.via2(input_x, UPPER_TRACK_Y["PDB"])
     block.on_track("PDB", input_x, "upper")
-    block.label("Metal1", "PDB", pdb, PMOS_Y + 1.6)
     block.label("Metal1", "HOLD", output, INPUT_Y)
     return output
 
@@ -662,7 +701,7 @@ def draw_rails(block):
     block.box("NWell", RAIL_LEFT + 0.36, VDD_RAIL_Y - 0.24, VDD_RAIL_END + 0.24, PMOS_Y + 5.31)
 
     # one pSD over the whole PMOS row, since the PCells' own pSD leave gaps under 0.31 um (pSD.b)
-    block.box("pSD", DIODE_X - 0.18, PMOS_Y - 0.3, HOLD_X + 0.99, PMOS_Y + 5.3)
+    block.box("pSD", DIODE_X - 0.18, PMOS_Y - 0.3, HOLD_X + 1.06, PMOS_Y + 5.3)
     block.ptap_strip(RAIL_LEFT, VSS_RAIL_END, VSS_RAIL_Y)
     block.riser(PAD_X["VDD"], VDD_RAIL_Y + 0.5, PAD_Y)
     block.pad("VDD", PAD_X["VDD"], PAD_Y)
