@@ -7,22 +7,22 @@ MACRO feltap
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN feltap 0 0 ;
-  SIZE 201.530 BY 234.000 ;
+  SIZE 189.530 BY 236.060 ;
   SYMMETRY X Y ;
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 40.0000 LAYER Metal4 ;
-    ANTENNADIFFAREA 31.0800 LAYER Metal4 ;
+    ANTENNADIFFAREA 31.9200 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 199.530 134.230 201.530 134.530 ;
+        RECT 187.530 136.290 189.530 136.590 ;
     END
   END OUT
   PIN VREFL
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.3600 LAYER Metal3 ;
+    ANTENNADIFFAREA 2.8000 LAYER Metal3 ;
     PORT
       LAYER Metal3 ;
         RECT 14.850 0.000 15.150 2.000 ;
@@ -33,7 +33,7 @@ MACRO feltap
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 14.850 232.000 15.150 234.000 ;
+        RECT 14.850 234.060 15.150 236.060 ;
     END
   END VREFH
   PIN TRIM0
@@ -43,7 +43,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 60.290 232.000 60.590 234.000 ;
+        RECT 60.290 234.060 60.590 236.060 ;
     END
   END TRIM0
   PIN TRIM1
@@ -53,7 +53,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 64.290 232.000 64.590 234.000 ;
+        RECT 64.290 234.060 64.590 236.060 ;
     END
   END TRIM1
   PIN TRIM2
@@ -63,7 +63,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 75.290 232.000 75.590 234.000 ;
+        RECT 75.290 234.060 75.590 236.060 ;
     END
   END TRIM2
   PIN TRIM3
@@ -73,7 +73,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 79.290 232.000 79.590 234.000 ;
+        RECT 79.290 234.060 79.590 236.060 ;
     END
   END TRIM3
   PIN TRIM4
@@ -83,7 +83,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 90.290 232.000 90.590 234.000 ;
+        RECT 90.290 234.060 90.590 236.060 ;
     END
   END TRIM4
   PIN IBIAS
@@ -92,17 +92,17 @@ MACRO feltap
     ANTENNADIFFAREA 1.3600 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 129.300 232.000 129.600 234.000 ;
+        RECT 128.100 234.060 128.400 236.060 ;
     END
   END IBIAS
   PIN PD
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.3250 LAYER Metal4 ;
+    ANTENNAGATEAREA 0.4500 LAYER Metal4 ;
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 137.750 232.000 138.050 234.000 ;
+        RECT 150.250 234.060 150.550 236.060 ;
     END
   END PD
   PIN D0
@@ -170,11 +170,11 @@ MACRO feltap
     USE POWER ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 117.500 3.500 119.500 ;
-        RECT 2.000 2.000 199.530 5.000 ;
-        RECT 2.000 229.000 199.530 232.000 ;
-        RECT 2.000 2.000 5.000 232.000 ;
-        RECT 196.530 2.000 199.530 232.000 ;
+        RECT 0.000 119.560 3.500 121.560 ;
+        RECT 2.000 2.000 187.530 5.000 ;
+        RECT 2.000 231.060 187.530 234.060 ;
+        RECT 2.000 2.000 5.000 234.060 ;
+        RECT 184.530 2.000 187.530 234.060 ;
     END
   END VDD
   PIN VSS
@@ -182,27 +182,27 @@ MACRO feltap
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 127.500 7.500 129.500 ;
+        RECT 0.000 129.560 7.500 131.560 ;
       LAYER Metal5 ;
-        RECT 6.000 6.000 195.530 9.000 ;
-        RECT 6.000 225.000 195.530 228.000 ;
-        RECT 6.000 6.000 9.000 228.000 ;
-        RECT 192.530 6.000 195.530 228.000 ;
+        RECT 6.000 6.000 183.530 9.000 ;
+        RECT 6.000 227.060 183.530 230.060 ;
+        RECT 6.000 6.000 9.000 230.060 ;
+        RECT 180.530 6.000 183.530 230.060 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.000 2.000 199.530 232.000 ;
+      RECT 2.000 2.000 187.530 234.060 ;
     LAYER Metal2 ;
-      RECT 2.000 2.000 199.530 232.000 ;
+      RECT 2.000 2.000 187.530 234.060 ;
     LAYER Metal3 ;
-      RECT 2.000 2.000 199.530 232.000 ;
+      RECT 2.000 2.000 187.530 234.060 ;
     LAYER Metal4 ;
-      RECT 2.000 2.000 199.530 232.000 ;
+      RECT 2.000 2.000 187.530 234.060 ;
     LAYER Metal5 ;
-      RECT 2.000 2.000 199.530 232.000 ;
+      RECT 2.000 2.000 187.530 234.060 ;
     LAYER TopMetal1 ;
-      RECT 2.000 2.000 199.530 232.000 ;
+      RECT 2.000 2.000 187.530 234.060 ;
   END
 END feltap
 

@@ -269,7 +269,7 @@ BLOCK_GAP = 2.0
 PADS_IN_CHANNEL = {
     "feltap_amp": ["VDD", "VSS", "BP", "INM", "PD", "PDB", "LB", "LA", "OUT"],
     "feltap_trim": ["LA", "LB", "VSS", "VDD", "BN"],
-    "feltap_bias": ["BN", "BP", "PD", "PDB", "OUT", "VREFL", "VDD", "VSS"],
+    "feltap_bias": ["BN", "BP", "LB", "PD", "PDB", "OUT", "VREFL", "VDD", "VSS"],
 }
 TRACK_OF = {"INM": "OUT"}
 
