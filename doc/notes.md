@@ -88,6 +88,12 @@ Failures met while building the first cut, each with its cause and fix.
 
 **VREFL's via onto the channel.** The first assembly left out the Via4 where VREFL's riser meets its Metal5 track, so the clamp's source in the bias was cut off from VREFL. LVS of the macro reported it as one NMOS source missing from VREFL.
 
+**BN wiring of the redrawn bias.** In the first bias every row of the reference columns had a Metal1 BN line along its whole length, 0.2 um from the next row's VSS line, and BN carried 1.52 pF. The redrawn bias takes each finger's gate and drain to a Metal2 BN line in its column through two vias beside the gate tab, and each source to the column's tie through a stub under 1 um long, so no BN line runs beside a VSS line. The extracted bias (`signoff extract signoff/feltap_bias.toml feltap_bias` on f225a53) has 327.6 fF on BN in all, 310.5 fF of it to VSS. Most of that is the 148 fingers' own gate poly outside the channel, which we did not split out.
+
+**Replica gates and NAND gates left open.** The first extraction of the redrawn bias left three groups of gates on nets of their own. The replica column had no BN line, because the script drew lines only for the nets of the column's drains, and the KB NAND's PMOS gates stopped short of their fingers, because the PCell's w is the width of all fingers together (w=1.2u with ng=2 gives 0.6 um fingers). Every column now gets its BN line, and the gate poly starts at the PCell's finger height.
+
+**Notches and gaps in the redrawn bias.** The kit's deck flagged a 0.175 um notch (M2.b) where a 0.2 um BN line ran between 0.29 um via pads near the BN track's via, so the array's lines are drawn 0.29 um wide. Two Via2 on one track 0.29 um apart (V2.b) were moved onto one line. The PMOS PCells each draw pSD 0.18 um beyond their active area, which leaves gaps under 0.31 um (pSD.b) between devices 0.4 to 0.5 um apart, so one pSD box covers the PMOS row. Metal1 under 0.09 um2 (M1.d) at two gate contacts with a via and on the drain of the 0.3 um wide DET source was widened. A Metal1 line widened for a 0.2 um PMOS drain left a notch beside the NMOS drain's via (M1.b), and the PDB jog sat 0.1 um from its Metal3 stack's pad, so the jog is now as tall as the pad.
+
 ## Model
 
 **Tap 0 has no source resistance.** The first tree ladder took the tap's Thevenin resistance from the string, which is zero at code 0, and divided by it. The string and tree are now one network whose ends are the driven VREFL and VREFH pins, so no tap is a special case.
