@@ -7,22 +7,22 @@ MACRO feltap
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN feltap 0 0 ;
-  SIZE 201.600 BY 234.360 ;
+  SIZE 191.520 BY 238.140 ;
   SYMMETRY X Y ;
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 40.0000 LAYER Metal4 ;
-    ANTENNADIFFAREA 31.0800 LAYER Metal4 ;
+    ANTENNADIFFAREA 31.9200 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 199.600 134.250 201.600 134.550 ;
+        RECT 189.520 136.350 191.520 136.650 ;
     END
   END OUT
   PIN VREFL
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.3600 LAYER Metal3 ;
+    ANTENNADIFFAREA 2.8000 LAYER Metal3 ;
     PORT
       LAYER Metal3 ;
         RECT 14.730 0.000 15.030 2.000 ;
@@ -33,7 +33,7 @@ MACRO feltap
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 14.730 232.360 15.030 234.360 ;
+        RECT 14.730 236.140 15.030 238.140 ;
     END
   END VREFH
   PIN TRIM0
@@ -43,7 +43,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 60.330 232.360 60.630 234.360 ;
+        RECT 60.330 236.140 60.630 238.140 ;
     END
   END TRIM0
   PIN TRIM1
@@ -53,7 +53,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 64.110 232.360 64.410 234.360 ;
+        RECT 64.110 236.140 64.410 238.140 ;
     END
   END TRIM1
   PIN TRIM2
@@ -63,7 +63,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 75.450 232.360 75.750 234.360 ;
+        RECT 75.450 236.140 75.750 238.140 ;
     END
   END TRIM2
   PIN TRIM3
@@ -73,7 +73,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 79.230 232.360 79.530 234.360 ;
+        RECT 79.230 236.140 79.530 238.140 ;
     END
   END TRIM3
   PIN TRIM4
@@ -83,7 +83,7 @@ MACRO feltap
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 90.150 232.360 90.450 234.360 ;
+        RECT 90.150 236.140 90.450 238.140 ;
     END
   END TRIM4
   PIN IBIAS
@@ -92,17 +92,17 @@ MACRO feltap
     ANTENNADIFFAREA 1.3600 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 129.210 232.360 129.510 234.360 ;
+        RECT 127.950 236.140 128.250 238.140 ;
     END
   END IBIAS
   PIN PD
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.3250 LAYER Metal4 ;
+    ANTENNAGATEAREA 0.4500 LAYER Metal4 ;
     ANTENNADIFFAREA 0.6084 LAYER Metal4 ;
     PORT
       LAYER Metal4 ;
-        RECT 137.610 232.360 137.910 234.360 ;
+        RECT 150.210 236.140 150.510 238.140 ;
     END
   END PD
   PIN D0
@@ -170,16 +170,16 @@ MACRO feltap
     USE POWER ;
     PORT
       LAYER Metal5 ;
-        RECT 0.000 117.500 3.500 119.500 ;
-        RECT 2.000 2.000 199.600 5.000 ;
-        RECT 2.000 229.360 199.600 232.360 ;
-        RECT 2.000 2.000 5.000 232.360 ;
-        RECT 196.600 2.000 199.600 232.360 ;
+        RECT 0.000 119.560 3.500 121.560 ;
+        RECT 2.000 2.000 189.520 5.000 ;
+        RECT 2.000 233.140 189.520 236.140 ;
+        RECT 2.000 2.000 5.000 236.140 ;
+        RECT 186.520 2.000 189.520 236.140 ;
       LAYER TopMetal1 ;
-        RECT 2.400 2.400 199.200 4.600 ;
-        RECT 2.400 229.760 199.200 231.960 ;
-        RECT 2.400 2.400 4.600 231.960 ;
-        RECT 197.000 2.400 199.200 231.960 ;
+        RECT 2.400 2.400 189.120 4.600 ;
+        RECT 2.400 233.540 189.120 235.740 ;
+        RECT 2.400 2.400 4.600 235.740 ;
+        RECT 186.920 2.400 189.120 235.740 ;
     END
   END VDD
   PIN VSS
@@ -187,33 +187,35 @@ MACRO feltap
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 127.500 7.500 129.500 ;
+        RECT 0.000 129.560 7.500 131.560 ;
       LAYER Metal5 ;
-        RECT 6.000 6.000 195.600 9.000 ;
-        RECT 6.000 225.360 195.600 228.360 ;
-        RECT 6.000 6.000 9.000 228.360 ;
-        RECT 192.600 6.000 195.600 228.360 ;
+        RECT 6.000 6.000 185.520 9.000 ;
+        RECT 6.000 229.140 185.520 232.140 ;
+        RECT 6.000 6.000 9.000 232.140 ;
+        RECT 182.520 6.000 185.520 232.140 ;
       LAYER TopMetal1 ;
-        RECT 6.400 6.400 195.200 8.600 ;
-        RECT 6.400 225.760 195.200 227.960 ;
-        RECT 6.400 6.400 8.600 227.960 ;
-        RECT 193.000 6.400 195.200 227.960 ;
+        RECT 6.400 6.400 185.120 8.600 ;
+        RECT 6.400 229.540 185.120 231.740 ;
+        RECT 6.400 6.400 8.600 231.740 ;
+        RECT 182.920 6.400 185.120 231.740 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.000 2.000 199.600 232.360 ;
+      RECT 2.000 2.000 189.520 236.140 ;
     LAYER Metal2 ;
-      RECT 2.000 2.000 199.600 232.360 ;
+      RECT 2.000 2.000 189.520 236.140 ;
     LAYER Metal3 ;
-      RECT 2.000 2.000 199.600 232.360 ;
+      RECT 2.000 2.000 189.520 236.140 ;
     LAYER Metal4 ;
-      RECT 2.000 2.000 199.600 232.360 ;
+      RECT 2.000 2.000 189.520 236.140 ;
     LAYER Metal5 ;
-      RECT 2.000 2.000 199.600 232.360 ;
+      RECT 2.000 2.000 189.520 236.140 ;
     LAYER TopMetal1 ;
-      RECT 94.430 99.990 125.440 128.470 ;
-      RECT 165.420 107.870 172.480 117.320 ;
+      RECT 94.430 102.050 125.440 130.530 ;
+      RECT 161.420 107.930 167.350 117.380 ;
+      RECT 167.350 107.130 168.480 117.380 ;
+      RECT 168.480 107.130 173.150 114.950 ;
   END
 END feltap
 
