@@ -37,16 +37,16 @@ xpd_bn BN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd
 xpd_bp BP ENABLE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * BN kick
-* A second tail copy charges BN beside the unit leg until eight replica units on BN carry
-* more than the 0.3u/1u pull-up on BP, about a quarter of their final current, which leaves
-* BN a few UT short of its level. Both currents come from BP, so the end point holds over
-* corners. Four replica units ended the kick about 10 ns late and BN overshot by 20 to 30 mV.
-* DET rests at VSS when active.
+* A second tail copy charges BN beside the unit leg until 24 replica units on BN carry more
+* than the 0.9u/1u pull-up on BP, about a quarter of their final current, which leaves BN a
+* few UT short of its level. Both currents come from BP, so the end point holds over corners.
+* DET's 19 fF of wiring makes the detector slow, so it runs at 0.5 uA, where eight units ran
+* the kick on for 40 ns and BN overshot by 38 mV at fast_hot. DET rests at VSS when active.
 xkick_src KICK BP VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 xkick_sw BN KB KICK VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xdet_pre DET ENABLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xdet_src DET BP VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdet_rep DET BN FOOT VSS sg13_lv_nmos w=3.2u l=14u ng=8 as=0.928p ad=0.928p ps=11.04u pd=11.04u
+xdet_src DET BP VDD VDD sg13_lv_pmos w=0.9u l=1u as=0.261p ad=0.261p ps=2.38u pd=2.38u
+xdet_rep DET BN FOOT VSS sg13_lv_nmos w=9.6u l=14u ng=24 as=2.784p ad=2.784p ps=33.12u pd=33.12u
 * KB is low, so the kick runs, while ENABLE and DET are both high
 xkb_p1 KB ENABLE VDD VDD sg13_lv_pmos w=0.3u l=0.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xkb_p2 KB DET VDD VDD sg13_lv_pmos w=0.3u l=0.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
@@ -56,7 +56,7 @@ xkb_n2 KBN DET VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u 
 * start-up hold
 * After PD falls, HOLD keeps the clamp closed and the buffer's mirror shorted, so that the
 * first stage brings LA and the Miller capacitor to the output stage's bias before OUT is let
-* go. The hold ends once a replica of a load finger on LB carries half its share, but not
+* go. The hold ends once a replica of a load finger on LB carries a third of its share, but not
 * before MIN has discharged, which covers BN's rise. WAIT's longer discharge ends it anyway.
 * Every sense node rests at VSS when active. One resting at VDD made the operating point fail
 * to converge at slow_cold, because gmin stepping flipped HOLD on the way.
@@ -66,18 +66,18 @@ xwait_pre WAIT ENABLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps
 xwait_sink WAIT BN FOOT VSS sg13_lv_nmos w=0.8u l=14u ng=2 as=0.232p ad=0.232p ps=2.76u pd=2.76u
 xwait_cap WAIT VSS cap_cmim w=4.5u l=4.5u
 
-* earliest end, the same two fingers on a smaller MIM
+* earliest end, the same two fingers on a smaller MIM, which ends the hold at slow_cold
 xmin_pre MIN ENABLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmin_sink MIN BN FOOT VSS sg13_lv_nmos w=0.8u l=14u ng=2 as=0.232p ad=0.232p ps=2.76u pd=2.76u
-xmin_cap MIN VSS cap_cmim w=2.5u l=2.5u
+xmin_cap MIN VSS cap_cmim w=1.8u l=1.8u
 
-* load replica, half a load finger against about half its share from BP
-* (10 uA less 31 units) / 4 fingers is 1.93 uA a load finger, 0.96 uA for this one. A pull-up
-* for 70 % left too little margin at slow_cold, where one mismatch sample in ten never tripped
-* and WAIT ended the hold at 198 ns.
+* load replica, half a load finger against about a third of its share from BP
+* (10 uA less 31 units) / 4 fingers is 1.93 uA a load finger, 0.96 uA for this one. The
+* ratio is of unlike widths and falls at slow_cold, where a pull-up for 70 % never tripped in
+* one mismatch sample of ten, and one for half left LOADED hovering at 0.3 V.
 * LOADED latches low once PDB rises, so LB's moves when active can't bring the hold back.
 xload_pre LOADED ENABLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xload_src LOADED BP VDD VDD sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xload_src LOADED BP VDD VDD sg13_lv_pmos w=0.6u l=1u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xload_rep LOADED LB FOOT VSS sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xload_latch LOADED PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 

@@ -213,9 +213,9 @@ MACRO feltap
       RECT 2.000 2.000 189.520 236.140 ;
     LAYER TopMetal1 ;
       RECT 94.430 102.050 125.440 130.530 ;
-      RECT 161.420 107.930 167.350 117.380 ;
-      RECT 167.350 107.130 168.480 117.380 ;
-      RECT 168.480 107.130 173.150 114.950 ;
+      RECT 161.420 107.930 167.440 117.470 ;
+      RECT 167.440 107.130 168.480 117.470 ;
+      RECT 168.480 107.130 172.360 113.970 ;
   END
 END feltap
 

@@ -32,7 +32,7 @@ LINE_X = {"BN": 9.0, "DET": 10.0, "WAIT": 11.0, "MIN": 12.0}
 # above the VSS rail, over the Metal3 tracks, and the replica column above the capacitors'
 # via stacks, clear of the risers to the WAIT and MIN tracks.
 UNIT_ROWS = 74
-REPLICAS = ["WAIT", "WAIT", "MIN", "MIN"] + ["DET"] * 8
+REPLICAS = ["WAIT", "WAIT", "MIN", "MIN"] + ["DET"] * 24
 COLUMN_PITCH = 16.3
 ARRAY_X = 1.4
 UNIT_Y = 16.4
@@ -101,6 +101,8 @@ PDB_JUMP_Y = 9.4
 # capacitors under the WAIT and MIN tracks, bottom plates joined and tied to the VSS rail
 WAIT_CAP_X = 36.0
 MIN_CAP_X = 42.3
+WAIT_CAP = 4.5
+MIN_CAP = 1.8
 
 
 def fail(message):
@@ -533,7 +535,7 @@ def draw_pull_ups(block):
 
     # the two 1u sources, gates on a BP line above the ENABLE line
     contacts = []
-    for net, x, width in (("DET", DET_SOURCE_X, 0.3), ("LOADED", LOAD_SOURCE_X, 1.0)):
+    for net, x, width in (("DET", DET_SOURCE_X, 0.9), ("LOADED", LOAD_SOURCE_X, 0.6)):
         draw_single(block, "pmos", x, width, 1)
         source_to_rail(block, "pmos", stripe_x(x, 1, 0), width)
         contacts.append(gate_tab(block, gate_x(x, 1, 0), 1.0, PMOS_Y + width, BP_LINE_Y))
@@ -677,19 +679,21 @@ def draw_clamp(block, hold):
 
 def draw_capacitors(block):
     """WAIT and MIN capacitors, each top plate up to its track, the bottom plates joined down to VSS."""
-    for net, x, size in (("WAIT", WAIT_CAP_X, 4.5), ("MIN", MIN_CAP_X, 2.5)):
+    for net, x, size in (("WAIT", WAIT_CAP_X, WAIT_CAP), ("MIN", MIN_CAP_X, MIN_CAP)):
         track = UPPER_TRACK_Y[net]
         bottom = track - size - 1.21
         centre = x + size / 2
         block.device("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, bottom)
-        block.box("TopMetal1", centre - 0.82, bottom + size - 0.5, centre + 0.82, track)
+        # down over the whole of the PCell's top plate, which on the 1.8 um MIM is 1.26 um wide,
+        # under TM1.a's 1.64 um
+        block.box("TopMetal1", centre - 0.82, bottom + 0.27, centre + 0.82, track)
         block.device("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
                                    "vt1_columns": 1, "vt1_rows": 1}, centre, track)
         block.on_track(net, centre, "upper")
 
     plate_y = VSS_RAIL_Y + 0.3
-    bridge_y = UPPER_TRACK_Y["MIN"] - 2.5 - 1.21 + 0.5
-    block.box("Metal5", WAIT_CAP_X + 4.5, bridge_y - 0.5, MIN_CAP_X, bridge_y + 0.5)
+    bridge_y = UPPER_TRACK_Y["MIN"] - MIN_CAP - 1.21 + 0.5
+    block.box("Metal5", WAIT_CAP_X + WAIT_CAP, bridge_y - 0.5, MIN_CAP_X, bridge_y + 0.5)
     block.box("Metal5", WAIT_CAP_X - 1.6, plate_y - 0.4, WAIT_CAP_X - 0.6, plate_y + 0.4)
     block.device("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
                  WAIT_CAP_X - 1.1, plate_y)
