@@ -25,6 +25,11 @@ vpd pd_drive 0 0
 * KLU solves the extracted macro about three times faster than Sparse
 .option klu
 
+* The kit's compiled MOS models carry no voltage limiting, so the first Newton pass of every
+* operating point fails on the whole DAC and ngspice falls back to gmin stepping from zero.
+* We skip that pass and step gmin by 3 instead of 10, which seldom fails a step.
+.option noopiter gminfactor=3
+
 .control
 * loop state lives in the const plot, because every op opens a new plot
 let code = vector(64)

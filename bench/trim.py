@@ -31,6 +31,8 @@ def deck_text(header, netlist):
         *sources,
         "vpd pd_drive 0 0",
         ".option klu",
+        # the first Newton pass fails on the whole DAC, as in the inl bench
+        ".option noopiter gminfactor=3",
         ".end",
         "",
     ])
