@@ -28,6 +28,11 @@ TEST_CURRENT = 1e-6
 PROBE_FREQUENCY = 1e5
 NOISE_START, NOISE_STOP = 1e3, 10e6
 
+# buffer step test, rising at 50 ns and falling 0.3 us later
+# The transient starts at the operating point, so the wait before the first edge only has to
+# put the edge past time zero, and every 0.2 ns step of it costs as much as one on the edge.
+STEP_RISE, STEP_DWELL = 0.05e-6, 0.3e-6
+
 # switch and unit as drawn in the core and the string, so each can be taken alone
 SWITCH = "sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
 UNIT = "rppd w=2u l=3.6u"
@@ -42,7 +47,11 @@ def word_sources(word):
 
 
 def header_lines(title, header, netlist):
-    return [title, f".include {header}", f".include {netlist}", f".include {ROOT}/ip/feltap.sp"]
+    """The kit's compiled MOS models carry no voltage limiting, so the first Newton pass of an
+    operating point fails on these blocks and ngspice falls back to gmin stepping from zero.
+    The decks skip that pass and step gmin by 3 instead of 10, which seldom fails a step."""
+    return [title, f".include {header}", f".include {netlist}", f".include {ROOT}/ip/feltap.sp",
+            ".option noopiter gminfactor=3"]
 
 
 # block decks
@@ -50,13 +59,15 @@ def header_lines(title, header, netlist):
 def buffer_deck(header, netlist, vrefl, vrefh, solver):
     """Buffer, trim and bias with an ideal input, as the tree would drive them."""
     middle = (vrefl + vrefh) / 2
+    rise, fall = STEP_RISE * 1e6, (STEP_RISE + STEP_DWELL) * 1e6
     return "\n".join(header_lines("* feltap model bench, buffer block", header, netlist) + [
         f".include {ROOT}/bench/fixture.sp",
         "xamp inp out out la lb bp pd pdb vdd 0 feltap_amp",
         "xtrim trim4 trim3 trim2 trim1 trim0 la lb bn vdd 0 feltap_trim",
         "xbias ibias pd pdb bn bp out vrefl vdd 0 feltap_bias",
         "cload out 0 {cload}",
-        f"vin inp 0 dc {middle} ac 1 pwl(0 {vrefl} 0.3u {vrefl} 0.3005u {vrefh} 0.6u {vrefh} 0.6005u {vrefl})",
+        f"vin inp 0 dc {middle} ac 1 pwl(0 {vrefl} {rise:.4f}u {vrefl} {rise + 0.0005:.4f}u {vrefh}"
+        f" {fall:.4f}u {vrefh} {fall + 0.0005:.4f}u {vrefl})",
         *code_sources(0),
         *word_sources(WORD),
         "vpd pd_drive 0 0",
@@ -115,9 +126,12 @@ def circuit_deck(header, netlist, solver):
 
 # block simulations
 
-def set_code(session, code, supply, prefix="vd"):
+def set_code(session, code, supply, previous=None):
+    """Code pins by alter, only those that differ from the previous code when it is given,
+    because an alter through the shared library takes about 10 ms."""
     for bit in range(BITS):
-        session.command(f"alter {prefix}{bit} dc = {supply * ((code >> bit) & 1)}")
+        if previous is None or ((code ^ previous) >> bit) & 1:
+            session.command(f"alter vd{bit} dc = {supply * ((code >> bit) & 1)}")
 
 
 def buffer_block(session, decks, vrefl, vrefh):
@@ -140,10 +154,11 @@ def buffer_block(session, decks, vrefl, vrefh):
     capacitance = float(np.interp(math.log(PROBE_FREQUENCY), np.log(frequency), np.abs(np.imag(current)))
                         / (2 * math.pi * PROBE_FREQUENCY))
 
-    session.command("tran 0.2n 0.9u")
+    fall, end = STEP_RISE + STEP_DWELL, STEP_RISE + 2 * STEP_DWELL
+    session.command(f"tran 0.2n {end * 1e6:.4f}u")
     time, step = session.vector("time"), session.vector("v(out)")
-    slew_rise = edge_slew(time, step, 0.3e-6, 0.6e-6, vrefl, vrefh)
-    slew_fall = edge_slew(time, step, 0.6e-6, 0.9e-6, vrefh, vrefl)
+    slew_rise = edge_slew(time, step, STEP_RISE, fall, vrefl, vrefh)
+    slew_fall = edge_slew(time, step, fall, end, vrefh, vrefl)
 
     session.command(f"source {decks['buffer_noise']}")
     session.command(f"noise v(out) vin dec 20 {NOISE_START} {NOISE_STOP}")
@@ -182,7 +197,7 @@ def core_block(session, supply, netlist):
     the switch charge, and the delay and edge of every gate line."""
     resistance = np.zeros((model.CODES, model.LEVELS))
     for code in range(model.CODES):
-        set_code(session, code, supply)
+        set_code(session, code, supply, previous=code - 1 if code else None)
         session.command("op")
         voltages = [session.voltage(f"t{code}")]
         voltages += [session.voltage(f"xcore.n{level}_{code >> level}") for level in range(1, model.LEVELS)]
@@ -197,7 +212,7 @@ def core_block(session, supply, netlist):
 
     # charge the channel and overlaps hand to the switch's ends as its gate rises,
     # and the delay of each level's two lines after the code pin
-    set_code(session, 0, supply)
+    set_code(session, 0, supply, previous=model.CODES - 1)
     session.command("tran 10p 20n")
     time, current = session.vector("time"), session.vector("i(vinject)")
     early = time <= 5e-9
@@ -258,7 +273,7 @@ def circuit_levels(session, supply):
     """Taps, TOUT and OUT at every code, the string's resistance and the trim step."""
     taps, tout, out = np.zeros(model.CODES), np.zeros(model.CODES), np.zeros(model.CODES)
     for code in range(model.CODES):
-        set_code(session, code, supply)
+        set_code(session, code, supply, previous=code - 1 if code else None)
         session.command("op")
         taps[code] = session.voltage("vrefl" if code == 0 else f"xdut.t{code}")
         tout[code] = session.voltage("xdut.tout")
@@ -267,7 +282,7 @@ def circuit_levels(session, supply):
     span = session.voltage("vrefh") - session.voltage("vrefl")
 
     # trim step, code 0 at word 17 less word 16
-    set_code(session, 0, supply)
+    set_code(session, 0, supply, previous=model.CODES - 1)
     session.command(f"alter vtrim0 dc = {supply}")
     session.command("op")
     step = session.voltage("out") - out[0]
