@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layout rules antenna lef test check dr2 dr4 dr6 transitions crossings records plots clean
+.PHONY: all netlists layout rules antenna lef test check dr2 dr4 dr6 fault_model transitions crossings records plots clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -48,17 +48,20 @@ lef: layout
 test:
 	python3 -m pytest -q tests
 
-# Every configuration runs side by side, each block and the macro on two cores, and each
-# log is printed whole once all have ended. The whole DAC gets half as many jobs again as
-# there are cores: with one job a core, its planted string fault ran the 30 inl samples
-# only two at a time, long after the other faults had ended.
-JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# Every configuration runs side by side, and each log is printed whole once all have ended.
+# The whole DAC's run takes nearly all of the time, so it starts first and gets a job for
+# every core. The macro's three settle runs take minutes each, so it gets two jobs, and each
+# other block gets one. Those end within the first few minutes, so the cores are shared out
+# only briefly and none is idle later on.
+ORDER := signoff/feltap.toml signoff/feltap_macro.toml
+CONFIGS := $(ORDER) $(filter-out $(ORDER),$(CONFIGS))
+JOBS ?= $(shell nproc)
 
 check: netlists layout rules antenna test
 	@mkdir -p build/check; pids=""; \
 	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); jobs=2; \
-		if [ $$name = feltap ]; then jobs=$(JOBS); fi; \
+		name=$$(basename $$config .toml); \
+		case $$name in feltap) jobs=$(JOBS);; feltap_macro) jobs=2;; *) jobs=1;; esac; \
 		echo "signoff run $$config -j $$jobs"; \
 		$(SIGNOFF) run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
@@ -84,6 +87,19 @@ dr6: layout
 crossings: netlists layout
 	$(SIGNOFF) sim bench/crossings.toml inl dr2_switch stability trim power wakeup settle \
 		--corner ff_low_hot,ss_bcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings
+
+# The model bench on a copy of the project with the string fault planted, outside CI. The
+# fault's own row is the string's tap error, so this is where the model is seen to follow it.
+FAULT_COPY := build/fault_model
+
+fault_model:
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	patch -d $(FAULT_COPY) -p1 < tests/faults/string_unit_long.patch
+	$(MAKE) -C $(FAULT_COPY) layout
+	cd $(FAULT_COPY) && $(SIGNOFF) sim signoff/feltap.toml model --corner typical --samples 0 --out build/model
+	grep -E "^(inl_max_circuit_lsb|inl_max_model_lsb|inl_agreement_lsb|unit_sigma_pct) =" \
+		$(FAULT_COPY)/build/model/spec/model/typical/command.log
 
 # settling over every ordered code pair at slow_cold, eight chunks side by side
 transitions: netlists layout
