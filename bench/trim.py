@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: tester readings, the production trim procedure and the trimmed part, in one ngspice session."""
 
+import functools
 import os
 import sys
 from pathlib import Path
@@ -38,6 +39,9 @@ def deck_text(header, netlist):
     ])
 
 
+# The procedure asks for some points twice (word 16 at code 0 is both a reading and a step's
+# end), and each takes a second on the whole DAC, so a point is solved once a session.
+@functools.cache
 def operating_point(session, supply, temperature, code, word):
     """Operating point at one supply, temperature, code and trim word. Returns V(OUT)."""
     session.command(f"alter vdd dc = {supply}")
