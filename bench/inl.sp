@@ -27,8 +27,9 @@ vpd pd_drive 0 0
 
 * The kit's compiled MOS models carry no voltage limiting, so the first Newton pass of every
 * operating point fails on the whole DAC and ngspice falls back to gmin stepping from zero.
-* We skip that pass and step gmin by 3 instead of 10, which seldom fails a step.
-.option noopiter gminfactor=3
+* We skip that pass and step gmin by 3 instead of 10, with at most 20 iterations a step,
+* which halves the time and gives the same levels to 1e-10 V.
+.option noopiter gminfactor=3 itl2=20
 
 .control
 * loop state lives in the const plot, because every op opens a new plot

@@ -49,9 +49,9 @@ def word_sources(word):
 def header_lines(title, header, netlist):
     """The kit's compiled MOS models carry no voltage limiting, so the first Newton pass of an
     operating point fails on these blocks and ngspice falls back to gmin stepping from zero.
-    The decks skip that pass and step gmin by 3 instead of 10, which seldom fails a step."""
+    The decks skip that pass and step gmin by 3 instead of 10, as the inl bench does."""
     return [title, f".include {header}", f".include {netlist}", f".include {ROOT}/ip/feltap.sp",
-            ".option noopiter gminfactor=3"]
+            ".option noopiter gminfactor=3 itl2=20"]
 
 
 # block decks

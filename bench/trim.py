@@ -33,7 +33,7 @@ def deck_text(header, netlist):
         "vpd pd_drive 0 0",
         ".option klu",
         # the first Newton pass fails on the whole DAC, as in the inl bench
-        ".option noopiter gminfactor=3",
+        ".option noopiter gminfactor=3 itl2=20",
         ".end",
         "",
     ])
