@@ -47,13 +47,13 @@ Each drawn block and the macro has a configuration of its own, with zero DRC err
 
 The macro's configuration also checks `lef/feltap.lef` against the drawing and holds it equal to the one the assembly script has just written. The macro is 201.5 x 234.0 um. `make antenna` runs the kit's antenna deck on it as our own check, since signoff does not check antennas: no error as drawn, and none with a 500 um Metal2 stub on each of the 12 inputs. Our rule script reads 16.5 um from the farthest N+ to a substrate tie (LU.b, limit 20 um). `doc/datasheet.md` has the ports and pins, the figures by corner, the model and its long records, the trim procedure, the main curves and the layout, and `doc/design_review.rst` the design-review runs. The model's figures are marked as such there.
 
-The configurations also apply planted faults, each a patch on a copy, and every one was caught in the same run:
+The configurations also apply planted faults, each a patch on a copy, and every one was caught. Each fault is aimed at the shortest bench its slip fails, because a fault reruns its row at every corner and sample. The figures of the buffer's and the string's faults are from `signoff run` of `signoff/feltap_amp.toml` and `signoff/feltap_string.toml` at be69981, the others from the run above:
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/miller_on_diode.patch` | in the buffer's drawing, the nulling resistor's end jogged onto the mirror diode LB instead of LA | phase_margin: 8.6, 14.3 and 0.05 deg at typical, slow_cold and fast_hot |
+| `tests/faults/miller_on_diode.patch` | in the buffer's drawing, the nulling resistor's end jogged onto the mirror diode LB instead of LA | amp_phase_margin of the buffer alone: 22.4, 24.3 and 17.6 deg at typical, slow_cold and fast_hot |
 | `tests/faults/clamp_gate_low.patch` | in the bias's drawing, the clamp's gate strapped to VSS instead of HOLD | pd_clamp: 21 to 38 LSB |
-| `tests/faults/string_unit_long.patch` | in the string's drawing, unit 3 drawn 7.2 um long, two units | inl: 0.846 to 0.873 LSB. The model moves with it: on a patched copy at typical without mismatch (outside CI) the model bench read 0.865 LSB of INL on the transistors and 0.867 LSB in the model, whose unit errors then have a sigma of 11 % |
+| `tests/faults/string_unit_long.patch` | in the string's drawing, unit 3 drawn 7.2 um long, two units | tap_error of the string alone: 0.855 to 0.885 LSB over the 30 samples. The model moves with it: `make fault_model` (outside CI) runs the model bench on a patched copy at typical without mismatch, and at be69981 it read 0.865 LSB of INL on the transistors and 0.867 LSB in the model, whose unit errors then have a sigma of 11 % |
 | `tests/faults/core_gate_swapped.patch` | switch 5 of level 3 in the drawn core strapped to DB2 instead of DT2 | lvs of `feltap_core` |
 
 ## Ports
@@ -71,15 +71,32 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make lef` | copies the LEF just written to `lef/feltap.lef`, after a change of the drawing (the macro's configuration fails while the two differ) |
 | `make rules` | measures LU.b and the wide-line space rules on every block and on the macro with our own script |
 | `make antenna` | the kit's antenna deck on the macro, as drawn and with a 500 um Metal2 stub on every input |
-| `make check` | draws everything, runs the rule script, the antenna check, the Python tests and `signoff run` on every configuration in `signoff/`, side by side |
+| `make check` | draws everything, runs the rule script, the antenna check, the Python tests and `signoff run` on every configuration in `signoff/`, side by side, the whole DAC's first and with a job for every core |
 | `make dr2`, `make dr4`, `make dr6` | the design-review runs (switch on-resistance, pair headroom, power-down current by branch), outside CI |
+| `make fault_model` | the model bench at typical on a copy of the project with the string fault planted, printing the transistor INL and the model's INL, outside CI |
 | `make transitions` | settling of all 4032 ordered code transitions at slow_cold, eight chunks side by side, outside CI |
 | `make crossings` | each block's shortest bench and the settle bench at the three corner crossings, outside CI |
 | `make records` | the model's long records: 10,000 model parts a corner trimmed by `feltap/trim.py`, the model bench with the transistor settle block (`model_settling`), the model's ranking of every transition, and its noise spectrum, outside CI |
 | `make plots` | the trim-word sweep, the datasheet curves from the last `make check` and the layout pictures (needs matplotlib) |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone of 32c7613 with an empty HOME took 1854 s of wall time on this machine's 8 cores, every configuration ending in SIGNOFF PASS. That is 54 s over the 30 minutes that CI aims at, and the overrun is listed in `signoff/pending`. The whole DAC's configuration takes nearly all of it. Its model bench (30 samples of about two minutes each) and its inl bench with the planted string fault (30 samples each of 64 operating points) take the largest shares, because Magic extracts every finger of the bias's reference and of the buffer as a device of its own (`doc/notes.md`).
+A whole `.ci/run` on a clean clone of 32c7613 with an empty HOME took 1854 s of wall time on this machine's 8 cores, every configuration ending in SIGNOFF PASS. That is 54 s over the 30 minutes that CI aims at, and the overrun is listed in `signoff/pending`. The whole DAC's configuration takes nearly all of it. Its model bench (30 samples of about two minutes each) and its inl bench with the planted string fault (30 samples each of 64 operating points) take the largest shares, because Magic extracts every finger of the bias's reference and of the buffer as a device of its own (design notes, Benches and measurement).
+
+Since that run the string's and the buffer's planted faults have moved to those blocks' own configurations. The benches that solve many operating points skip ngspice's first Newton pass, which never converges on the whole DAC, and step gmin more finely (design notes, Benches and measurement). The trim bench solves each of its points once, and the staircase starts on its first level. The CPU time of one run of each bench of the whole DAC at typical is given below, from `signoff sim signoff/feltap.toml BENCH --corner typical --samples 2 -j 1` at bcec0ed (before) and at 0a8e99e (after), each divided by the runs it made, with its extraction. Every figure of those runs stayed the same to within two units of its last printed digit. The benches marked unchanged were not run again.
+
+| bench | runs in a CI run | CPU time before (s) | CPU time after (s) |
+|---|---|---|---|
+| model | 30 | 105 | 46 |
+| inl | 30, and 30 more under the string fault before | 69 | 30 |
+| trim | 90 | 11.2 | 3.8 |
+| staircase | 3 | 142 | 67 |
+| settle | 3, and 3 in the macro's configuration | 175 | unchanged |
+| wakeup | 3, and 3 under the clamp fault | 152 | unchanged |
+| power | 2 | 35 | unchanged |
+| stability | 3, and 3 under the Miller fault before | 23 | unchanged |
+| noise | 1 | 4 | unchanged |
+
+`.ci/run` now prints its CPU time beside its wall time. A clean-clone `.ci/run` has not been made since these changes, so the CI row in `signoff/pending` still gives the old figure.
 
 The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used by CI).
 
@@ -98,7 +115,7 @@ The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used
 
 ## Open items
 
-`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet, and the CI time: 1854 s against 1800 s. The next saving would come from simulating the extracted blocks with their parallel fingers merged, which signoff allows through its `extracted` key on an extraction of our own that matches the schematic, and which was not tried.
+`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet, and the CI time: 1854 s against 1800 s, measured before the savings above. The next saving would come from simulating the extracted blocks with their parallel fingers merged, which signoff allows through its `extracted` key on an extraction of our own that matches the schematic, and which was not tried.
 
 Released from power-down to code 0, OUT rises 3.0 to 5.2 LSB above its final value (wakeup bench, the three corners). No row limits it, and the wider clamps and softer releases tried did not bring it under 2 LSB (`doc/notes.md`).
 
