@@ -27,6 +27,8 @@ NOISE_CODE = 32
 TEST_CURRENT = 1e-6
 PROBE_FREQUENCY = 1e5
 NOISE_START, NOISE_STOP = 1e3, 10e6
+# points a code of the whole circuit's code sweep
+SWEEP_POINTS = 20
 
 # buffer step test, rising at 50 ns and falling 0.3 us later
 # The transient starts at the operating point, so the wait before the first edge only has to
@@ -117,9 +119,15 @@ def circuit_deck(header, netlist, solver):
         "xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 pd out feltap",
         "cload out 0 {cload}",
     ]
+    # Each code pin is its pwl source for the settle block, or its dc value set by alter, in
+    # series with the sweep's source, which is 0 V while X is 0.
+    lines += [f".func bitof(k, weight) {{floor(k / weight) - 2 * floor(k / (2 * weight))}}",
+              f".func pin(x, weight) {{bitof(floor(x), weight) + (bitof(floor(x) + 1, weight) - bitof(floor(x), weight)) * (x - floor(x))}}",
+              "vx x 0 0"]
     for bit in range(BITS):
         levels = [(time, (code >> bit) & 1) for time, code in codes]
-        lines.append(f"vd{bit} d{bit}_drive 0 dc 0 {sequences.pwl(sequences.steps(levels))}")
+        lines.append(f"vd{bit} d{bit}_step 0 dc 0 {sequences.pwl(sequences.steps(levels))}")
+        lines.append(f"bd{bit} d{bit}_drive d{bit}_step v = v(vdd) * pin(v(x), {1 << bit})")
     lines += word_sources(WORD) + ["vpd pd_drive 0 0", f".option {solver}", ".end", ""]
     return "\n".join(lines)
 
@@ -270,14 +278,19 @@ def wire_capacitance(netlist):
 # whole circuit
 
 def circuit_levels(session, supply):
-    """Taps, TOUT and OUT at every code, the string's resistance and the trim step."""
-    taps, tout, out = np.zeros(model.CODES), np.zeros(model.CODES), np.zeros(model.CODES)
-    for code in range(model.CODES):
-        set_code(session, code, supply, previous=code - 1 if code else None)
-        session.command("op")
-        taps[code] = session.voltage("vrefl" if code == 0 else f"xdut.t{code}")
-        tout[code] = session.voltage("xdut.tout")
-        out[code] = session.voltage("out")
+    """Taps, TOUT and OUT at every code, the string's resistance and the trim step.
+    An operating point after a step of the code pins falls back to gmin stepping on the whole
+    circuit, about 0.75 s a code, so the codes come from a DC sweep of X, as in the inl bench,
+    which moves the pins between codes and stands them at code k where X is k."""
+    session.command(f"dc vx 0 {model.CODES - 1} {1 / SWEEP_POINTS}")
+    at_codes = np.arange(model.CODES) * SWEEP_POINTS
+    codes = np.round(np.real(session.vector("v(x)"))[at_codes], 9)
+    if len(codes) != model.CODES or np.any(codes != np.arange(model.CODES)):
+        raise RuntimeError("the code sweep did not stop on every code")
+    taps = np.array([np.real(session.vector("v(vrefl)" if code == 0 else f"v(xdut.t{code})"))[at_codes[code]]
+                     for code in range(model.CODES)])
+    tout = np.real(session.vector("v(xdut.tout)"))[at_codes]
+    out = np.real(session.vector("v(out)"))[at_codes]
     string_current = abs(session.value("i(vrefh_source)"))
     span = session.voltage("vrefh") - session.voltage("vrefl")
 
