@@ -18,19 +18,19 @@ Each figure says where it comes from. "Extracted" means a simulation of the draw
 
 ## Pins
 
-The macro is 201.60 x 234.36 um, which is 420 sites by 62 rows of the CoreSite (0.48 x 3.78 um) of the ORFS platform ihp-sg13g2. `lef/feltap.lef` gives every signal pin as a 0.3 um wide strip, 2 um long, that crosses the band outside the supply rings from the macro's edge. Each strip is centred on a routing track of its layer, counted from the macro's origin with the platform's pitches (0.42 um on Metal2 and Metal4, 0.48 um on Metal3), and a short jog just inside the band joins it to the wire from its block's pad. The GDS repeats every pin shape on the kit's pin datatype (Metal2 10/2, Metal3 30/2, Metal4 50/2, Metal5 67/2, TopMetal1 126/2) under its label.
+The macro is 191.52 x 238.14 um, which is 399 sites by 63 rows of the CoreSite (0.48 x 3.78 um) of the ORFS platform ihp-sg13g2. `lef/feltap.lef` gives every signal pin as a 0.3 um wide strip, 2 um long, that crosses the band outside the supply rings from the macro's edge. Each strip is centred on a routing track of its layer, counted from the macro's origin with the platform's pitches (0.42 um on Metal2 and Metal4, 0.48 um on Metal3), and a short jog just inside the band joins it to the wire from its block's pad. The GDS repeats every pin shape on the kit's pin datatype (Metal2 10/2, Metal3 30/2, Metal4 50/2, Metal5 67/2, TopMetal1 126/2) under its label.
 
-VDD and VSS are the two Metal5 rings (VDD outside, 3 um wide each, 1 um apart). A TopMetal1 strap, 2.2 um wide, is centred over each ring and joined to it by two rows of TopVia1 along every side, so the straps stand 1.8 um apart against the 1.64 um of TM1.b. Each ring also has a 2 um wide tab to the left edge (VDD at y = 118.5 um on Metal5, VSS at y = 128.5 um on Metal4). Inside the band the LEF obstructs Metal1 to Metal5 everywhere, and TopMetal1 only over the buffer's Miller capacitor and the bias's hold capacitor, each taken as its bounding box grown by 1.64 um, so the straps themselves are never obstructed. The antenna figures are the gate and diffusion area on each pin's net, taken from the drawing by the assembly script. Every D, TRIM and PD input has a P+ in NWell antenna diode (0.78 x 0.78 um) beside it.
+VDD and VSS are the two Metal5 rings (VDD outside, 3 um wide each, 1 um apart). A TopMetal1 strap, 2.2 um wide, is centred over each ring and joined to it by two rows of TopVia1 along every side, so the straps stand 1.8 um apart against the 1.64 um of TM1.b. Each ring also has a 2 um wide tab to the left edge (VDD at y = 120.56 um on Metal5, VSS at y = 130.56 um on Metal4). Inside the band the LEF obstructs Metal1 to Metal5 everywhere, and TopMetal1 only over the buffer's Miller capacitor and the bias's two timer capacitors, each taken as its bounding box grown by 1.64 um, so the straps themselves are never obstructed. The antenna figures are the gate and diffusion area on each pin's net, taken from the drawing by the assembly script. Every D, TRIM and PD input has a P+ in NWell antenna diode (0.78 x 0.78 um) beside it.
 
 | pin | layer | edge | gate area (um²) | diffusion area (um²) |
 |---|---|---|---|---|
 | D0 to D5 | Metal2 | bottom, x = 20.58, 26.46, 32.34, 38.64, 44.52, 50.40 um | 0.234 | 0.608 |
-| VREFL | Metal3 | bottom, x = 14.88 um | | 1.360 |
+| VREFL | Metal3 | bottom, x = 14.88 um | | 2.800 |
 | VREFH | Metal3 | top, x = 14.88 um | | |
 | TRIM0 to TRIM4 | Metal4 | top, x = 60.48, 64.26, 75.60, 79.38, 90.30 um | 0.182 | 0.608 |
-| IBIAS | Metal4 | top, x = 129.36 um | | 1.360 |
-| PD | Metal4 | top, x = 137.76 um | 0.325 | 0.608 |
-| OUT | Metal4 | right, y = 134.40 um | 40.0 | 31.08 |
+| IBIAS | Metal4 | top, x = 128.10 um | | 1.360 |
+| PD | Metal4 | top, x = 150.36 um | 0.450 | 0.608 |
+| OUT | Metal4 | right, y = 136.50 um | 40.0 | 31.92 |
 | VDD | TopMetal1 strap over the Metal5 ring | ring, tab on the left on Metal5 | | |
 | VSS | TopMetal1 strap over the Metal5 ring | ring, tab on the left on Metal4 | | |
 
@@ -122,9 +122,17 @@ The map shows every transition of that run of `make transitions`. The full-scale
 
 ## Power-down and wake-up
 
-OUT falls to VREFL within a few ns of PD going high, because the clamp is a low-resistance NMOS switch to VREFL. On release BN and BP recharge first. The macro then holds OUT on VREFL for about 350 to 400 ns more (the bias's own row reads 351.7 ns at fast_hot and 400.3 ns at slow_cold), with the buffer's mirror tied, so that its first stage brings the second stage's gate to bias before OUT is let go. Released to code 63, OUT then settles with at most 0.88 LSB of overshoot (fast_hot, word 31), the same after a long sleep as after 2 us of power-down. On the release edge itself OUT moves by up to -11 and +25 mV for a few ns while the clamp still holds it (fast_hot).
+OUT falls to VREFL within a few ns of PD going high, because the clamp is a low-resistance NMOS switch to VREFL. In power-down the bias's mirrors, the unit leg and the timers are switched off, BN and BP are pulled to their rails, and IBIAS carries no current.
 
-Released to code 0, OUT rises 3.0, 3.8 and 5.2 LSB above its final value at typical, slow_cold and fast_hot (word 16). The second stage's source turns on before the first stage has brought up the output stage's gate and pushes its current through the clamp, and at the end of the hold the gate must still step up to hold the output stage at 0.1 V of drain, which OUT sees through the Miller capacitor. Wider clamps and softer releases did not bring it under 2 LSB (`doc/notes.md`). Released to code 32 it is at most 1.2 LSB.
+On release the bias brings BN and BP up and then lets OUT go:
+
+- BP comes up on its own: a 4u/1u ratio mirror from IBIAS feeds a 20u/1u diode, so BP carries only the tail-sized fingers of the buffer and the bias.
+- BN carries the 148-finger unit diode, the 31 trim units, the timers' four sinks and 24 replica fingers, 208 fingers of the 0.4u/14u unit with 1,165 um² of gate and 583 fF of extracted wiring in the macro. A PMOS leg of BP with the tail's own 20u/1u fingers feeds the diode, so every trim unit keeps its current in a fixed ratio to the tail's. A second tail copy kicks BN until the 24 replica fingers on BN carry more than a 0.9u/1u pull-up from BP, about a quarter of their final current. BN is within 1 % of its final value @BNRISE@.
+- A start-up hold keeps OUT clamped and the buffer's mirror tied, so that the first stage brings the second stage's gate to bias before OUT is let go. It ends once a replica of a load finger on LB carries a third of its share, but not before a short timer (MIN) has run down, and a longer timer (WAIT) ends it anyway. It lasts @HOLD@.
+
+Released to code 63, OUT settles to 0.5 LSB @WAKE@ (wakeup bench, worst of its six releases). Outside CI, the wakeup bench with 10 mismatch samples (`signoff sim signoff/feltap.toml wakeup --corner slow_cold,fast_hot --samples 10` at 7de28bc) gave 199.2 to 223.5 ns at slow_cold and 160.6 to 171.3 ns at fast_hot, with BN's rise at 144.7 to 158.1 ns and the hold at 114.8 to 163.1 ns over both corners. The release to code 63 overshoots by at most @OV63@. On the release edge itself OUT moved by up to -11 and +25 mV for a few ns at fast_hot with the earlier bias. That edge was not measured again on this one.
+
+Released to code 0, OUT rises @OV0@ above its final value at typical, slow_cold and fast_hot, and up to 3.78 LSB at slow_cold over the 10 samples of the run above. The second stage's source turns on before the first stage has brought up the output stage's gate and pushes its current through the clamp. At the end of the hold the gate must still step up to hold the output stage at 0.1 V of drain, which OUT sees through the Miller capacitor. A wider clamp and a slower fall of HOLD did not bring it under 2 LSB (design notes). It stays listed in `signoff/pending` against the 2 LSB aim of the stretch row `wakeup_overshoot`. Released to code 32 it is at most @OV32@.
 
 ![Power-down from code 63 and release at trim word 0](wakeup.png)
 

@@ -78,6 +78,8 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Every code of the inl and model benches fell back to gmin stepping.** With the lean bias the inl bench took about 50 s of CPU time a sample at typical (`signoff sim` of the inl bench, 2 samples, at 884f8ee), 65 gmin fallbacks for 64 codes, because a step of the code pins leaves Newton too far from the new solution (see the note above). Both benches now take the codes from one DC sweep of a source X, with each pin that differs between code k and k + 1 moving linearly as X goes from k to k + 1, so each point starts from a close solution, and they read the levels where X is whole. At typical the inl bench then took 15 s a sample with 1 to 3 fallbacks. At slow_cold a sample still fell back 12 to 24 times and took about 40 s; 40 points a code fell back 38 times and took 64 s, 10 points 28 times in 34 s, and a limit of 50 or 100 iterations a point instead of 20 changed nothing, so the bench takes 20 points a code. Every level of two samples at each corner stayed within 7e-11 V of the operating points' levels. The model bench took 39 s a sample at typical and printed every figure of two samples at each corner the same to its last printed digit but one.
 
+**The buffer's step in the model bench took a third of its time.** Timed command by command at typical, the model bench spent 15 s of its 50 s on the buffer block's step transient, with steps of at most 0.2 ns, and read each slew at the first time point past 20 % and 80 %. Against a run with 0.05 ns steps and interpolated crossings, that read up to 0.5 % off. It now lets steps grow to 0.5 ns and interpolates the crossings, which gave the slews within 0.3 % of the 0.05 ns run in 5.0 s instead of 11.3 s. Over two samples at each corner the slews moved by at most 0.6 % and the model's worst settling by at most 0.2 ns.
+
 **A transient that starts on its first level.** The staircase held code 0 for 1.3 us, although the transient starts at code 0's operating point and OUT stayed within 1e-11 V of it. The codes now start at 0.3 us. The levels are read at the end of each 300 ns dwell, where OUT has long settled, so the staircase lets the error control take steps up to 5 ns instead of the 1 ns print step. The 64 levels moved by at most 60 nV and the figure by at most 2e-6 LSB. The same step on the settle bench moved settling times by up to 12 ns, so the settle and wakeup decks keep their 1 ns. The model bench's buffer step likewise rises at 50 ns instead of 0.3 us.
 
 **Planted faults on the longest bench.** A `[[fault]]` reruns its row at every corner and sample. The string fault reran the 30 inl samples of the whole DAC, about 32 minutes of CPU time and the tail of every CI run, and the Miller fault the stability bench at three corners. Each now fails the row of its own block's configuration: the string's tap error and the buffer's loop phase margin.
