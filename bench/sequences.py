@@ -14,9 +14,9 @@ QUIET = 1.5
 DWELL = 0.5
 
 # The three slowest transitions of the all-transitions run (make transitions,
-# slow_cold, schematic core) that CODES does not hold, as (from, to). Each
-# block walks them after CODES.
-EXTRA = [(1, 63), (0, 62), (2, 63)]
+# slow_cold, every block extracted, at 7de28bc) that CODES does not hold, as
+# (from, to). Each block walks them after CODES.
+EXTRA = [(63, 1), (62, 0), (63, 2)]
 
 # all-transitions run
 CIRCUIT_WORD = 16
