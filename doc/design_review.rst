@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working from the specification and the plan alone. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. The figures of the first three tables and of the corner crossings were made on the revision with only the switch-tree core drawn, where every bench simulated the extracted core with the other four blocks from their schematics: the rows from the signoff run of ``signoff/feltap.toml`` of that revision, and the design-review runs from ``make dr2``, ``make dr4``, ``make dr6``, ``make transitions`` and ``make crossings``, each run once then. They were not run again with every block drawn, and the figures of the same rows with every block extracted are in the README and ``doc/datasheet.md``. The fourth table's figures come from the runs with every block drawn.
+The plan was reviewed before any design work by reviewers who had no part in it, working from the specification and the plan alone. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. The figures of the first three tables were made on the revision with only the switch-tree core drawn, where every bench simulated the extracted core with the other four blocks from their schematics: the rows from the signoff run of ``signoff/feltap.toml`` of that revision, and the design-review runs from ``make dr2``, ``make dr4``, ``make dr6``, ``make transitions`` and ``make crossings``, each run once then. The first three tables' runs were not made again with every block drawn, and the figures of the same rows with every block extracted are in the README and ``doc/datasheet.md``. The fourth table's figures come from the runs with every block drawn, and the fifth table and the corner crossings each name their runs, all with every block drawn.
 
 Findings on the plan
 --------------------
@@ -147,10 +147,60 @@ The design with the drawn core and the model was reviewed again before the other
      - An antenna diode on every D, TRIM and PD input, in the schematics and the drawing: P+ in NWell (dpantenna), because the kit's dantenna stops ngspice transients (``doc/notes.md``). The LEF gives each input's gate and diffusion area from the drawing. ``make antenna``, which ``make check`` runs, runs the kit's antenna deck on the macro as drawn and on a copy with a 500 um Metal2 stub on each of the 12 inputs, and fails on any error or a deck that can't run.
      - ``make antenna`` in CI: 0 errors as drawn and 0 with the stubs. The drawn core alone with the same stubs on its six code pins and no diodes gave 72 errors (Ant.b, Metal2 to TopMetal2), a run made while writing the check.
 
+Review of the drawn macro
+-------------------------
+
+The macro with every block drawn was read again as at a design review, placed by an integrator's OpenROAD run and put through runs outside CI, which gave the four findings R5.1 to R5.4. The plan's answer to them was reviewed in turn (DR16 to DR20). Each row has its failing case, the fix and the run or test that covers it. Unless a row names another run, its figures come from the signoff runs made by ``.ci/run`` on a clean clone of 8a3d628, with every block drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, and what it gave
+   * - R5.1
+     - Serious. Once the bias was drawn, wake-up took 470.8 ns at slow_cold against 385 ns before. The start-up hold (352 to 400 ns) had to outlast BN's rise, and BN carried the reference and the BP leg as 268 fingers of the 0.4u/14u trim unit, the 31 trim units and the hold's sinks, about 1,690 um² of gate and 1.86 pF of extracted wiring, charged by 10 uA. Magic listed each finger as a device (268 of the macro's 645), which slowed every bench.
+     - A new bias (``ip/feltap_bias.sp`` and its layout script). BP comes from a short 4u/1u ratio mirror into a 20u/1u diode, so only the unit diode (148 fingers) and its replicas stay on BN. A PMOS leg of BP with the tail's own 20u/1u fingers feeds the unit diode through a switch. A kick from a second tail copy charges BN until 24 replica units on BN carry more than a 0.9u/1u pull-up from BP. The hold ends once a replica of a load finger on LB carries a third of its share, but not before a short timer (MIN) has run down, and a longer one (WAIT) ends it anyway. BN now carries 208 fingers (1,165 um² of gate) and 583 fF of extracted wiring in the macro, 364 fF of it in the bias.
+     - Wakeup bench, rows ``wakeup`` (1 us) and ``wakeup_fast`` (250 ns): 186.3, 216.2 and 168.5 ns at typical, slow_cold and fast_hot, both met. It prints BN's rise and the hold: BN within 1 % of its final value after 144.8, 153.1 and 150.0 ns, the hold 132.3, 157.1 and 120.2 ns. Outside CI, ``signoff sim signoff/feltap.toml wakeup --corner slow_cold,fast_hot --samples 10`` at 7de28bc gave 199.2 to 223.5 ns at slow_cold and 160.6 to 171.3 ns at fast_hot. The bias's own configuration holds BN's rise and the hold under 170 ns at every corner (``bn_rise`` 140.1 to 148.9 ns, ``hold_time`` 117.7 to 151.3 ns). The macro extracts to 584 devices.
+   * - R5.2
+     - Minor. Released to code 0, OUT rose 3.0, 3.8 and 5.2 LSB above its final value at typical, slow_cold and fast_hot, mostly LA's step at the end of the hold.
+     - Partly mended. With the lean bias BP comes up long before LA, and with the 2u clamp the row read 5.2, 5.7 and 4.5 LSB on the schematic bias. The clamp is now 8u, which brought it to 2.8, 3.2 and 2.5 LSB there. A slower fall of HOLD gained under 0.2 LSB (design notes). LA's step at the end of the hold is left. The stretch row ``wakeup_overshoot`` prints it, and ``signoff/pending`` lists it.
+     - ``wakeup_overshoot``, a stretch row, missed: 3.23, 3.36 and 2.99 LSB at typical, slow_cold and fast_hot; 2.85 to 3.78 LSB at slow_cold and 2.44 to 3.35 LSB at fast_hot over the 10 samples of the run named in R5.1.
+   * - R5.3
+     - Serious. The whole DAC's signoff run was 1613 s of the CI run's 1659 s (183 CPU minutes), its tail the inl bench's 30 samples under the string fault. A second macro of the same weight would take CI to about 50 minutes.
+     - Each planted fault fails a row of its own block's configuration: the string fault the string's tap error, the Miller fault the buffer's loop phase margin, the clamp fault the bias's ``bias_pd_clamp``. The inl and model benches take their codes from a DC sweep that moves the pins between codes, the staircase starts on its first level, the trim bench solves each point once, and the whole DAC's run starts first with a job for every core. The bias has 148 unit fingers on BN instead of 268.
+     - ``.ci/run`` prints its CPU time beside its wall time: 677 s of wall time and 79.5 CPU minutes on 8 cores, every configuration ending in SIGNOFF PASS, against 1659 s and 183 CPU minutes at bcec0ed. The model moves with the string fault in ``make fault_model`` (outside CI): on a patched copy of 8a3d628 at typical without mismatch, 0.865 LSB of INL on the transistors and 0.867 LSB in the model.
+   * - R5.4
+     - Serious. An OpenROAD run with the kit's ihp-sg13g2 platform could not reach the macro's power: the rings lay under the Metal5 obstruction and a TopMetal1 obstruction over the whole block (PDN-0006, PSM-0069). No platform track crossed D2, TRIM1 or TRIM2, the size was 419.85 sites by 61.9 rows, and the stock flow put a buffer on OUT.
+     - TopMetal1 straps 2.2 um wide over both rings, joined by TopVia1 and given as pins, with the TopMetal1 obstruction only over the MIM capacitors. Signal pins centred on the platform's tracks, the size a whole number of sites and rows (399 by 63), pin shapes on the kit's pin datatype. ``make integrate`` places the macro in a small top with std cells on D, TRIM and PD and builds the platform's grid onto the straps, OUT kept free of buffers by ``set_dont_touch``.
+     - ``make integrate`` in ``make check``: 0 routing violations and no unrouted net, 0 antenna violations on each of the macro's 16 signal nets after repair_antennas put one diode on the top's D4 wire, no pin off its track, OUT joined to its port with no instance between, and VDD and VSS each connected by check_power_grid, in 1.9 s.
+   * - DR16
+     - The first budget lines were faster than BN's charge allows: a few diode fingers leave BN a time constant of about 150 ns at slow_cold, and LA's charge takes about 120 ns.
+     - The unit diode keeps 148 fingers and only the BP leg leaves BN, so BP rises on its own short leg and LA charges beside BN's rise.
+     - The wakeup bench's BN rise and hold, and ``wakeup_fast``, as in R5.1.
+   * - DR17
+     - A hold that ends when LA reaches its bias ends at once, since the tie holds LA equal to LB, or never.
+     - The hold ends on a replica of a load finger reaching a third of its share after MIN, with WAIT as the latest end. The plan's 70 % never tripped in one slow_cold mismatch sample of ten and a half left the sense node hovering (design notes). LOADED latches once PDB rises, so LB's moves while active can't bring the hold back.
+     - The wakeup bench's six windows at every corner, in CI and in the 10-sample run of R5.1, every one settled within 250 ns; ``wakeup_overshoot`` as in R5.2.
+   * - DR18
+     - A short-channel BP leg would make the trim step, which follows the unit current over the tail's, move with process and supply.
+     - The unit diode is fed from a PMOS leg of BP with the tail's own 20u/1u fingers, so the unit current's ratio to the tail's is one of long devices and the short mirror only sets their common level.
+     - Trim bench, step at 27 C and 1.2 V over the 10 samples: 1.19 to 1.28 mV at typical, 1.18 to 1.27 mV at slow_cold and 1.20 to 1.29 mV at fast_hot, the process corners within 0.02 mV of each other. The trim rows are met at every corner (``zero_code_trimmed`` -0.77 to 0.77 mV over the three temperatures, against ±4 mV).
+   * - DR19
+     - TopMetal1 straps as wide as the 3 um rings would stand 1 um apart against TM1.b's 1.64 um.
+     - Straps 2.2 um wide centred on the rings, 1.8 um apart, with two rows of TopVia1 along every side.
+     - DRC of ``signoff/feltap_macro.toml``: 0 errors. ``make integrate`` connects the platform's grid to both straps (R5.4).
+   * - DR20
+     - 120 CPU minutes for feltap alone would not fit two macros in 30 minutes of CI.
+     - The aim is 90 CPU minutes for feltap alone, with the longest runs started first and the wall time of the whole side-by-side run as the gate.
+     - ``.ci/run`` on a clean clone of 8a3d628 with an empty HOME: 677 s of wall time and 79.5 CPU minutes, the whole DAC's configuration started first. The CPU time of feltap7's configuration is not known yet.
+
 Corner crossings
 ----------------
 
-``make crossings`` runs each block's shortest bench, and the settle bench, once without mismatch at three crossings of the specification's ranges: fast transistors and hot at the low supply (ff_low_hot: ff, 1.08 V, 85 C), slow transistors with fast passives and cold (ss_bcs_cold: ss, bcs, 1.08 V, -40 C), and fast transistors with slow passives and hot (ff_wcs_hot: ff, wcs, 1.32 V, 85 C). slow_cold itself runs in CI. Every block kept working and every row held.
+``make crossings`` runs each block's shortest bench, and the settle bench, once without mismatch at three crossings of the specification's ranges: fast transistors and hot at the low supply (ff_low_hot: ff, 1.08 V, 85 C), slow transistors with fast passives and cold (ss_bcs_cold: ss, bcs, 1.08 V, -40 C), and fast transistors with slow passives and hot (ff_wcs_hot: ff, wcs, 1.32 V, 85 C). slow_cold itself runs in CI. The figures are from its run at 8a3d628, with every block extracted, which took 20 CPU minutes. Every block kept working and every row held, apart from the overshoot's stretch row, which missed its 2 LSB aim at all three as it does at the CI corners.
 
 .. list-table::
    :header-rows: 1
@@ -165,34 +215,42 @@ Corner crossings
      - 1.80
      - 0.94
    * - INL without mismatch (LSB)
-     - 0.024
+     - 0.025
      - 0.012
-     - 0.024
+     - 0.021
    * - worst settling (ns)
-     - 65.5
-     - 59.6
-     - 73.3
+     - 66.0
+     - 61.5
+     - 66.6
    * - wake-up, worst window (ns)
-     - 345.0
-     - 349.5
-     - 390.3
-   * - overshoot on release (LSB)
-     - 0.33
-     - 0.64
-     - 0.08
+     - 178.4
+     - 197.7
+     - 186.5
+   * - BN within 1 % of its final value (ns)
+     - 146.4
+     - 153.5
+     - 150.5
+   * - start-up hold (ns)
+     - 122.9
+     - 153.0
+     - 124.4
+   * - overshoot on release, worst window, the release to code 0 included (LSB)
+     - 2.66
+     - 3.43
+     - 2.86
    * - phase margin, worst of nine loops (deg)
-     - 70.5
      - 69.2
-     - 74.9
+     - 67.7
+     - 73.9
    * - zero-code error after trim, nominal part (mV)
      - -0.12
-     - 0.06
-     - -0.13
+     - 0.08
+     - -0.11
    * - active power (uW)
-     - 81.8
-     - 77.2
-     - 103.6
+     - 100.0
+     - 88.0
+     - 131.9
    * - power-down current (uA)
-     - 0.078
-     - 0.0005
-     - 0.134
+     - 0.076
+     - 0.0006
+     - 0.132

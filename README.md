@@ -11,30 +11,34 @@ feltap is a 6-bit voltage-output resistor-string DAC, a hard macro in IHP SG13G2
  feltap_string              IBIAS, PD ─► feltap_bias ─► BN, BP, start-up hold, clamp (OUT to VREFL)
 ```
 
-Every block is transistors. There is no synthesised logic, because the code, the trim word and power-down are pins and the tree decodes the code itself. Each of the five blocks is drawn by a short klayout.db script in `ip/layout/`, and `ip/layout/feltap.py` assembles them into the hard macro, with its VDD and VSS rings, its pins on the edges and its LEF (`lef/feltap.lef`). `ip/feltap.v` gives the macro's ports to a digital integrator. Every bench simulates the extracted netlists of the drawn blocks. On release from power-down a start-up hold keeps OUT clamped for about 350 to 400 ns while the buffer biases itself, so OUT does not overshoot on its way up.
+Every block is transistors. There is no synthesised logic, because the code, the trim word and power-down are pins and the tree decodes the code itself. Each of the five blocks is drawn by a short klayout.db script in `ip/layout/`, and `ip/layout/feltap.py` assembles them into the hard macro, with its VDD and VSS rings, its pins on the edges and its LEF (`lef/feltap.lef`). `ip/feltap.v` gives the macro's ports to a digital integrator. Every bench simulates the extracted netlists of the drawn blocks. On release from power-down the bias kicks its unit line BN up to its level, and a start-up hold keeps OUT clamped for about 120 to 160 ns while the buffer biases itself. The macro wakes to 0.5 LSB within 224 ns at worst (slow_cold, 10 mismatch samples).
 
 ## Results
 
-Figures from the signoff runs of every configuration made by `.ci/run` on a clean clone of a49a88e, each ending in SIGNOFF PASS. Every bench of `signoff/feltap.toml` simulated the extracted netlists of all five blocks (capacitance extracted by Magic), and signoff reports each row as met on the extracted netlists. Rows with mismatch ran 10 samples at each of the three corners, and the trim rows also at -40, 27 and 85 C.
+Figures from the signoff runs of every configuration made by `.ci/run` on a clean clone of 8a3d628, each ending in SIGNOFF PASS. Every bench of `signoff/feltap.toml` simulated the extracted netlists of all five blocks (capacitance extracted by Magic), and signoff reports each row as met on the extracted netlists. Rows with mismatch ran 10 samples at each of the three corners, and the trim rows also at -40, 27 and 85 C.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| function_typical, staircase error | at most 2 LSB | 0.253 LSB | typical |
-| function_corners, staircase error | at most 2 LSB | 0.268 LSB | fast_hot |
-| inl, end-point fit with mismatch | at most 0.5 LSB | 0.085 LSB | fast_hot |
-| zero_code_trimmed | within ±4 mV | -0.91 mV | slow_cold, 85 C |
-| settling, worst transition to 0.5 LSB | at most 300 ns | 70.1 ns | slow_cold, word 0, 0 to 63 |
-| wakeup, PD release, worst window | at most 1000 ns | 470.8 ns | slow_cold |
-| active_power | at most 150 uW | 90.4 uW | typical |
-| pd_current | at most 1 uA | 0.134 uA | fast_hot |
-| phase_margin | at least 55 deg | 66.1 deg | fast_hot |
-| model_agreement, model INL against transistor INL | at most 0.2 LSB | 0.013 LSB | fast_hot |
-| zero_code_untrimmed (stretch) | within ±20 mV | 2.45 mV | slow_cold, 85 C |
-| noise, 1 kHz to 10 MHz (stretch) | at most 300 uV rms | 90.2 uV rms | typical |
-| full_scale_trimmed (stretch) | within ±0.5 LSB | -0.404 LSB | slow_cold, 85 C |
-| pd_clamp, OUT against VREFL before release (own row) | at most 0.5 LSB | 0.040 LSB | fast_hot |
+| function_typical, staircase error | at most 2 LSB | 0.249 LSB | typical |
+| function_corners, staircase error | at most 2 LSB | 0.283 LSB | fast_hot |
+| inl, end-point fit with mismatch | at most 0.5 LSB | 0.084 LSB | fast_hot |
+| zero_code_trimmed | within ±4 mV | 0.77 mV | typical, 85 C |
+| settling, worst transition to 0.5 LSB | at most 300 ns | 69.0 ns | slow_cold, word 0, 63 to 0 |
+| wakeup, PD release, worst window | at most 1000 ns | 216.2 ns | slow_cold |
+| active_power | at most 150 uW | 110.0 uW | typical |
+| pd_current | at most 1 uA | 0.132 uA | fast_hot |
+| phase_margin | at least 55 deg | 66.0 deg | fast_hot |
+| model_agreement, model INL against transistor INL | at most 0.2 LSB | 0.015 LSB | fast_hot |
+| zero_code_untrimmed (stretch) | within ±20 mV | 2.38 mV | slow_cold, 85 C |
+| noise, 1 kHz to 10 MHz (stretch) | at most 300 uV rms | 89.8 uV rms | typical |
+| full_scale_trimmed (stretch) | within ±0.5 LSB | -0.377 LSB | slow_cold, 85 C |
+| wakeup_fast, the same windows (own row) | at most 250 ns | 216.2 ns | slow_cold |
+| pd_clamp, OUT against VREFL before release (own row) | at most 0.5 LSB | 0.010 LSB | fast_hot |
+| wakeup_overshoot, release to code 0 (own stretch row) | at most 2 LSB | 3.36 LSB, missed | slow_cold |
 
-Each drawn block and the macro has a configuration of its own, with zero DRC errors in the kit's deck, an LVS match and one row on its extracted netlist:
+Outside CI, the wakeup bench with 10 mismatch samples at slow_cold and fast_hot woke in at most 223.5 ns (`doc/datasheet.md`).
+
+Each drawn block and the macro has a configuration of its own, with zero DRC errors in the kit's deck, an LVS match and its own rows on its extracted netlist:
 
 | configuration | row | limit | worst figure |
 |---|---|---|---|
@@ -42,18 +46,20 @@ Each drawn block and the macro has a configuration of its own, with zero DRC err
 | `signoff/feltap_core.toml` | largest switch on-resistance at code 63 | at most 3 kohm | 1.80 kohm (slow_cold) |
 | `signoff/feltap_amp.toml` | buffer alone, loop phase margin into 1 pF, bias from a bench diode | at least 55 deg | 68.9 deg (fast_hot) |
 | `signoff/feltap_trim.toml` | largest word-step error, 10 samples a corner | at most 0.67 units | 0.47 units (slow_cold) |
-| `signoff/feltap_bias.toml` | start-up hold, PD's fall to the clamp's release | 200 to 850 ns | 351.7 to 400.3 ns |
-| `signoff/feltap_macro.toml` | worst transition of the settle bench on the extracted whole macro | at most 300 ns | 70.1 ns (slow_cold) |
+| `signoff/feltap_bias.toml` | BN within 1 % of its final value after PD's fall, with the trim, buffer and load as schematics | at most 170 ns | 148.9 ns (slow_cold) |
+| | start-up hold, PD's fall to the clamp's release | at most 170 ns | 151.3 ns (slow_cold) |
+| | OUT against VREFL in power-down, entered from code 63 | at most 0.5 LSB | 0.083 LSB (slow_cold) |
+| `signoff/feltap_macro.toml` | worst transition of the settle bench on the extracted whole macro | at most 300 ns | 69.8 ns (slow_cold) |
 
-The macro's configuration also checks `lef/feltap.lef` against the drawing and holds it equal to the one the assembly script has just written. The macro is 201.6 x 234.4 um, 420 sites by 62 rows of the ORFS ihp-sg13g2 platform's CoreSite, with its signal pins on the platform's tracks and TopMetal1 straps over its supply rings for the chip's grid. `make integrate` places it in a small OpenROAD top of that platform, joins it to the platform's power grid and routes it, with no routing or antenna violation and both supplies connected in its run on 62362f4. `make antenna` runs the kit's antenna deck on it as our own check, since signoff does not check antennas: no error as drawn, and none with a 500 um Metal2 stub on each of the 12 inputs. Our rule script reads 16.5 um from the farthest N+ to a substrate tie (LU.b, limit 20 um). `doc/datasheet.md` has the ports and pins, the figures by corner, the model and its long records, the trim procedure, the main curves and the layout, and `doc/design_review.rst` the design-review runs. The model's figures are marked as such there.
+The macro's configuration also checks `lef/feltap.lef` against the drawing and holds it equal to the one the assembly script has just written. The macro is 191.5 x 238.1 um, 399 sites by 63 rows of the ORFS ihp-sg13g2 platform's CoreSite, with its signal pins on the platform's tracks and TopMetal1 straps over its supply rings for the chip's grid. `make integrate` places it in a small OpenROAD top of that platform, joins it to the platform's power grid and routes it, with no routing or antenna violation and both supplies connected in the CI run above. `make antenna` runs the kit's antenna deck on it as our own check, since signoff does not check antennas: no error as drawn, and none with a 500 um Metal2 stub on each of the 12 inputs. Our rule script reads 15.2 um from the farthest N+ to a substrate tie (LU.b, limit 20 um). `doc/datasheet.md` has the ports and pins, the figures by corner, the model and its long records, the trim procedure, the main curves and the layout, and `doc/design_review.rst` the design-review runs. The model's figures are marked as such there.
 
-The configurations also apply planted faults, each a patch on a copy, and every one was caught. Each fault is aimed at the shortest bench its slip fails, because a fault reruns its row at every corner and sample. The figures of the buffer's and the string's faults are from `signoff run` of `signoff/feltap_amp.toml` and `signoff/feltap_string.toml` at be69981, the others from the run above:
+The configurations also apply planted faults, each a patch on a copy, and every one was caught. Each fault is aimed at the shortest bench its slip fails, because a fault reruns its row at every corner and sample. The figures are from the CI run above:
 
 | patch | slip | caught by |
 |---|---|---|
 | `tests/faults/miller_on_diode.patch` | in the buffer's drawing, the nulling resistor's end jogged onto the mirror diode LB instead of LA | amp_phase_margin of the buffer alone: 22.4, 24.3 and 17.6 deg at typical, slow_cold and fast_hot |
-| `tests/faults/clamp_gate_low.patch` | in the bias's drawing, the clamp's gate strapped to VSS instead of HOLD | pd_clamp: 21 to 38 LSB |
-| `tests/faults/string_unit_long.patch` | in the string's drawing, unit 3 drawn 7.2 um long, two units | tap_error of the string alone: 0.855 to 0.885 LSB over the 30 samples. The model moves with it: `make fault_model` (outside CI) runs the model bench on a patched copy at typical without mismatch, and at be69981 it read 0.865 LSB of INL on the transistors and 0.867 LSB in the model, whose unit errors then have a sigma of 11 % |
+| `tests/faults/clamp_gate_low.patch` | in the bias's drawing, the clamp's gate strapped to VSS instead of HOLD | bias_pd_clamp of the bias alone: 62.6, 63.0 and 48.8 LSB at typical, slow_cold and fast_hot |
+| `tests/faults/string_unit_long.patch` | in the string's drawing, unit 3 drawn 7.2 um long, two units | tap_error of the string alone: 0.855 to 0.885 LSB over the 30 samples. The model moves with it: `make fault_model` (outside CI) runs the model bench on a patched copy at typical without mismatch, and at 8a3d628 it read 0.865 LSB of INL on the transistors and 0.867 LSB in the model, whose unit errors then have a sigma of 11 % |
 | `tests/faults/core_gate_swapped.patch` | switch 5 of level 3 in the drawn core strapped to DB2 instead of DT2 | lvs of `feltap_core` |
 
 ## Ports
@@ -62,7 +68,7 @@ The ports, the pins of the LEF and the operating conditions are in `doc/datashee
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, OpenROAD with the ORFS platform ihp-sg13g2 under `$FLOW_HOME`, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, one is the CI time, which is 54 s over its aim, and one is the 7-bit mode, which is not built yet.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, OpenROAD with the ORFS platform ihp-sg13g2 under `$FLOW_HOME`, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, one is the overshoot of the release to code 0, which misses the 2 LSB aim of its stretch row, and one is the 7-bit mode, which is not built yet.
 
 | command | what it does |
 |---|---|
@@ -81,9 +87,17 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots` | the trim-word sweep, the datasheet curves from the last `make check` and the layout pictures (needs matplotlib) |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone of 32c7613 with an empty HOME took 1854 s of wall time on this machine's 8 cores, every configuration ending in SIGNOFF PASS. That is 54 s over the 30 minutes that CI aims at, and the overrun is listed in `signoff/pending`. The whole DAC's configuration takes nearly all of it. Its model bench (30 samples of about two minutes each) and its inl bench with the planted string fault (30 samples each of 64 operating points) take the largest shares, because Magic extracts every finger of the bias's reference and of the buffer as a device of its own (design notes, Benches and measurement).
+A whole `.ci/run` on a clean clone of 8a3d628 with an empty HOME took 677 s of wall time and 79.5 minutes of CPU time on this machine's 8 cores, every configuration ending in SIGNOFF PASS. `.ci/run` prints both. The aim is at most 15 minutes and 90 CPU minutes for this macro alone, so that a second macro's configuration fits beside it in 30 minutes. The run on bcec0ed, before the lean bias, took 1659 s and 183 CPU minutes.
 
-Since that run the string's and the buffer's planted faults have moved to those blocks' own configurations. The benches that solve many operating points skip ngspice's first Newton pass, which never converges on the whole DAC, and step gmin more finely (design notes, Benches and measurement). The trim bench solves each of its points once, and the staircase starts on its first level. The CPU time of one run of each bench of the whole DAC at typical is given below, from `signoff sim signoff/feltap.toml BENCH --corner typical --samples 2 -j 1` at bcec0ed (before) and at 0a8e99e (after), each divided by the runs it made, with its extraction. Every figure of those runs stayed the same to within two units of its last printed digit. The benches marked unchanged were not run again.
+The savings since then are below. The design notes (Benches and measurement) give what each one moved: the operating-point levels by under 1e-10 V, the model's slews by up to 0.6 % and its worst settling by up to 0.2 ns.
+
+- Each planted fault fails a row of its own block's configuration, the shortest bench its slip fails, instead of rerunning the whole DAC's inl, stability or wakeup bench at every corner and sample.
+- The bias puts 148 unit fingers on BN instead of 268, so the macro extracts to 584 devices instead of 645.
+- The inl and model benches take their 64 codes from one DC sweep that moves the code pins from code to code, instead of an operating point a code that fell back to gmin stepping every time. The inl bench took 50 s of CPU time a sample at typical before (884f8ee) and 15 s after (7de28bc), and the model bench 39 s after. The model bench's buffer step takes steps of up to 0.5 ns with interpolated crossings.
+- The trim bench solves each of its points once, and the staircase starts on its first level.
+- `make check` starts the whole DAC's configuration first, with a job for every core.
+
+The CPU time of one run of each bench of the whole DAC at typical, from `signoff sim signoff/feltap.toml BENCH --corner typical --samples 2 -j 1` at bcec0ed (before) and at 0a8e99e (after the fault moves, the gmin options, the trim and the staircase changes, still with the earlier bias), each divided by the runs it made, with its extraction:
 
 | bench | runs in a CI run | CPU time before (s) | CPU time after (s) |
 |---|---|---|---|
@@ -91,13 +105,11 @@ Since that run the string's and the buffer's planted faults have moved to those 
 | inl | 30, and 30 more under the string fault before | 69 | 30 |
 | trim | 90 | 11.2 | 3.8 |
 | staircase | 3 | 142 | 67 |
-| settle | 3, and 3 in the macro's configuration | 175 | unchanged |
-| wakeup | 3, and 3 under the clamp fault | 152 | unchanged |
-| power | 2 | 35 | unchanged |
-| stability | 3, and 3 under the Miller fault before | 23 | unchanged |
-| noise | 1 | 4 | unchanged |
-
-`.ci/run` now prints its CPU time beside its wall time. A clean-clone `.ci/run` has not been made since these changes, so the CI row in `signoff/pending` still gives the old figure.
+| settle | 3, and 3 in the macro's configuration | 175 | not run again |
+| wakeup | 3, and 3 under the clamp fault before | 152 | not run again |
+| power | 2 | 35 | not run again |
+| stability | 3, and 3 under the Miller fault before | 23 | not run again |
+| noise | 1 | 4 | not run again |
 
 The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used by CI).
 
@@ -117,9 +129,9 @@ The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used
 
 ## Open items
 
-`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet, and the CI time: 1854 s against 1800 s, measured before the savings above. The next saving would come from simulating the extracted blocks with their parallel fingers merged, which signoff allows through its `extracted` key on an extraction of our own that matches the schematic, and which was not tried.
+`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet.
 
-Released from power-down to code 0, OUT rises 3.0 to 5.2 LSB above its final value (wakeup bench, the three corners). No row limits it, and the wider clamps and softer releases tried did not bring it under 2 LSB (`doc/notes.md`).
+Released from power-down to code 0, OUT rises 3.23, 3.36 and 2.99 LSB above its final value at typical, slow_cold and fast_hot (wakeup bench, CI run above), and up to 3.78 LSB over 10 samples at slow_cold. The stretch row `wakeup_overshoot` aims at 2 LSB and gates nothing, so it is listed in `signoff/pending` with these figures. A wider clamp and a slower release of the hold did not bring it under 2 LSB (`doc/notes.md`).
 
 The model's settling is a ranking tool and no row depends on it. It reads the mid-scale carries up to 6 ns short of the transistors and the mid-scale steps up from code 0 at fast_hot 11 to 14 ns short (`doc/datasheet.md`, figures from the revision with only the core drawn).
 

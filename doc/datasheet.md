@@ -2,7 +2,7 @@
 
 feltap converts a 6-bit code into a voltage between VREFL and VREFH for the slicer threshold of a burst-mode optical receiver. The code pins drive the switch tree directly, so a new code reaches OUT with no clock. In power-down the buffer and its bias are off, the IBIAS input draws no current, and OUT is clamped to VREFL, so the next burst starts from a known level.
 
-Each figure says where it comes from. "Extracted" means a simulation of the drawn and extracted blocks (capacitance extracted by Magic): every bench of the signoff runs simulates the string, the core, the buffer, the trim and the bias that way, and the macro's own configuration simulates the extracted whole macro. "Model" means the Python model of `feltap/model.py`, fitted in the same run. The figures by corner are from the signoff runs made by `.ci/run` on a clean clone of a49a88e. The all-transitions table, the trim sweep, the model's long records and the corner crossings were made on the revision with only the core drawn (the other blocks as schematics with estimated wire loads) and were not run again. Each of those sections says so.
+Each figure says where it comes from. "Extracted" means a simulation of the drawn and extracted blocks (capacitance extracted by Magic): every bench of the signoff runs simulates the string, the core, the buffer, the trim and the bias that way, and the macro's own configuration simulates the extracted whole macro. "Model" means the Python model of `feltap/model.py`, fitted in the same run. The figures by corner are from the signoff runs made by `.ci/run` on a clean clone of 8a3d628. The all-transitions table is from a run of `make transitions` with every block extracted, and names its commit. The curves were drawn by `doc/plots.py` from the signoff runs of that CI run (the transitions map from `make transitions` at 7de28bc), and the layout pictures from its drawing. The trim sweep and the model's long records were made on the revision with only the core drawn (the other blocks as schematics with estimated wire loads) and were not run again. Each of those sections says so.
 
 ## Ports
 
@@ -38,7 +38,7 @@ VDD and VSS are the two Metal5 rings (VDD outside, 3 um wide each, 1 um apart). 
 
 We place the macro FIRM with its origin on a multiple of 3.36 um in x and of 3.78 um in y from the die's origin, where the platform's tracks start. Its pins then lie on their tracks and its edges on the rows. The width is a whole number of 3.36 um, so this also holds with the macro mirrored. The rows are cut around it with a halo of 6.72 um by 7.56 um (`cut_rows`), and the chip's grid supplies it from above. We source the platform's own `pdn.tcl`, then add a macro grid for the instance with `-grid_over_boundary` and `add_pdn_connect -layers {TopMetal1 TopMetal2}`, so the platform's TopMetal2 stripes run across the macro and drop TopVia2 onto both straps. A grid that gets stripes of its own instead stops at the macro's edge and is left as an island (design notes, Integration). OUT must reach the slicer with no buffer on it, so its net gets `set_dont_touch` and is kept out of `buffer_ports`.
 
-`make integrate` does exactly this with the platform's files where they are installed. Its top (`flow/feltap_top.v`) drives D0 to D5, TRIM0 to TRIM4 and PD through one sg13g2_buf_1 each and takes VREFH, VREFL, IBIAS and OUT straight to ports. The script routes on Metal2 to Metal5 on one thread and fails on any figure other than the one expected, on a missing file and on any tool error. In the run of `make integrate` on 62362f4 the detailed router left 0 violations and every net was routed. check_antennas found 0 violations on each of the macro's 16 signal nets and 0 in the whole top, after repair_antennas had put one diode on the long wire from the D4 port to its buffer. All 16 pins were on a track of their layer, OUT joined the macro to its port with nothing in between, and check_power_grid found VDD and VSS each connected in one piece, macro included (three TopMetal2 stripes of each net cross the macro, each with a TopVia2 on its own net's strap at the left and at the right). The run took 3 s of wall time (2.8 s inside OpenROAD).
+`make integrate` does exactly this with the platform's files where they are installed. Its top (`flow/feltap_top.v`) drives D0 to D5, TRIM0 to TRIM4 and PD through one sg13g2_buf_1 each and takes VREFH, VREFL, IBIAS and OUT straight to ports. The script routes on Metal2 to Metal5 on one thread and fails on any figure other than the one expected, on a missing file and on any tool error. In the run of `make integrate` in the CI run at 8a3d628 the detailed router left 0 violations and every net was routed. check_antennas found 0 violations on each of the macro's 16 signal nets and 0 in the whole top, after repair_antennas had put one diode on the long wire from the D4 port to its buffer. All 16 pins were on a track of their layer, OUT joined the macro to its port with nothing in between, and check_power_grid found VDD and VSS each connected in one piece, macro included. The run took 1.9 s inside OpenROAD.
 
 `ip/feltap.v` is the Verilog port view of the macro, a black box with the same pin names.
 
@@ -62,57 +62,59 @@ All figures in this table are extracted except the model rows.
 
 | figure | typical | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| staircase error, trim word 16 (LSB) | 0.253 | 0.237 | 0.268 | 2 |
-| INL, end-point fit (LSB) | 0.068 | 0.066 | 0.085 | 0.5 |
-| zero-code error before trim (mV) | -0.34 to 2.34 | -0.26 to 2.45 | -0.43 to 2.26 | ±20 |
-| zero-code error after trim (mV) | -0.45 to 0.76 | -0.91 to 0.86 | -0.43 to 0.63 | ±4 |
-| full-scale error after trim (LSB) | -0.31 to 0.00 | -0.40 to 0.03 | -0.33 to -0.02 | ±0.5 |
-| worst settling to 0.5 LSB (ns) | 63.4 | 70.1 | 61.3 | 300 |
-| worst settling, extracted whole macro (ns) | 63.3 | 70.1 | 62.2 | 300 |
-| wake-up to 0.5 LSB, worst of six releases (ns) | 439.8 | 470.8 | 414.3 | 1000 |
-| overshoot of OUT on release to code 63 (LSB) | 0.09 | 0.03 | 0.88 | |
-| overshoot of OUT on release to code 0 (LSB) | 3.03 | 3.78 | 5.18 | |
-| phase margin, worst of codes 0, 32, 63 at words 0, 16, 31 (deg) | 71.7 | 76.6 | 66.1 | 55 |
-| OUT - VREFL just before PD release (LSB) | 0.001 | 0.0002 | 0.040 | 0.5 |
-| active power (uW) | 90.4 | | 103.6 | 150 at typical |
-| power-down current (uA) | 0.007 | | 0.134 | 1 at fast_hot |
+| staircase error, trim word 16 (LSB) | 0.249 | 0.217 | 0.283 | 2 |
+| INL, end-point fit (LSB) | 0.067 | 0.066 | 0.084 | 0.5 |
+| zero-code error before trim (mV) | -0.38 to 2.34 | -0.37 to 2.38 | -0.40 to 2.33 | ±20 |
+| zero-code error after trim (mV) | -0.40 to 0.77 | -0.77 to 0.74 | -0.45 to 0.73 | ±4 |
+| full-scale error after trim (LSB) | -0.31 to 0.00 | -0.38 to 0.03 | -0.34 to -0.02 | ±0.5 |
+| worst settling to 0.5 LSB (ns) | 61.0 | 69.0 | 62.4 | 300 |
+| worst settling, extracted whole macro (ns) | 62.4 | 69.8 | 63.9 | 300 |
+| wake-up to 0.5 LSB, worst of six releases (ns) | 186.3 | 216.2 | 168.5 | 1000, and 250 (own row) |
+| BN within 1 % of its final value after PD's fall (ns) | 144.8 | 153.1 | 150.0 | |
+| start-up hold, PD's fall to HOLD's fall (ns) | 132.3 | 157.1 | 120.2 | |
+| overshoot of OUT on release to code 63 (LSB) | 0.04 | 0.03 | 0.99 | |
+| overshoot of OUT on release to code 0 (LSB) | 3.23 | 3.36 | 2.99 | 2 (stretch aim) |
+| phase margin, worst of codes 0, 32, 63 at words 0, 16, 31 (deg) | 71.7 | 76.4 | 66.0 | 55 |
+| OUT - VREFL just before PD release (LSB) | 0.0004 | 0.0001 | 0.010 | 0.5 |
+| active power (uW) | 110.0 | | 131.9 | 150 at typical |
+| power-down current (uA) | 0.007 | | 0.132 | 1 at fast_hot |
 | VREFH current, active and power-down (uA) | 9.36 | 8.56 to 8.58 | 10.24 | |
-| output noise, 1 kHz to 10 MHz (uV rms) | 90.2 | | | 300 |
-| model INL less transistor INL, largest over codes (LSB), model | 0.0050 | 0.0025 | 0.0131 | 0.2 |
-| output noise, 1 kHz to 10 MHz (uV rms), model | 87.7 to 88.4 | 74.4 to 75.1 | 99.7 to 100.6 | |
-| the same from .noise in the model bench (uV rms) | 89.9 to 90.6 | 76.4 to 77.0 | 102.3 to 103.1 | |
-| worst settling of the settle bench's transitions at word 16 (ns), model | 55.7 to 61.9 | 61.5 to 69.8 | 50.6 to 54.9 | |
+| output noise, 1 kHz to 10 MHz (uV rms) | 89.8 | | | 300 |
+| model INL less transistor INL, largest over codes (LSB), model | 0.0055 | 0.0034 | 0.0148 | 0.2 |
+| output noise, 1 kHz to 10 MHz (uV rms), model | 87.0 to 88.8 | 74.9 to 76.6 | 97.7 to 99.6 | |
+| the same from .noise in the model bench (uV rms) | 88.1 to 90.5 | 76.0 to 78.2 | 98.9 to 101.4 | |
+| worst settling of the settle bench's transitions at word 16 (ns), model | 53.2 to 58.8 | 61.3 to 70.2 | 47.1 to 50.2 | |
 
-The VREFH current at slow_cold is from the string's own configuration (10 samples), which the power bench does not run at that corner. The wake-up row takes the worst of all six releases of the wakeup bench. The release to code 63 at word 0 is the slowest at typical and slow_cold (after a long sleep, 439.8 and 470.8 ns), and at word 16 at fast_hot (414.3 ns). The releases to codes 0 and 32 take 379 to 435 ns.
+The VREFH current at slow_cold is from the string's own configuration (10 samples), which the power bench does not run at that corner. The wake-up row takes the worst of all six releases of the wakeup bench, and the 250 ns row (`wakeup_fast`) is our own, beside the specification's 1 us. BN's rise and the hold are printed by the wakeup bench; the bias block's own bench, with the trim, the buffer and the follower's load as schematics, reads BN's rise at 140.1, 148.9 and 140.6 ns and the hold at 128.6, 151.3 and 117.7 ns (typical, slow_cold, fast_hot), against its own 170 ns rows.
 
-Active power counts VDD x (I(VDD) + I(IBIAS)), because a system draws the reference from the same rail. At fast_hot the VDD pin carries 0.134 uA in power-down. `make dr6` printed that current device by device on the revision with only the core drawn, where the pin also read 0.134 uA: 97.7 nA in the code drivers and the pass-switch gates they hold high (about half of it gate tunnelling, 0.83 nA a gate), 15.8 nA in the buffer, 15.3 nA in the bias and 5.7 nA in the trim.
+Active power counts VDD x (I(VDD) + I(IBIAS)), because a system draws the reference from the same rail. At fast_hot the VDD pin carries 0.132 uA in power-down. `make dr6` printed that current device by device at 8a3d628, with every block extracted, and its branches add up to the pin within 0.01 nA: 97.7 nA in the code drivers and the pass-switch gates they hold high, 15.7 nA in the buffer, 5.6 nA in the trim and 13.4 nA in the bias. In the bias, 4.2 nA leaks through the 1u/0.13u PMOS that pulls BP to VDD, 2.1 nA through the PMOS of the HOLD inverter, 1.8 nA through the four fingers of the unit leg and 1.4 nA through the four of the kick source, both held off by BP at VDD, 1.1 nA through the KB gate's PMOS, 0.9 and 0.5 nA through the precharge PMOS of LOADED and DET, 0.5 nA each through the ENABLE inverter and the AOI gate's PMOS on PDB, and 0.6 nA in the rest.
 
 ## Reference currents
 
-IBIAS is sunk only while the macro is active. The string stays connected to VREFH and VREFL in power-down, so that wake-up needs no string settling, and a system designer must budget its current in both states: 9.36 uA at typical and 10.24 uA at fast_hot (power bench, the same within 1 nA in both windows), and 8.56 to 8.58 uA at slow_cold (the string's own bench, 10 samples).
+IBIAS is sunk only while the macro is active. The string stays connected to VREFH and VREFL in power-down, so that wake-up needs no string settling, and a system designer must budget its current in both states: 9.36 uA at typical and 10.24 uA at fast_hot (power bench, the same within 1 nA in both windows), and 8.56 to 8.58 uA at slow_cold (the string's own bench, 10 samples, in the same CI run).
 
 ## Settling
 
-The worst transitions are the full-scale steps and those next to them, where the buffer slews for most of the 0.3 V. `make transitions` runs every one of the 4032 ordered code transitions at slow_cold, word 16, at 250 ns a code. Its last run was on the revision with only the core drawn, and its ten slowest were:
+The worst transitions are the full-scale steps and those next to them, where the buffer slews for most of the 0.3 V. `make transitions` runs every one of the 4032 ordered code transitions at slow_cold, word 16, at 250 ns a code, with every block extracted. Its last run, at 7de28bc (the same circuit as 8a3d628), took 142 CPU minutes, and its ten slowest were:
 
 | from | to | settling (ns) |
 |---|---|---|
-| 0 | 63 | 56.7 |
-| 1 | 63 | 56.1 |
-| 0 | 62 | 55.8 |
-| 2 | 63 | 55.5 |
-| 63 | 0 | 55.3 |
-| 1 | 62 | 55.2 |
-| 0 | 61 | 54.9 |
-| 3 | 63 | 54.8 |
-| 2 | 62 | 54.5 |
-| 63 | 1 | 54.4 |
+| 63 | 0 | 57.9 |
+| 63 | 1 | 56.8 |
+| 62 | 0 | 56.6 |
+| 0 | 63 | 56.5 |
+| 63 | 2 | 56.1 |
+| 1 | 63 | 55.8 |
+| 0 | 62 | 55.5 |
+| 62 | 1 | 55.5 |
+| 61 | 0 | 55.5 |
+| 2 | 63 | 55.2 |
 
-The settle bench of the signoff run holds the first five of these (at word 0 they read 63.3 to 70.1 ns at slow_cold on the extracted whole macro), together with 31 to 32, 32 to 31, 0 to 31, 31 to 0, 0 to 32 and 63 to 32 (where every tree node holds the charge of the far end of its subtree), at trim words 0, 16 and 31. Word 0 is the slowest, because the trim sinks then draw the most from the tail that slews the Miller capacitor.
+The settle bench of the signoff run holds the first five of these, together with 31 to 32, 32 to 31, 0 to 31, 31 to 0, 0 to 32 and 63 to 32 (where every tree node holds the charge of the far end of its subtree), at trim words 0, 16 and 31. At those words the slowest reads 61.0, 69.0 and 62.4 ns at typical, slow_cold and fast_hot, all at word 0 (63 to 0 at slow_cold, 62.4 to 69.8 ns on the extracted whole macro). Word 0 is the slowest, because the trim sinks then draw the most from the tail that slews the Miller capacitor.
 
 ![Settling of the full-scale steps at word 16](settling.png)
 
-The map shows every transition of that run of `make transitions`. The full-scale corners are the slowest, and the small steps across a carry of a high bit take 30 to 40 ns, because every node of the tree changes tap there and the string has to recharge them.
+The map shows every transition of that run of `make transitions`. The full-scale corners are the slowest, and the small steps across a carry of a high bit take 25 to 36 ns, because every node of the tree changes tap there and the string has to recharge them.
 
 ![Settling of every ordered transition at slow_cold, word 16](transitions.png)
 
@@ -127,18 +129,18 @@ OUT falls to VREFL within a few ns of PD going high, because the clamp is a low-
 On release the bias brings BN and BP up and then lets OUT go:
 
 - BP comes up on its own: a 4u/1u ratio mirror from IBIAS feeds a 20u/1u diode, so BP carries only the tail-sized fingers of the buffer and the bias.
-- BN carries the 148-finger unit diode, the 31 trim units, the timers' four sinks and 24 replica fingers, 208 fingers of the 0.4u/14u unit with 1,165 um² of gate and 583 fF of extracted wiring in the macro. A PMOS leg of BP with the tail's own 20u/1u fingers feeds the diode, so every trim unit keeps its current in a fixed ratio to the tail's. A second tail copy kicks BN until the 24 replica fingers on BN carry more than a 0.9u/1u pull-up from BP, about a quarter of their final current. BN is within 1 % of its final value @BNRISE@.
-- A start-up hold keeps OUT clamped and the buffer's mirror tied, so that the first stage brings the second stage's gate to bias before OUT is let go. It ends once a replica of a load finger on LB carries a third of its share, but not before a short timer (MIN) has run down, and a longer timer (WAIT) ends it anyway. It lasts @HOLD@.
+- BN carries the 148-finger unit diode, the 31 trim units, the timers' four sinks and 24 replica fingers, 208 fingers of the 0.4u/14u unit with 1,165 um² of gate and 583 fF of extracted wiring in the macro. A PMOS leg of BP with the tail's own 20u/1u fingers feeds the diode, so every trim unit keeps its current in a fixed ratio to the tail's. A second tail copy kicks BN until the 24 replica fingers on BN carry more than a 0.9u/1u pull-up from BP, about a quarter of their final current. BN is within 1 % of its final value 144.8, 153.1 and 150.0 ns after PD's fall at typical, slow_cold and fast_hot.
+- A start-up hold keeps OUT clamped and the buffer's mirror tied, so that the first stage brings the second stage's gate to bias before OUT is let go. It ends once a replica of a load finger on LB carries a third of its share, but not before a short timer (MIN) has run down, and a longer timer (WAIT) ends it anyway. It lasts 132.3, 157.1 and 120.2 ns.
 
-Released to code 63, OUT settles to 0.5 LSB @WAKE@ (wakeup bench, worst of its six releases). Outside CI, the wakeup bench with 10 mismatch samples (`signoff sim signoff/feltap.toml wakeup --corner slow_cold,fast_hot --samples 10` at 7de28bc) gave 199.2 to 223.5 ns at slow_cold and 160.6 to 171.3 ns at fast_hot, with BN's rise at 144.7 to 158.1 ns and the hold at 114.8 to 163.1 ns over both corners. The release to code 63 overshoots by at most @OV63@. On the release edge itself OUT moved by up to -11 and +25 mV for a few ns at fast_hot with the earlier bias. That edge was not measured again on this one.
+Released to code 63, OUT settles to 0.5 LSB 186.3, 216.2 and 168.5 ns after PD's fall at typical, slow_cold and fast_hot (wakeup bench, worst of its six releases). Outside CI, the wakeup bench with 10 mismatch samples (`signoff sim signoff/feltap.toml wakeup --corner slow_cold,fast_hot --samples 10` at 7de28bc) gave 199.2 to 223.5 ns at slow_cold and 160.6 to 171.3 ns at fast_hot, with BN's rise at 144.7 to 158.1 ns and the hold at 114.8 to 163.1 ns over both corners. The release to code 63 overshoots by at most 0.04, 0.03 and 0.99 LSB (fast_hot at word 31), the same after a long sleep as after 2 us of power-down. On the release edge itself OUT moved by up to -11 and +25 mV for a few ns at fast_hot with the earlier bias. That edge was not measured again on this one.
 
-Released to code 0, OUT rises @OV0@ above its final value at typical, slow_cold and fast_hot, and up to 3.78 LSB at slow_cold over the 10 samples of the run above. The second stage's source turns on before the first stage has brought up the output stage's gate and pushes its current through the clamp. At the end of the hold the gate must still step up to hold the output stage at 0.1 V of drain, which OUT sees through the Miller capacitor. A wider clamp and a slower fall of HOLD did not bring it under 2 LSB (design notes). It stays listed in `signoff/pending` against the 2 LSB aim of the stretch row `wakeup_overshoot`. Released to code 32 it is at most @OV32@.
+Released to code 0, OUT rises 3.23, 3.36 and 2.99 LSB above its final value at typical, slow_cold and fast_hot, and up to 3.78 LSB at slow_cold over the 10 samples of the run above. The second stage's source turns on before the first stage has brought up the output stage's gate and pushes its current through the clamp. At the end of the hold the gate must still step up to hold the output stage at 0.1 V of drain, which OUT sees through the Miller capacitor. A wider clamp and a slower fall of HOLD did not bring it under 2 LSB (design notes). It stays listed in `signoff/pending` against the 2 LSB aim of the stretch row `wakeup_overshoot`. Released to code 32 it is at most 1.24 LSB (fast_hot).
 
 ![Power-down from code 63 and release at trim word 0](wakeup.png)
 
 ## Trim
 
-Raising the trim word by one raises OUT by 1.26 mV at typical, so the 32 words span about -20 to +20 mV. The trim bench reads that step as code 0 at word 17 less word 16 on every part of the signoff run. At 27 C and 1.2 V it is 1.20 to 1.32 mV at typical, 1.23 to 1.35 mV at slow_cold and 1.17 to 1.29 mV at fast_hot. It grows with temperature, because the unit current over the pair's gm does (0.99 to 1.11 mV at -40 C and 1.38 to 1.49 mV at 85 C at typical). The production test reads codes 0 and 63 at 27 C and 1.2 V with the trim pins at word 16 and writes a tester file:
+Raising the trim word by one raises OUT by 1.26 mV at typical, so the 32 words span about -20 to +20 mV. The trim bench reads that step as code 0 at word 17 less word 16 on every part of the signoff run. At 27 C and 1.2 V it is 1.19 to 1.28 mV at typical, 1.18 to 1.27 mV at slow_cold and 1.20 to 1.29 mV at fast_hot (CI run at 8a3d628), so the process corners agree within 0.02 mV, because the unit current keeps its ratio to the tail's. It grows with temperature, because the unit current over the pair's gm does (0.98 to 1.07 mV at -40 C and 1.38 to 1.46 mV at 85 C at typical). The production test reads codes 0 and 63 at 27 C and 1.2 V with the trim pins at word 16 and writes a tester file:
 
 ```
 # feltap tester readings
@@ -172,17 +174,17 @@ The trim span was read on the `trim_sweep` bench (`make plots`, no mismatch, cod
 
 `feltap/model.py` holds the DAC's errors and noise in a few equations, so that records too long for transistors can be run on it. The string has 64 units R_k = R_u (1 + g x_k + e_k), with a linear gradient g along the string and a unit error e_k. The buffer adds its offset, the trim step per word and an input-range error r(VIN), a cubic in VIN for the finite gain and common-mode error, so OUT = VIN + offset + (word - 16) step + r(VIN) - r(VREFL). For settling, the string and the whole tree are one RC network (126 nodes) with each level's on-resistance at the tap it carries, the extracted wiring capacitance and the switches' own capacitance. Each code change starts from the voltages the previous code left on every node, and each level's two gate lines move at their own delay and hand over their switches' charge during their edge. TOUT then drives the buffer, one pole with slew limits. Noise is 4kT of the tap's source resistance and the path's switches, plus the buffer's input noise, through the buffer's closed-loop gain.
 
-The model bench (`bench/model.py`) fits the model in one ngspice session per mismatch sample. It reads the whole circuit's taps and OUT at every code, so the model's string is the same draw as the circuit it is compared with. Block simulations in the same session give the rest: a DC sweep, AC, .noise and a step of the buffer alone, and the core alone on an ideal tap ladder for the on-resistance, the switch capacitance and charge, and the gate lines' delays and edges. The model's INL then differs from the transistors' by at most 0.0131 LSB over the 30 samples of the signoff run.
+The model bench (`bench/model.py`) fits the model in one ngspice session per mismatch sample. It reads the whole circuit's taps and OUT at every code, so the model's string is the same draw as the circuit it is compared with. Block simulations in the same session give the rest: a DC sweep, AC, .noise and a step of the buffer alone, and the core alone on an ideal tap ladder for the on-resistance, the switch capacitance and charge, and the gate lines' delays and edges. The model's INL then differs from the transistors' by at most 0.0148 LSB over the 30 samples of the signoff run.
 
 | parameter (model bench, 10 samples) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| unit error sigma (%) | 0.50 to 0.67 | 0.49 to 0.66 | 0.52 to 0.67 |
+| unit error sigma (%) | 0.50 to 0.67 | 0.50 to 0.66 | 0.52 to 0.67 |
 | gradient g (%) | -0.40 to 0.53 | -0.36 to 0.57 | -0.87 to 0.06 |
-| trim step, word 17 less word 16 at code 0 (mV) | 1.20 to 1.32 | 1.03 to 1.16 | 1.33 to 1.43 |
-| input-range error, VREFH less VREFL (mV) | -0.65 to -0.49 | -0.50 to -0.22 | -0.92 to -0.84 |
-| buffer bandwidth (MHz) | 19.1 to 21.4 | 17.8 to 20.5 | 21.2 to 23.3 |
-| slew rise, fall (V/us) | 7.1 to 8.4, 7.4 to 7.8 | 6.1 to 7.4, 6.4 to 6.7 | 8.0 to 9.3, 8.3 to 8.7 |
-| buffer input capacitance (fF) | 21.2 to 21.3 | 21.6 to 21.8 | 21.1 to 21.2 |
+| trim step, word 17 less word 16 at code 0 (mV) | 1.19 to 1.28 | 0.94 to 1.03 | 1.39 to 1.48 |
+| input-range error, VREFH less VREFL (mV) | -0.66 to -0.50 | -0.50 to -0.23 | -0.94 to -0.87 |
+| buffer bandwidth (MHz) | 19.9 to 22.4 | 17.8 to 20.6 | 22.9 to 25.2 |
+| slew rise, fall (V/us) | 7.5 to 9.0, 7.6 to 8.1 | 6.0 to 7.5, 6.1 to 6.7 | 8.9 to 10.4, 8.8 to 9.3 |
+| buffer input capacitance (fF) | 21.2 to 21.4 | 21.5 to 21.7 | 21.2 to 21.4 |
 | largest switch on-resistance (kohm) | 1.08 to 1.11 | 1.79 to 1.91 | 0.94 to 0.95 |
 | switch charge as its gate rises (fC) | 5.7 to 5.9 | 4.3 to 4.4 | 7.3 to 7.5 |
 | slowest gate line delay (ns) | 2.3 to 2.4 | 3.2 to 3.4 | 1.8 to 1.9 |
@@ -190,7 +192,7 @@ The model bench (`bench/model.py`) fits the model in one ngspice session per mis
 
 ![INL of the transistors and the model](inl.png)
 
-The bench `model_settling`, which `make records` runs, is the model bench with the settle bench's transitions at word 16 also run on the transistors, so both sides of each transition come from the same sample. Its last run was on the revision with only the core drawn. The model's worst transition was then within about 10 % of the transistors' worst at every corner, and single transitions differed by up to about 15 ns. The largest gaps were 63 to 0 at typical, which some samples settled in 41 ns against the model's 56 ns, and the mid-scale steps up from code 0 at fast_hot, which the transistors settled in about 45 ns and the model in 32 to 36 ns. The cause of the second has not been looked into. Across the mid-scale carry the model gave 31 to 32 within 4.5 ns of the transistors and 32 to 31 3 to 6 ns short (30.9 to 33.6 ns against 36.9 to 37.8 ns at slow_cold). In the signoff run with every block extracted the model's worst transition reads 55.7 to 61.9, 61.5 to 69.8 and 50.6 to 54.9 ns at typical, slow_cold and fast_hot, against 63.4, 70.1 and 61.3 ns for the settle bench's transistors at all three trim words. Its noise is within 3 % of .noise (87.7 to 100.6 against 89.9 to 103.1 uV rms over the three corners), a little low above 1 MHz.
+The bench `model_settling`, which `make records` runs, is the model bench with the settle bench's transitions at word 16 also run on the transistors, so both sides of each transition come from the same sample. Its last run was on the revision with only the core drawn. The model's worst transition was then within about 10 % of the transistors' worst at every corner, and single transitions differed by up to about 15 ns. The largest gaps were 63 to 0 at typical, which some samples settled in 41 ns against the model's 56 ns, and the mid-scale steps up from code 0 at fast_hot, which the transistors settled in about 45 ns and the model in 32 to 36 ns. The cause of the second has not been looked into. Across the mid-scale carry the model gave 31 to 32 within 4.5 ns of the transistors and 32 to 31 3 to 6 ns short (30.9 to 33.6 ns against 36.9 to 37.8 ns at slow_cold). In the CI run at 8a3d628 the model's worst transition reads 53.2 to 58.8, 61.3 to 70.2 and 47.1 to 50.2 ns at typical, slow_cold and fast_hot, against 61.0, 69.0 and 62.4 ns for the settle bench's transistors at all three trim words. Its noise is within 3 % of .noise (75.0 to 99.6 against 76.0 to 101.4 uV rms over the three corners), a little low above 1 MHz.
 
 ![Output noise at code 32, transistors and model](noise.png)
 
@@ -210,11 +212,11 @@ The bench `model_settling`, which `make records` runs, is the model bench with t
 
 The two fast_hot parts outside the full-scale stretch limit are at -40 C. The transistor samples read at most -0.33 LSB there, and the tail has not been checked on transistors. The model trims linearly about word 16, so it leaves out the circuit's mid-scale carry (-0.16 to +0.37 mV), and it holds the input-range error at the corner's own temperature.
 
-The model's settling ranks the 4032 transitions at slow_cold with a rank correlation of 0.92 against `make transitions` (both without mismatch, word 16). Its ten slowest hold the transistors' slowest, 0 to 63, which it ranks second behind 63 to 0 (63.3 ns in the model, 56.7 ns on transistors). The ten slowest of each side are in `doc/records.md`.
+On that revision the model's settling ranked the 4032 transitions at slow_cold with a rank correlation of 0.92 against the run of `make transitions` made there (both without mismatch, word 16). Its ten slowest held that run's slowest, 0 to 63, which it ranked second behind 63 to 0 (63.3 ns in the model, 56.7 ns on transistors). The ten slowest of each side are in `doc/records.md`.
 
 ## Layout
 
-Each block is drawn by a short klayout.db script in `ip/layout/` that places the kit's PCells one at a time, and each has its own configuration with zero DRC errors in the kit's deck and an LVS match (signoff runs of a49a88e). The areas are signoff's count of the drawn shapes, and LU.b is our own rule script's farthest N+ from a substrate tie, against 20 um.
+Each block is drawn by a short klayout.db script in `ip/layout/` that places the kit's PCells one at a time, and each has its own configuration with zero DRC errors in the kit's deck and an LVS match (signoff runs of 8a3d628). The areas are signoff's count of the drawn shapes, and LU.b is our own rule script's farthest N+ from a substrate tie, against 20 um.
 
 | block | outline (um) | drawn as | LU.b (um) |
 |---|---|---|---|
@@ -222,9 +224,9 @@ Each block is drawn by a short klayout.db script in `ip/layout/` that places the
 | feltap_core | 37.0 x 198.6 | the six tree levels in columns 6 um apart, each switch midway between the two it joins, gate lines on Metal2, the drivers at the bottom | 3.6 |
 | feltap_amp | 66.2 x 28.5 | input pair as 16 fingers of 5 um, two at a time in ABBAABBA order, with a dummy at each end in its own well, mirror load interdigitated with dummies, second stage, the MIM Miller capacitor with its Metal5 bottom plate on OUT and the nulling rppd beside it | 4.8 |
 | feltap_trim | 62.0 x 25.8 | the 31 units in a 4 x 8 common-centroid array with a dummy row above and below, group 4 as a checkerboard and the other groups in point-symmetric pairs, steering switches and inverters beneath | 6.8 |
-| feltap_bias | 61.8 x 117.4 | the reference and the BP leg as two columns each of 67 trim-unit fingers, on the side that faces the trim array, then the power-down switches, the hold timer with its MIM and the clamp by the OUT pad | 16.5 |
+| feltap_bias | 49.6 x 119.5 | the unit diode as two columns of 74 fingers of the trim unit and a third column with the timers' four sinks and the kick detector's 24 replica fingers, each column with a substrate tie up its left side; beneath them the mirrors, the kick, the hold's logic and pull-ups, the two timer MIMs and the clamp by the OUT pad | 15.2 |
 
-`ip/layout/feltap.py` assembles the macro. The string abuts the core, so each tap line runs on into the core's. The buffer sits right of the core with its input level with TOUT, which crosses the 3 um gap on Metal3, clear of the gate lines. The trim sits above a 10 um channel and the bias, mirrored, below it beside the buffer, so every pad of the three blocks faces the channel. There each net has its own Metal5 track, reached by Metal4 risers from the pads, so two nets only ever cross on two layers. VREFL runs down the gap beside the core and under it to the string's foot. VSS and VDD form two 3 um Metal5 rings under their TopMetal1 straps, and the pins cross a 2 um band outside them. The macro is 201.6 x 234.4 um (47,247 um²) with 3.18 pF of extracted wiring capacitance in the signoff run of its configuration on 62362f4, which gives zero DRC errors, an LVS match, a LEF that the lef check accepts and that equals the one just built, and a worst settling of 70.1 ns on the extracted whole macro. Our rule script reads 16.5 um for LU.b on the macro. The rings and the MIM plates are its wide lines, and the closest facing runs are 0.45 um on Metal5 and 0.42 um on Metal1, against 0.24 and 0.22 um.
+`ip/layout/feltap.py` assembles the macro. The string abuts the core, so each tap line runs on into the core's. The buffer sits right of the core with its input level with TOUT, which crosses the 3 um gap on Metal3, clear of the gate lines. The trim sits above a 10 um channel and the bias, mirrored, below it beside the buffer, so every pad of the three blocks faces the channel. There each net has its own Metal5 track, reached by Metal4 risers from the pads, so two nets only ever cross on two layers. VREFL runs down the gap beside the core and under it to the string's foot. VSS and VDD form two 3 um Metal5 rings under their TopMetal1 straps, and the pins cross a 2 um band outside them. The macro is 191.52 x 238.14 um (45,609 um²) with 1.84 pF of extracted wiring capacitance in the signoff run of its configuration, which gives zero DRC errors, an LVS match, a LEF that the lef check accepts and that equals the one just built, and a worst settling of 69.8 ns on the extracted whole macro. Magic extracts it to 584 devices (645 with the earlier bias): 418 NMOS, 84 PMOS, 67 rppd resistors, 3 MIM capacitors and 12 antenna diodes. Of these the bias has 227, the unit diode's 148 fingers among them. The bias block takes 5,922 um² by signoff's count (7,260 um² with the earlier bias). BN's gates are 208 fingers of the 0.4u/14u unit, 1,165 um² in all: 176 in the bias (the 148-finger diode, the timers' four sinks and the detector's 24 replicas) and 32 in the trim (its 31 units and the spare cell of its array, drain on VSS). Our rule script reads 15.2 um for LU.b on the macro. The rings and the MIM plates are its wide lines, and the closest facing runs are 0.45 um on Metal5 and 0.42 um on Metal1, against 0.24 and 0.22 um.
 
 ![The macro: string and core on the left, buffer, trim and bias on the right, within the supply rings](macro_layout.png)
 

@@ -38,6 +38,8 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Kick into BN ended late.** The first lean bias stopped BN's kick once four replica units on BN carried more than a 0.3u/1u PMOS on BP. DET only started to fall with BN already at its level, so the kick ran on for about 10 ns and BN overshot by 19 mV at slow_cold and 29 mV at fast_hot, which took another 60 to 80 ns to decay (schematic bias in the extracted macro, wakeup bench). Eight replica units against the same pull-up end the kick near a quarter of their final current and left 3 to 4 mV of overshoot. A weaker pull-up (0.3u/2u) ended the kick too early at fast_hot, where BN then crept up on the unit leg alone and took 157 ns to come within 1 %.
 
+**Kick and hold slowed by the drawn bias.** Drawn with eight replica units, the bias put 18.6 fF of wiring on DET, and its 0.3u/1u pull-up of about 0.17 uA discharged it slowly, so the kick ran on and BN came within 1 % only after 173 to 197 ns in the bias block's own bench, over its 170 ns row, and after 182 to 209 ns in the wakeup bench. Wake-up read 195.8, 227.5 and 183.3 ns (typical, slow_cold, fast_hot). On the extracted netlist, 16 replicas against a 0.45u pull-up gave BN's rise in 148 to 153 ns, and 24 replicas against a 0.9u pull-up, about 0.5 uA for DET, in 128 to 139 ns. A faster KB gate and a smaller kick changed little. The bias is now drawn with 24 replicas and the 0.9u pull-up: BN rises in 145 to 153 ns in the wakeup bench (149 ns at worst in the bias block's bench) and wake-up reads 186.3, 216.2 and 168.5 ns. With the shorter rise the hold could end earlier, so MIN's MIM went from 2.5 to 1.8 um. The load replica's pull-up for half its share then left LOADED hovering at about 0.3 V at slow_cold, and one for a third (0.6u/1u) trips cleanly. The 1.8 um MIM's own TopMetal1 plate is 1.26 um wide, under TM1.a's 1.64 um, which the kit's deck flagged three times; the layout script now draws TopMetal1 over the whole plate at 1.64 um.
+
 **Trim step grew with the lean bias.** With the unit diode at 134 fingers fed from a copy of the tail, the trim step at 27 C and 1.2 V came to 1.385 to 1.399 mV over the three process corners, against the 1.26 mV that `STEP_V` in `feltap/trim.py` assumes. The leg's drain sits at BN, about 0.3 V lower than the tail's, so its 1 um PMOS carries a few percent more, and the step follows the unit current over the pair's current. The diode is now 148 fingers (two columns of 74), which gave 1.256 to 1.269 mV over the three process corners (trim bench, schematic bias, no mismatch). The spread over process is half what the old reference diode gave.
 
 **Power-down current of the first lean bias.** The first cut drew 191 nA at the VDD pin at fast_hot against 134 nA before. `make dr6` showed 72 nA in the bias, mostly the precharged sense nodes leaking through their long NMOS sinks (LOADED 25 nA through the 2u/1u load replica, DET 9 nA through the eight replica units), and 2 to 3 nA in each of nine minimum inverters and NANDs. A short switch on ENABLE now opens the sources of all the long sinks, one AOI gate replaces five gates of the hold logic, the unit leg has a series switch opened in power-down, and the logic PMOS are 0.2 um long, which leaks a third of 0.13 um at ff and 85 C (0.47 against 1.59 nA for a 0.3 um device). The pin now reads 132.5 nA, 13.5 nA of it in the bias (schematic bias with the other blocks extracted).
