@@ -44,7 +44,7 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Power-down current of the first lean bias.** The first cut drew 191 nA at the VDD pin at fast_hot against 134 nA before. `make dr6` showed 72 nA in the bias, mostly the precharged sense nodes leaking through their long NMOS sinks (LOADED 25 nA through the 2u/1u load replica, DET 9 nA through the eight replica units), and 2 to 3 nA in each of nine minimum inverters and NANDs. A short switch on ENABLE now opens the sources of all the long sinks, one AOI gate replaces five gates of the hold logic, the unit leg has a series switch opened in power-down, and the logic PMOS are 0.2 um long, which leaks a third of 0.13 um at ff and 85 C (0.47 against 1.59 nA for a 0.3 um device). The pin now reads 132.5 nA, 13.5 nA of it in the bias (schematic bias with the other blocks extracted).
 
-**Load replica too close to its share.** With the replica's pull-up set for 70 % of half a load finger's current, one of ten mismatch samples at slow_cold never tripped LOADED, so WAIT ended the hold at 198 ns and wake-up read 253 ns. At slow_cold LOADED fell slowly even without mismatch, a sign that the two currents nearly balanced there. The pull-up is now 1u/1u, about half the replica's current, and the same sample wakes in 189 ns.
+**Load replica too close to its share.** With the replica's pull-up set for 70 % of half a load finger's current, one of ten mismatch samples at slow_cold never tripped LOADED, so WAIT ended the hold at 198 ns and wake-up read 253 ns. At slow_cold LOADED fell slowly even without mismatch, a sign that the two currents nearly balanced there. The pull-up was then made 1u/1u, about half the replica's current, and the same sample woke in 189 ns (a third since, see the note on the drawn bias).
 
 **Overshoot on release to code 0 with the lean bias.** BP now comes up within about 30 ns of PD's fall, long before the first stage has brought LA up, so at code 0 the second stage's source pushes its current through the clamp for most of the hold. With the 2 um clamp OUT sat up to 27 mV above VREFL during the hold at slow_cold, and the overshoot row read 5.2, 5.7 and 4.5 LSB (typical, slow_cold, fast_hot). An 8 um clamp brings the level during the hold down and the row to 2.8, 3.2 and 2.5 LSB. What is left is LA's step at the end of the hold, about 15 mV at slow_cold. A slower fall of HOLD (its NMOS 2 um and 6 um long) changed the row by less than 0.2 LSB, so HOLD keeps its 0.13 um inverter. The row is a stretch row and stays unmet.
 
