@@ -39,12 +39,13 @@ vpd pd_drive 0 0
 .option noopiter gminfactor=3 itl2=20
 
 .control
-* 20 points a code; 10 took less time but fell back to gmin stepping twice as often
-dc vx 0 63 0.05
+* 10 points a code, which took less time than 20 or 40 although more of them fell back.
+* The sweep ends half a step past code 63, so that rounding can't drop its last point.
+dc vx 0 63.05 0.1
 let level = vector(64)
 let k = 0
 while k < 64
-  let level[k] = v(out)[20 * k]
+  let level[k] = v(out)[10 * k]
   let k = k + 1
 end
 

@@ -28,7 +28,7 @@ TEST_CURRENT = 1e-6
 PROBE_FREQUENCY = 1e5
 NOISE_START, NOISE_STOP = 1e3, 10e6
 # points a code of the whole circuit's code sweep
-SWEEP_POINTS = 20
+SWEEP_POINTS = 10
 
 # buffer step test, rising at 50 ns and falling 0.3 us later
 # The transient starts at the operating point, so the wait before the first edge only has to
@@ -290,7 +290,8 @@ def circuit_levels(session, supply):
     An operating point after a step of the code pins falls back to gmin stepping on the whole
     circuit, about 0.75 s a code, so the codes come from a DC sweep of X, as in the inl bench,
     which moves the pins between codes and stands them at code k where X is k."""
-    session.command(f"dc vx 0 {model.CODES - 1} {1 / SWEEP_POINTS}")
+    # half a step past the last code, so that rounding can't drop its point
+    session.command(f"dc vx 0 {model.CODES - 1 + 0.5 / SWEEP_POINTS} {1 / SWEEP_POINTS}")
     at_codes = np.arange(model.CODES) * SWEEP_POINTS
     codes = np.round(np.real(session.vector("v(x)"))[at_codes], 9)
     if len(codes) != model.CODES or np.any(codes != np.arange(model.CODES)):

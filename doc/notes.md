@@ -78,7 +78,7 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Every operating point of the whole DAC fell back to gmin stepping.** On the extracted whole DAC the first Newton pass of an operating point never converged, from zero as well as from the previous code's solution, and ngspice went on to dynamic gmin stepping, about 370 iterations (a second) at typical. Nothing in the netlist floats. The string alone converges in 3 iterations, and tying the rppd body nets through 1e9 instead of 1e15 ohm, dropping the antenna diodes or loosening the tolerances left the count unchanged. The cause is that the kit's PSP and r3_cmc models are compiled Verilog-A without `$limit`, so ngspice limits no device voltage between iterations. A code driver's two inverters and the current-fed bias nodes (the IBIAS mirror, BN, BP) then take steps of volts and Newton wanders for its 100 iterations. The core alone with its driver lines held by ideal sources converged in 5 iterations, the whole DAC started at its solution by `.nodeset` in 9, and a DC sweep took 2 or 3 a point in nanovolt steps but still fell back once in 0.1 V steps of one code pin, near the inverters' threshold. Gmin stepping clears the solution before it starts, so the failed pass bought nothing. With its default factor of 10 between gmin steps the stepping itself took about 270 iterations, and about 100 with a factor of 3 (ngspice reports no failed gmin step in batch mode, so where the iterations went was not seen). The benches that run many operating points (inl, trim, model) now set `noopiter gminfactor=3 itl2=20`, the last being the iteration limit of each gmin step. The inl bench at typical then took 30 s of CPU time a sample against 69 s, with every level the same to 5e-11 V, and 35 s with the default `itl2` of 50. Factors of 2.5 and 4 did about as well as 3, and 2 and 10 worse. On the stability bench the same options moved single loop margins by up to 0.003 deg, though not the worst one, and saved no measurable time, so that bench keeps ngspice's default path. Nodesets for a new code converged in 20 iterations only with every driver line and every node of the bias, trim and buffer set from a solved code, and then only with OUT held at the old code's level, so they are not used.
 
-**Every code of the inl and model benches fell back to gmin stepping.** With the lean bias the inl bench took about 50 s of CPU time a sample at typical (`signoff sim` of the inl bench, 2 samples, at 884f8ee), 65 gmin fallbacks for 64 codes, because a step of the code pins leaves Newton too far from the new solution (see the note above). Both benches now take the codes from one DC sweep of a source X, with each pin that differs between code k and k + 1 moving linearly as X goes from k to k + 1, so each point starts from a close solution, and they read the levels where X is whole. At typical the inl bench then took 15 s a sample with 1 to 3 fallbacks. At slow_cold a sample still fell back 12 to 24 times and took about 40 s; 40 points a code fell back 38 times and took 64 s, 10 points 28 times in 34 s, and a limit of 50 or 100 iterations a point instead of 20 changed nothing, so the bench takes 20 points a code. Every level of two samples at each corner stayed within 7e-11 V of the operating points' levels. The model bench took 39 s a sample at typical and printed every figure of two samples at each corner the same to its last printed digit but one.
+**Every code of the inl and model benches fell back to gmin stepping.** With the lean bias the inl bench took about 50 s of CPU time a sample at typical (`signoff sim` of the inl bench, 2 samples, at 884f8ee), 65 gmin fallbacks for 64 codes, because a step of the code pins leaves Newton too far from the new solution (see the note above). Both benches now take the codes from one DC sweep of a source X, with each pin that differs between code k and k + 1 moving linearly as X goes from k to k + 1, so each point starts from a close solution, and they read the levels where X is whole. At typical the inl bench then took 15 s a sample with 1 to 3 fallbacks. At slow_cold a sample still fell back 12 to 24 times and took about 40 s; 40 points a code fell back 38 times and took 64 s, 10 points 28 times in 34 s, and a limit of 50 or 100 iterations a point instead of 20 changed nothing. The fallbacks came in the code changes with a carry and in those between the top codes, which the sweep split one code at a time showed, and moving the rising pins before the falling ones did not remove them. Both benches take 10 points a code (12.6 s at typical against 14.3 s with 20), and their sweeps end half a step past code 63, because with 10 points ngspice's rounding once dropped the last point. Every level of two samples at each corner stayed within 7e-11 V of the operating points' levels. The model bench took 39 s a sample at typical and printed every figure of two samples at each corner the same to its last printed digit but one.
 
 **The buffer's step in the model bench took a third of its time.** Timed command by command at typical, the model bench spent 15 s of its 50 s on the buffer block's step transient, with steps of at most 0.2 ns, and read each slew at the first time point past 20 % and 80 %. Against a run with 0.05 ns steps and interpolated crossings, that read up to 0.5 % off. It now lets steps grow to 0.5 ns and interpolates the crossings, which gave the slews within 0.3 % of the 0.05 ns run in 5.0 s instead of 11.3 s. Over two samples at each corner the slews moved by at most 0.6 % and the model's worst settling by at most 0.2 ns.
 
