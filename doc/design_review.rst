@@ -171,7 +171,7 @@ The macro with every block drawn was read again as at a design review, placed by
    * - R5.3
      - Serious. The whole DAC's signoff run was 1613 s of the CI run's 1659 s (183 CPU minutes), its tail the inl bench's 30 samples under the string fault. A second macro of the same weight would take CI to about 50 minutes.
      - Each planted fault fails a row of its own block's configuration: the string fault the string's tap error, the Miller fault the buffer's loop phase margin, the clamp fault the bias's ``bias_pd_clamp``. The inl and model benches take their codes from a DC sweep that moves the pins between codes, the staircase starts on its first level, the trim bench solves each point once, and the whole DAC's run starts first with a job for every core. The bias has 148 unit fingers on BN instead of 268.
-     - ``.ci/run`` prints its CPU time beside its wall time: 677 s of wall time and 79.5 CPU minutes on 8 cores, every configuration ending in SIGNOFF PASS, against 1659 s and 183 CPU minutes at bcec0ed. Two later clean-clone runs took 777 s and 91.7 minutes (62a4d32) and 797 s and 94.6 minutes (676985e), on a machine that ran the same ngspice deck up to half slower by then (README). The model moves with the string fault in ``make fault_model`` (outside CI): on a patched copy of 8a3d628 at typical without mismatch, 0.865 LSB of INL on the transistors and 0.867 LSB in the model.
+     - ``.ci/run`` prints its CPU time beside its wall time: 677 s of wall time and 79.5 CPU minutes on 8 cores, every configuration ending in SIGNOFF PASS, against 1659 s and 183 CPU minutes at bcec0ed. Three later clean-clone runs took 777 s and 91.7 minutes (62a4d32), 797 s and 94.6 minutes (676985e) and 802 s and 95.2 minutes (2199f50), on a machine that ran the same ngspice deck up to half slower by then (README). The model moves with the string fault in ``make fault_model`` (outside CI): on a patched copy of 8a3d628 at typical without mismatch, 0.865 LSB of INL on the transistors and 0.867 LSB in the model.
    * - R5.4
      - Serious. An OpenROAD run with the kit's ihp-sg13g2 platform could not reach the macro's power: the rings lay under the Metal5 obstruction and a TopMetal1 obstruction over the whole block (PDN-0006, PSM-0069). No platform track crossed D2, TRIM1 or TRIM2, the size was 419.85 sites by 61.9 rows, and the stock flow put a buffer on OUT.
      - TopMetal1 straps 2.2 um wide over both rings, joined by TopVia1 and given as pins, with the TopMetal1 obstruction only over the MIM capacitors. Signal pins centred on the platform's tracks, the size a whole number of sites and rows (399 by 63), pin shapes on the kit's pin datatype. ``make integrate`` places the macro in a small top with std cells on D, TRIM and PD and builds the platform's grid onto the straps, OUT kept free of buffers by ``set_dont_touch``.
@@ -195,7 +195,7 @@ The macro with every block drawn was read again as at a design review, placed by
    * - DR20
      - 120 CPU minutes for feltap alone would not fit two macros in 30 minutes of CI.
      - The aim is 90 CPU minutes for feltap alone, with the longest runs started first and the wall time of the whole side-by-side run as the gate.
-     - ``.ci/run`` on a clean clone with an empty HOME: 677 s and 79.5 CPU minutes at 8a3d628, 777 s and 91.7 minutes at 62a4d32, 797 s and 94.6 minutes at 676985e, the whole DAC's configuration started first each time. The wall time is under 15 minutes in all three, the CPU time over 90 minutes in the last two, listed in ``signoff/pending``. The CPU time of feltap7's configuration is not known yet.
+     - ``.ci/run`` on a clean clone with an empty HOME: 677 s and 79.5 CPU minutes at 8a3d628, 777 s and 91.7 minutes at 62a4d32, 797 s and 94.6 minutes at 676985e and 802 s and 95.2 minutes at 2199f50, the whole DAC's configuration started first each time. The wall time is under 15 minutes in all four, the CPU time over 90 minutes in the last three, listed in ``signoff/pending``. The CPU time of feltap7's configuration is not known yet.
 
 Corner crossings
 ----------------

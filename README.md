@@ -68,7 +68,7 @@ The ports, the pins of the LEF and the operating conditions are in `doc/datashee
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, OpenROAD with the ORFS platform ihp-sg13g2 under `$FLOW_HOME`, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, one is the overshoot of the release to code 0, which misses the 2 LSB aim of its stretch row, one is the CI's CPU time, over its 90 minute aim in two of three runs, and one is the 7-bit mode, which is not built yet.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, KLayout with the kit's PCells, OpenROAD with the ORFS platform ihp-sg13g2 under `$FLOW_HOME`, and Python 3.11 with numpy, pytest and the klayout module. Only a run whose last line reads SIGNOFF PASS is signed off. All seven configurations end in SIGNOFF PASS today. Of the rows left in `signoff/pending`, two are gaps of the kit's DRC deck, for which our own rule script stands in, one is the overshoot of the release to code 0, which misses the 2 LSB aim of its stretch row, one is the CI's CPU time, over its 90 minute aim in three of four runs, and one is the 7-bit mode, which is not built yet.
 
 | command | what it does |
 |---|---|
@@ -87,7 +87,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots` | the trim-word sweep, the datasheet curves from the last `make check` and the layout pictures (needs matplotlib) |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone of 8a3d628 with an empty HOME took 677 s of wall time and 79.5 minutes of CPU time on this machine's 8 cores, every configuration ending in SIGNOFF PASS. `.ci/run` prints both. The aim is at most 15 minutes and 90 CPU minutes for this macro alone, so that a second macro's configuration fits beside it in 30 minutes. The run on bcec0ed, before the lean bias, took 1659 s and 183 CPU minutes. Two later clean-clone runs took 777 s and 91.7 CPU minutes (62a4d32, which changed only the documents) and 797 s and 94.6 CPU minutes (676985e, with the sweeps below at 10 points a code, every row's figure the same as at 8a3d628). The machine had slowed meanwhile: one ngspice run of the inl bench's deck took 12.6 s of CPU time alone on the idle machine before the first run and 16.1 to 19.1 s after the third. The wall time stays under 15 minutes in all three, and the CPU time over 90 minutes in two of them is listed in `signoff/pending`.
+A whole `.ci/run` on a clean clone of 8a3d628 with an empty HOME took 677 s of wall time and 79.5 minutes of CPU time on this machine's 8 cores, every configuration ending in SIGNOFF PASS. `.ci/run` prints both. The aim is at most 15 minutes and 90 CPU minutes for this macro alone, so that a second macro's configuration fits beside it in 30 minutes. The run on bcec0ed, before the lean bias, took 1659 s and 183 CPU minutes. Two later clean-clone runs took 777 s and 91.7 CPU minutes (62a4d32, which changed only the documents) and 797 s and 94.6 CPU minutes (676985e, with the sweeps below at 10 points a code, every row's figure the same as at 8a3d628). A fourth, on 2199f50, which changed only the documents again, took 802 s and 95.2 CPU minutes. The machine had slowed meanwhile: one ngspice run of the inl bench's deck took 12.6 s of CPU time alone on the idle machine before the first run and 16.1 to 19.1 s after the third. The wall time stays under 15 minutes in all four, and the CPU time over 90 minutes in the last three is listed in `signoff/pending`.
 
 The savings since then are below. The design notes (Benches and measurement) give what each one moved: the operating-point levels by under 1e-10 V, the model's slews by up to 0.6 % and its worst settling by up to 0.2 ns.
 
@@ -129,7 +129,7 @@ The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used
 
 ## Open items
 
-`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet, and the CI's CPU time, over its 90 minute aim in two of three clean-clone runs (above).
+`signoff/pending` holds two gaps of the kit's DRC deck, which our rule script (`make rules`) stands in for. The kit's LU.b flags only N+ areas that lie wholly beyond 20 um of every tie, and its wide-line space rules miss two wide lines facing each other. It also lists the 7-bit mode, whose locked limits are in `signoff/feltap7.limits.toml` and which no configuration runs yet, and the CI's CPU time, over its 90 minute aim in three of four clean-clone runs (above).
 
 Released from power-down to code 0, OUT rises 3.23, 3.36 and 2.99 LSB above its final value at typical, slow_cold and fast_hot (wakeup bench, CI run above), and up to 3.78 LSB over 10 samples at slow_cold. The stretch row `wakeup_overshoot` aims at 2 LSB and gates nothing, so it is listed in `signoff/pending` with these figures. A wider clamp and a slower release of the hold did not bring it under 2 LSB (`doc/notes.md`).
 
