@@ -371,6 +371,16 @@ def gate_tab(block, x, length, edge, y):
     return centre
 
 
+def switch_gate_to_track(block, x, width, net, strap_right, via_dx):
+    """Gate of a 0.13 um NMOS at x taken 0.45 um above its channel to a contact, whose Metal1
+    runs right to x + strap_right, with the via onto net's upper track at x + via_dx."""
+    gate_y = NMOS_Y + width + 0.45
+    block.box("GatPoly", x + 0.34, NMOS_Y + width, x + 0.47, gate_y)
+    block.gate_contact(x + 0.34, gate_y)
+    block.box("Metal1", x + 0.275, gate_y - 0.105, x + strap_right, gate_y + 0.105)
+    block.to_track(net, x + via_dx, gate_y, "upper")
+
+
 # groups
 
 def draw_mirror(block):
@@ -420,11 +430,7 @@ def draw_mirror(block):
     block.vline("Metal2", PAD_X["IBIAS"], NMOS_Y + 0.3, PAD_Y, width=0.2)
     block.via2(PAD_X["IBIAS"], PAD_Y)
     block.pad("IBIAS", PAD_X["IBIAS"], PAD_Y)
-    gate_y = NMOS_Y + 4.45
-    block.box("GatPoly", x + 0.34, NMOS_Y + 4.0, x + 0.47, gate_y)
-    block.gate_contact(x + 0.34, gate_y)
-    block.box("Metal1", x + 0.275, gate_y - 0.105, x + 0.9, gate_y + 0.105)
-    block.to_track("ENABLE", x + 0.405, gate_y, "upper")
+    switch_gate_to_track(block, x, 4, "ENABLE", 0.9, 0.405)
 
     # REF diode and LEG, gates joined by a poly bar above them and contacted over the diode
     draw_single(block, "nmos", REF_X, 4, 1)
@@ -449,11 +455,7 @@ def draw_mirror(block):
     block.box("Metal1", leg_stripe - 0.08, NMOS_Y + 0.9, stripe_x(x, 0.13, 0) + 0.08, NMOS_Y + 1.1)
     block.label("Metal1", "LEG", leg_stripe, NMOS_Y + 1.0)
     block.box("Metal1", stripe_x(x, 0.13, 1) - 0.08, BAR_Y, stripe_x(x, 0.13, 1) + 0.08, NMOS_Y)
-    gate_y = NMOS_Y + 2.45
-    block.box("GatPoly", x + 0.34, NMOS_Y + 2.0, x + 0.47, gate_y)
-    block.gate_contact(x + 0.34, gate_y)
-    block.box("Metal1", x + 0.275, gate_y - 0.105, x + 1.05, gate_y + 0.105)
-    block.to_track("ENABLE", x + 0.95, gate_y, "upper")
+    switch_gate_to_track(block, x, 2, "ENABLE", 1.05, 0.95)
 
 
 def draw_kick(block):
@@ -553,11 +555,7 @@ def draw_load_replica(block):
     x = LOAD_LATCH_X
     draw_single(block, "nmos", x, 0.3, 0.13)
     source_round_to_rail(block, stripe_x(x, 0.13, 0), 0.3, -1)
-    gate_y = NMOS_Y + 0.75
-    block.box("GatPoly", x + 0.34, NMOS_Y + 0.3, x + 0.47, gate_y)
-    block.gate_contact(x + 0.34, gate_y)
-    block.box("Metal1", x + 0.275, gate_y - 0.105, x + 0.9, gate_y + 0.105)
-    block.to_track("PDB", x + 0.8, gate_y, "upper")
+    switch_gate_to_track(block, x, 0.3, "PDB", 0.9, 0.8)
 
     # replica, LOADED on the left, FOOT on the right, gate contacted below on LB
     x = LOAD_REPLICA_X
@@ -581,11 +579,7 @@ def draw_load_replica(block):
     block.box("Metal1", foot - 0.08, NMOS_Y + 0.42, stripe_x(x, 0.13, 0) + 0.08, NMOS_Y + 0.58)
     source_round_to_rail(block, stripe_x(x, 0.13, 1), 1.0, 1)
     block.to_track("FOOT", stripe_x(x, 0.13, 0), NMOS_Y + 0.5, "upper")
-    gate_y = NMOS_Y + 1.45
-    block.box("GatPoly", x + 0.34, NMOS_Y + 1.0, x + 0.47, gate_y)
-    block.gate_contact(x + 0.34, gate_y)
-    block.box("Metal1", x + 0.275, gate_y - 0.105, x + 0.9, gate_y + 0.105)
-    block.to_track("ENABLE", x + 0.8, gate_y, "upper")
+    switch_gate_to_track(block, x, 1, "ENABLE", 0.9, 0.8)
 
 
 def draw_hold(block):
