@@ -9,13 +9,9 @@ cload out 0 {cload}
 * code pins from the sweep
 * The kit's compiled MOS models carry no voltage limiting, so an operating point solved from
 * scratch, or from the previous code's solution after a step of the code pins, fails its
-* Newton pass on the whole DAC and falls back to gmin stepping, about 0.75 s a code. A DC
-* sweep of X instead moves each pin that changes between code k and k + 1 linearly while X
-* goes from k to k + 1, so every point starts from a close solution. At each whole X the pins
-* stand at that code.
-.func bitof(k, weight) {floor(k / weight) - 2 * floor(k / (2 * weight))}
-.func pin(x, weight) {bitof(floor(x), weight) + (bitof(floor(x) + 1, weight) - bitof(floor(x), weight)) * (x - floor(x))}
-vx x 0 0
+* Newton pass on the whole DAC and falls back to gmin stepping, about 0.75 s a code. The
+* codes therefore come from one DC sweep of X (bench/code_sweep.sp).
+.include bench/code_sweep.sp
 bd5 d5_drive 0 v = v(vdd) * pin(v(x), 32)
 bd4 d4_drive 0 v = v(vdd) * pin(v(x), 16)
 bd3 d3_drive 0 v = v(vdd) * pin(v(x), 8)

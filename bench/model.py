@@ -120,10 +120,8 @@ def circuit_deck(header, netlist, solver):
         "cload out 0 {cload}",
     ]
     # Each code pin is its pwl source for the settle block, or its dc value set by alter, in
-    # series with the sweep's source, which is 0 V while X is 0.
-    lines += [f".func bitof(k, weight) {{floor(k / weight) - 2 * floor(k / (2 * weight))}}",
-              f".func pin(x, weight) {{bitof(floor(x), weight) + (bitof(floor(x) + 1, weight) - bitof(floor(x), weight)) * (x - floor(x))}}",
-              "vx x 0 0"]
+    # series with the code sweep's source, which is 0 V while X is 0.
+    lines.append(f".include {ROOT}/bench/code_sweep.sp")
     for bit in range(BITS):
         levels = [(time, (code >> bit) & 1) for time, code in codes]
         lines.append(f"vd{bit} d{bit}_step 0 dc 0 {sequences.pwl(sequences.steps(levels))}")
@@ -293,8 +291,8 @@ def circuit_levels(session, supply):
     # half a step past the last code, so that rounding can't drop its point
     session.command(f"dc vx 0 {model.CODES - 1 + 0.5 / SWEEP_POINTS} {1 / SWEEP_POINTS}")
     at_codes = np.arange(model.CODES) * SWEEP_POINTS
-    codes = np.round(np.real(session.vector("v(x)"))[at_codes], 9)
-    if len(codes) != model.CODES or np.any(codes != np.arange(model.CODES)):
+    sweep = np.real(session.vector("v(x)"))
+    if len(sweep) <= at_codes[-1] or np.any(np.round(sweep[at_codes], 9) != np.arange(model.CODES)):
         raise RuntimeError("the code sweep did not stop on every code")
     taps = np.array([np.real(session.vector("v(vrefl)" if code == 0 else f"v(xdut.t{code})"))[at_codes[code]]
                      for code in range(model.CODES)])

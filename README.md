@@ -121,7 +121,7 @@ The datasheet plots are made by `doc/plots.py`, which needs matplotlib (not used
 | `ip/layout/` | one layout script per block and the assembly script of the macro, `feltap.py` |
 | `lef/` | the macro's LEF, written by `ip/layout/feltap.py` |
 | `flow/` | the OpenROAD script of `make integrate` and its Verilog top |
-| `bench/` | ngspice testbenches, the shared fixture, the command benches `trim.py`, `model.py` and `dr6_branch.py` with their shared ngspice session (`session.py`), the records script `records.py`, and the configurations of the all-transitions run and the crossings; `sequences.py` types out the settle and all-transitions decks |
+| `bench/` | ngspice testbenches, the shared fixture and code sweep (`fixture.sp`, `code_sweep.sp`), the command benches `trim.py`, `model.py` and `dr6_branch.py` with their shared ngspice session (`session.py`), the records script `records.py`, and the configurations of the all-transitions run and the crossings; `sequences.py` types out the settle and all-transitions decks |
 | `feltap/` | measurement code (`measure.py`), the production trim procedure (`trim.py`), the error, settling and noise model (`model.py`), the layout rule script (`rules.py`) and the antenna check (`antenna.py`) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the whole DAC, of each drawn block and of the macro, the locked limits and the pending list |
