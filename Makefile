@@ -13,7 +13,7 @@ netlists:
 	python3 ip/generate.py
 	python3 bench/sequences.py
 
-BLOCK_LAYOUTS := $(sort $(wildcard ip/layout/feltap_*.py))
+BLOCK_LAYOUTS := $(sort $(wildcard ip/layout/feltap_*.py ip/layout/feltap7_*.py))
 
 # Each block, then the macro assembled from them. The kit's PCell library writes a file of
 # fixed name into TMPDIR as it loads, so every run gets a TMPDIR of its own, because the

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the two regular netlists, feltap_string.sp and feltap_core.sp."""
+"""Types out the regular netlists: both strings, feltap_core.sp and feltap7_core.sp."""
 
 from pathlib import Path
 
@@ -13,28 +13,38 @@ SWITCH_L = 0.3
 DIFFUSION = 0.29
 
 
+# 7-bit mode: 8 segments of 16 taps, the same pass switch
+TAPS7 = 128
+SEGMENT_BITS = 4
+SEGMENTS = TAPS7 >> SEGMENT_BITS
+
+# 250 ohm keeps the 6-bit string's 32 kohm, so both draw the same reference current
+UNIT7 = "w=2u l=1.66u"
+UNIT7_NOTE = "250 ohm units, 2 um wide, 1.66 um of body between heads"
+
+
 def junctions(width):
     area = width * DIFFUSION
     perimeter = 2 * (width + DIFFUSION)
     return f"as={area:.3f}p ad={area:.3f}p ps={perimeter:.2f}u pd={perimeter:.2f}u"
 
 
-def string():
-    taps = " ".join(f"T{k}" for k in reversed(range(1, TAPS)))
+def string(name, taps, unit, note):
+    ports = " ".join(f"T{k}" for k in reversed(range(1, taps)))
     lines = [
-        "* feltap_string, typed out by ip/generate.py",
-        f".subckt feltap_string VREFH VREFL {taps} VSS",
+        f"* {name}, typed out by ip/generate.py",
+        f".subckt {name} VREFH VREFL {ports} VSS",
         "",
         "* tap 0 is the VREFL end itself, so it is no port",
         "",
-        "* 500 ohm units, 2 um wide for about 1.5% matching",
+        f"* {note}",
         "* the layout's end dummies have both heads on VSS, so LVS drops them as shorted",
-        "xunit1 VREFL T1 VSS rppd w=2u l=3.6u",
+        f"xunit1 VREFL T1 VSS rppd {unit}",
     ]
-    for k in range(2, TAPS):
-        lines.append(f"xunit{k} T{k - 1} T{k} VSS rppd w=2u l=3.6u")
-    lines.append(f"xunit{TAPS} T{TAPS - 1} VREFH VSS rppd w=2u l=3.6u")
-    lines += [".ends feltap_string", ""]
+    for k in range(2, taps):
+        lines.append(f"xunit{k} T{k - 1} T{k} VSS rppd {unit}")
+    lines.append(f"xunit{taps} T{taps - 1} VREFH VSS rppd {unit}")
+    lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
@@ -72,6 +82,83 @@ def core():
     return "\n".join(lines)
 
 
+def mos(name, drain, gate, source, kind, width, length):
+    bulk = "VSS" if kind == "nmos" else "VDD"
+    return f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width}u l={length}u {junctions(width)}"
+
+
+def core7():
+    taps = " ".join(f"T{k}" for k in reversed(range(TAPS7)))
+    code = " ".join(f"D{bit}" for bit in reversed(range(7)))
+    switch = (SWITCH_W, SWITCH_L)
+    lines = [
+        "* feltap7_core, typed out by ip/generate.py",
+        f".subckt feltap7_core {taps} {code} TOUT VDD VSS",
+        "",
+        "* subtree code drivers, complement line first and true line from it",
+        "* D0's lines each carry 64 switch gates, about 0.6 pF, so its inverters are twice the others",
+    ]
+    for bit in range(SEGMENT_BITS):
+        n, p = (1.2, 2.4) if bit == 0 else (0.6, 1.2)
+        lines += [
+            mos(f"xdrive{bit}_bn", f"DB{bit}", f"D{bit}", "VSS", "nmos", n, 0.13),
+            mos(f"xdrive{bit}_bp", f"DB{bit}", f"D{bit}", "VDD", "pmos", p, 0.13),
+            mos(f"xdrive{bit}_tn", f"DT{bit}", f"DB{bit}", "VSS", "nmos", n, 0.13),
+            mos(f"xdrive{bit}_tp", f"DT{bit}", f"DB{bit}", "VDD", "pmos", p, 0.13),
+        ]
+
+    lines += ["", "* decoder inputs, each line into four NAND gates"]
+    for bit in range(SEGMENT_BITS, 7):
+        lines += [
+            mos(f"xdrive{bit}_bn", f"DB{bit}", f"D{bit}", "VSS", "nmos", 0.6, 0.13),
+            mos(f"xdrive{bit}_bp", f"DB{bit}", f"D{bit}", "VDD", "pmos", 1.2, 0.13),
+            mos(f"xdrive{bit}_tn", f"DT{bit}", f"DB{bit}", "VSS", "nmos", 0.6, 0.13),
+            mos(f"xdrive{bit}_tp", f"DT{bit}", f"DB{bit}", "VDD", "pmos", 1.2, 0.13),
+        ]
+
+    lines += [
+        "",
+        "* one-hot decoder of D6..D4, a NAND3 and an inverter a segment",
+        "* Break-before-make comes from the sizing: a deselected gate G falls through the",
+        "* NAND's single PMOS and a wide NMOS, while a selected one rises through three NMOS",
+        "* in series and a long, narrow PMOS, about a nanosecond later.",
+    ]
+    for segment in range(SEGMENTS):
+        inputs = [f"{'DT' if segment >> (bit - SEGMENT_BITS) & 1 else 'DB'}{bit}" for bit in range(SEGMENT_BITS, 7)]
+        select, gate = f"SB{segment}", f"G{segment}"
+        lines += [
+            f"* segment {segment}, taps {segment * 16} to {segment * 16 + 15}",
+            mos(f"xnand{segment}_n6", select, inputs[2], f"NA{segment}", "nmos", 0.9, 0.13),
+            mos(f"xnand{segment}_n5", f"NA{segment}", inputs[1], f"NB{segment}", "nmos", 0.9, 0.13),
+            mos(f"xnand{segment}_n4", f"NB{segment}", inputs[0], "VSS", "nmos", 0.9, 0.13),
+            mos(f"xnand{segment}_p6", select, inputs[2], "VDD", "pmos", 0.6, 0.13),
+            mos(f"xnand{segment}_p5", select, inputs[1], "VDD", "pmos", 0.6, 0.13),
+            mos(f"xnand{segment}_p4", select, inputs[0], "VDD", "pmos", 0.6, 0.13),
+            mos(f"xgate{segment}_n", gate, select, "VSS", "nmos", 1.0, 0.13),
+            mos(f"xgate{segment}_p", gate, select, "VDD", "pmos", 0.5, 0.5),
+        ]
+
+    lines += ["", f"* pass switches W={SWITCH_W}u L={SWITCH_L}u, LSB at the leaves, as in feltap_core"]
+    nodes = [f"T{k}" for k in range(TAPS7)]
+    for bit in range(SEGMENT_BITS):
+        level = bit + 1
+        outputs = [f"S{j}" if level == SEGMENT_BITS else f"N{level}_{j}" for j in range(len(nodes) // 2)]
+        lines.append(f"* level {level}, D{bit}")
+        for j, out in enumerate(outputs):
+            low, high = nodes[2 * j], nodes[2 * j + 1]
+            lines.append(mos(f"xs{level}_{2 * j}", low, f"DB{bit}", out, "nmos", *switch))
+            lines.append(mos(f"xs{level}_{2 * j + 1}", high, f"DT{bit}", out, "nmos", *switch))
+        nodes = outputs
+
+    lines.append("* segment switches, one on at a time")
+    for segment in range(SEGMENTS):
+        lines.append(mos(f"xseg{segment}", f"S{segment}", f"G{segment}", "TOUT", "nmos", *switch))
+    lines += [".ends feltap7_core", ""]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
-    (HERE / "feltap_string.sp").write_text(string())
+    (HERE / "feltap_string.sp").write_text(string("feltap_string", TAPS, "w=2u l=3.6u", "500 ohm units, 2 um wide for about 1.5% matching"))
+    (HERE / "feltap7_string.sp").write_text(string("feltap7_string", TAPS7, UNIT7, UNIT7_NOTE))
+    (HERE / "feltap7_core.sp").write_text(core7())
     (HERE / "feltap_core.sp").write_text(core())
