@@ -1,4 +1,5 @@
 * feltap bench fixture, included after the deck's own sources
+* typed out by bench/sequences.py
 
 * supply and references
 vdd vdd 0 {vdd}

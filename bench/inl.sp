@@ -1,4 +1,5 @@
 * feltap INL, operating point at each code, trim word 16
+* typed out by bench/sequences.py
 .include ip/feltap.sp
 .include bench/fixture.sp
 

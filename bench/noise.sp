@@ -1,4 +1,5 @@
 * feltap output noise at code 32, 1 kHz to 10 MHz
+* typed out by bench/sequences.py
 .include ip/feltap.sp
 .include bench/fixture.sp
 

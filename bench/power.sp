@@ -1,4 +1,5 @@
 * feltap supply currents, active window then power-down window, fixed code 32 and trim word 16
+* typed out by bench/sequences.py
 .include ip/feltap.sp
 .include bench/fixture.sp
 

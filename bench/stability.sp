@@ -1,11 +1,12 @@
 * feltap buffer loop gain, loop broken at INM, codes 0, 32 and 63 at trim words 0, 16 and 31
+* typed out by bench/sequences.py
 .include ip/feltap.sp
 .include bench/fixture.sp
 
 * the macro's blocks as in the top level, with the follower loop opened at INM
-xstring VREFH VREFL T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44
-+ T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19
-+ T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 0 feltap_string
+xstring VREFH VREFL T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43
++ T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18
++ T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 0 feltap_string
 xcore T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40
 + T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15
 + T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 VREFL D5 D4 D3 D2 D1 D0 TOUT VDD 0 feltap_core

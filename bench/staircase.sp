@@ -1,4 +1,5 @@
 * feltap staircase, all 64 codes, trim word 16
+* typed out by bench/sequences.py
 .include ip/feltap.sp
 .include bench/fixture.sp
 

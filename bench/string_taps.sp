@@ -1,4 +1,5 @@
 * feltap_string tap error against the end-point line, operating point of the string alone
+* typed out by bench/sequences.py
 
 * references through the benches' 10 ohm
 vrefh_source vrefh_drive 0 {vrefh}

@@ -1,4 +1,5 @@
 * feltap wake-up at code 63 from a long sleep and from 2 us of power-down at trim words 0, 16 and 31, then at codes 0 and 32
+* typed out by bench/sequences.py
 .include ip/feltap.sp
 .include bench/fixture.sp
 
