@@ -27,9 +27,11 @@ layout:
 		[ $$status -eq 0 ] || exit 1; \
 	done
 
+# the string script also writes feltap7_string.gds
+BLOCK_GDS := $(patsubst ip/layout/%.py,build/gds/%.gds,$(BLOCK_LAYOUTS)) build/gds/feltap7_string.gds
+
 rules: layout
-	@for script in $(BLOCK_LAYOUTS) ip/layout/feltap.py; do \
-		gds=build/gds/$$(basename $$script .py).gds; \
+	@for gds in $(BLOCK_GDS) build/gds/feltap.gds; do \
 		echo "python3 -m feltap.rules $$gds"; \
 		python3 -m feltap.rules $$gds || exit 1; \
 	done

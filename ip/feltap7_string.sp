@@ -3,7 +3,7 @@
 
 * tap 0 is the VREFL end itself, so it is no port
 
-* 250 ohm units, 2 um wide, 1.66 um of body between heads
+* 250 ohm units, 2 um by 1.66 um, 0.85% sigma in the kit's mismatch model (5000 units at typical)
 * the layout's end dummies have both heads on VSS, so LVS drops them as shorted
 xunit1 VREFL T1 VSS rppd w=2u l=1.66u
 xunit2 T1 T2 VSS rppd w=2u l=1.66u

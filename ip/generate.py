@@ -20,7 +20,7 @@ SEGMENTS = TAPS7 >> SEGMENT_BITS
 
 # 250 ohm keeps the 6-bit string's 32 kohm, so both draw the same reference current
 UNIT7 = "w=2u l=1.66u"
-UNIT7_NOTE = "250 ohm units, 2 um wide, 1.66 um of body between heads"
+UNIT7_NOTE = "250 ohm units, 2 um by 1.66 um, 0.85% sigma in the kit's mismatch model (5000 units at typical)"
 
 
 def junctions(width):
