@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layout rules antenna lef integrate test check dr2 dr4 dr6 fault_model transitions crossings records plots clean
+.PHONY: all netlists layout rules antenna lef integrate test check dr2 dr4 dr6 fault_model transitions transitions7 crossings records plots clean
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -113,20 +113,32 @@ fault_model:
 	grep -E "^(inl_max_circuit_lsb|inl_max_model_lsb|inl_agreement_lsb|unit_sigma_pct) =" \
 		$(FAULT_COPY)/build/model/spec/model/typical/command.log
 
-# settling over every ordered code pair at slow_cold, eight chunks side by side
+# settling over every ordered code pair at slow_cold, eight chunks side by side, the decks
+# typed out into build/
 transitions: netlists layout
-	mkdir -p build/transitions
+	python3 bench/sequences.py --transitions
 	@pids=""; for chunk in 0 1 2 3 4 5 6 7; do \
 		$(SIGNOFF) sim bench/transitions.toml transitions_$$chunk --corner slow_cold \
-			> build/transitions/chunk$$chunk.log 2>&1 & pids="$$pids $$!"; \
+			> build/transitions/feltap/chunk$$chunk.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	python3 bench/transitions.py slow_cold
 
+# feltap7 over every transition into and out of codes 0 and 127, across the segment edges
+# and 500 more drawn with a fixed seed
+transitions7: netlists layout
+	python3 bench/sequences.py --transitions
+	@pids=""; for chunk in 0 1 2 3 4 5 6 7; do \
+		$(SIGNOFF) sim bench/transitions7.toml transitions_$$chunk --corner slow_cold \
+			> build/transitions/feltap7/chunk$$chunk.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	python3 bench/transitions.py slow_cold --macro feltap7
+
 # long records of the model: 10,000 model parts a corner, every transition, noise
 # The transistor transitions are not remade here, so run make transitions again after a circuit change.
 records: netlists layout
-	test -f build/transitions/settling_slow_cold.txt || $(MAKE) transitions
+	test -f build/transitions/feltap/settling_slow_cold.txt || $(MAKE) transitions
 	$(SIGNOFF) sim signoff/feltap.toml model_settling trim --corner typical,slow_cold,fast_hot --samples 10 -j 4 --out build/records/sim
 	$(SIGNOFF) sim signoff/feltap.toml model_settling --corner typical,slow_cold --samples 0 -j 2 --out build/records/nominal
 	python3 bench/records.py --run build/records/sim --nominal build/records/nominal

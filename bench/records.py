@@ -378,7 +378,7 @@ def main():
     parser.add_argument("--nominal", type=Path,
                         help="signoff sim folder of the model bench without samples at typical and slow_cold; "
                              "sample 1 of --run stands in without it")
-    parser.add_argument("--transitions", type=Path, default=Path("build/transitions/settling_slow_cold.txt"))
+    parser.add_argument("--transitions", type=Path, default=Path("build/transitions/feltap/settling_slow_cold.txt"))
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "records")
     parser.add_argument("--parts", type=int, default=PARTS)
     options = parser.parse_args()

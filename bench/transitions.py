@@ -7,16 +7,19 @@ import re
 import sys
 from pathlib import Path
 
-from sequences import CHUNKS, CODE_COUNT
+from sequences import CHUNKS, FELTAP, FELTAP7, chosen_transitions
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"c(\d+)_to_(\d+)_ns = (\S+)")
 SETTLE_LABEL = re.compile(r"w\d+_c(\d+)_to_(\d+)(_\d+)?")
 
 
-def chunk_log(corner, number):
+MACROS = {"feltap": (FELTAP, "transitions"), "feltap7": (FELTAP7, "transitions7")}
+
+
+def chunk_log(config, corner, number):
     bench = f"transitions_{number}"
-    return ROOT / "build" / "signoff" / f"transitions.sim.{bench}" / "spec" / bench / corner / "post.log"
+    return ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / corner / "post.log"
 
 
 def read_chunk(path):
@@ -39,12 +42,13 @@ def read_chunk(path):
     return times
 
 
-def settle_deck_pairs():
+def settle_deck_pairs(macro):
     pairs = set()
-    for line in (ROOT / "bench" / "settle.windows").read_text().split():
+    windows = macro.path("settle.windows")
+    for line in (ROOT / windows).read_text().split():
         found = SETTLE_LABEL.fullmatch(line.split(",")[2])
         if not found:
-            raise ValueError(f"bench/settle.windows: label {line!r} is not w<word>_c<from>_to_<to>")
+            raise ValueError(f"{windows}: label {line!r} is not w<word>_c<from>_to_<to>")
         pairs.add((int(found.group(1)), int(found.group(2))))
     return pairs
 
@@ -52,22 +56,34 @@ def settle_deck_pairs():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", nargs="?", default="slow_cold")
+    parser.add_argument("--macro", choices=sorted(MACROS), default="feltap")
     options = parser.parse_args()
+    macro, config = MACROS[options.macro]
 
+    # A walk that is no Eulerian circuit takes some transitions twice, and the slower time is kept.
     times = {}
     for number in range(CHUNKS):
-        for pair, seconds in read_chunk(chunk_log(options.corner, number)).items():
-            if pair in times:
+        for pair, seconds in read_chunk(chunk_log(config, options.corner, number)).items():
+            if pair in times and macro is FELTAP:
                 raise ValueError(f"{pair[0]} to {pair[1]} is measured in two chunks")
-            times[pair] = seconds
+            times[pair] = max(seconds, times.get(pair, seconds))
 
-    expected = {(before, after) for before in range(CODE_COUNT) for after in range(CODE_COUNT) if before != after}
-    missing, extra = expected - set(times), set(times) - expected
+    every = {(before, after) for before in range(macro.count) for after in range(macro.count) if before != after}
+    if macro is FELTAP:
+        expected = every
+    else:
+        ends, edges, drawn = chosen_transitions(macro)
+        expected = ends | edges | set(drawn)
+        print(f"transitions_into_out_of_end_codes = {len(ends)}")
+        print(f"transitions_across_segment_edges = {len(edges)}")
+        print(f"transitions_random = {len(drawn)}")
+    missing, extra = expected - set(times), set(times) - every
     print(f"transitions_measured = {len(times)}")
+    print(f"transitions_chosen = {len(expected)}")
     if missing or extra:
-        raise ValueError(f"{len(missing)} ordered pairs missing and {len(extra)} not expected, out of {len(expected)}")
+        raise ValueError(f"{len(missing)} chosen pairs missing and {len(extra)} not transitions, out of {len(expected)}")
 
-    output = ROOT / "build" / "transitions" / f"settling_{options.corner}.txt"
+    output = ROOT / "build" / "transitions" / macro.name / f"settling_{options.corner}.txt"
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("from to settle_ns\n" + "".join(
         f"{before} {after} {times[before, after]:.3f}\n" for before, after in sorted(times)))
@@ -77,12 +93,12 @@ def main():
     print(f"worst_settle_ns = {ranked[0][1]:.6g}")
     print("ten slowest, from to ns:")
     for (before, after), seconds in ranked[:10]:
-        print(f"  {before:2d} {after:2d} {seconds:8.3f}")
+        print(f"  {before:3d} {after:3d} {seconds:8.3f}")
 
-    held = settle_deck_pairs()
+    held = settle_deck_pairs(macro)
     fresh = [(pair, seconds) for pair, seconds in ranked if pair not in held][:3]
-    print("three slowest not in bench/settle.windows, for EXTRA in bench/sequences.py:")
-    print("  EXTRA = [" + ", ".join(f"({before}, {after})" for (before, after), _ in fresh) + "]")
+    print(f"three slowest not in {macro.path('settle.windows')}, for the extra of {macro.name} in bench/sequences.py:")
+    print("  extra=[" + ", ".join(f"({before}, {after})" for (before, after), _ in fresh) + "]")
     return 0
 
 

@@ -220,7 +220,7 @@ def main(argv=None):
     parser.add_argument("--records", type=Path, help="spec folder of the model runs (default: --run)")
     parser.add_argument("--sweep", type=Path, default=ROOT / "build/trim_sweep/spec",
                         help="spec folder of the trim_sweep run")
-    parser.add_argument("--transitions", type=Path, default=ROOT / "build/transitions/settling_slow_cold.txt",
+    parser.add_argument("--transitions", type=Path, default=ROOT / "build/transitions/feltap/settling_slow_cold.txt",
                         help="settling table of make transitions")
     options = parser.parse_args(argv)
     options.records = options.records or options.run
