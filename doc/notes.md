@@ -130,6 +130,10 @@ Failures met while building the first cut, each with its cause and fix.
 
 **Antenna violation on a port wire.** The first routed top had one antenna violation, on the wire from the D4 port to its input buffer, which is the top's net and not the macro's. The script runs repair_antennas after global routing, as the platform's own flow does, which put one diode there. The macro's 16 nets had no violation either way.
 
+## feltap7
+
+**A port cut off by a parameter's name.** The first 7-bit staircase sat at 0.74 V. Every gate of the core read 0 V in the operating point, although the core alone switched as it should. ngspice 45 leaves an instance's node unconnected when it stands past about the 98th place of the instance line and has the name of a `.param` of the deck. Every bench sets `.param vdd`, and the core's VDD was its 137th port. With the supplies first, T0 (VREFL, also a parameter's name) at the end was cut off the same way, and the whole tree floated at code 0. feltap7_core now takes VDD, VSS, the code pins, TOUT and T0 ahead of the other taps, which run upward. The 6-bit core has only 73 ports and is not affected.
+
 ## Model
 
 **Tap 0 has no source resistance.** The first tree ladder took the tap's Thevenin resistance from the string, which is zero at code 0, and divided by it. The string and tree are now one network whose ends are the driven VREFL and VREFH pins, so no tap is a special case.
