@@ -23,6 +23,17 @@ UNIT7 = "w=2u l=1.66u"
 UNIT7_NOTE = "250 ohm units, 2 um wide, 1.66 um of body between heads"
 
 
+def header(name, ports):
+    """A .subckt line, wrapped, because ngspice cuts lines of about 512 characters once a deck has a .param."""
+    lines, line = [], f".subckt {name}"
+    for port in ports.split():
+        if len(line) + len(port) + 1 > 100:
+            lines.append(line)
+            line = "+"
+        line += f" {port}"
+    return lines + [line]
+
+
 def junctions(width):
     area = width * DIFFUSION
     perimeter = 2 * (width + DIFFUSION)
@@ -33,7 +44,7 @@ def string(name, taps, unit, note):
     ports = " ".join(f"T{k}" for k in reversed(range(1, taps)))
     lines = [
         f"* {name}, typed out by ip/generate.py",
-        f".subckt {name} VREFH VREFL {ports} VSS",
+        *header(name, f"VREFH VREFL {ports} VSS"),
         "",
         "* tap 0 is the VREFL end itself, so it is no port",
         "",
@@ -93,7 +104,9 @@ def core7():
     switch = (SWITCH_W, SWITCH_L)
     lines = [
         "* feltap7_core, typed out by ip/generate.py",
-        f".subckt feltap7_core {taps} {code} TOUT VDD VSS",
+        "* The supplies come first: ngspice 45 leaves a port unconnected when it stands past about",
+        "* the 98th place and has the name of a .param of the deck, as VDD has in every bench.",
+        *header("feltap7_core", f"VDD VSS {code} TOUT {taps}"),
         "",
         "* subtree code drivers, complement line first and true line from it",
         "* D0's lines each carry 64 switch gates, about 0.6 pF, so its inverters are twice the others",
