@@ -99,13 +99,14 @@ def mos(name, drain, gate, source, kind, width, length):
 
 
 def core7():
-    taps = " ".join(f"T{k}" for k in reversed(range(TAPS7)))
+    taps = " ".join(f"T{k}" for k in range(TAPS7))
     code = " ".join(f"D{bit}" for bit in reversed(range(7)))
     switch = (SWITCH_W, SWITCH_L)
     lines = [
         "* feltap7_core, typed out by ip/generate.py",
-        "* The supplies come first: ngspice 45 leaves a port unconnected when it stands past about",
-        "* the 98th place and has the name of a .param of the deck, as VDD has in every bench.",
+        "* The supplies and T0 come first: ngspice 45 leaves a port unconnected when it stands past",
+        "* about the 98th place and the instance's node there has the name of a .param of the deck,",
+        "* as VDD and VREFL have in every bench.",
         *header("feltap7_core", f"VDD VSS {code} TOUT {taps}"),
         "",
         "* subtree code drivers, complement line first and true line from it",
