@@ -179,8 +179,8 @@ def tester_file(path, part, vrefl, vrefh, volts):
         "# feltap tester readings, model part\n"
         f"part = {part}\n"
         f"temp_c = {trim.TEMP_C:.1f}\nvdd_v = {trim.VDD_V:.3f}\ntrim_word = {trim.WORD_MID}\n"
-        f"vrefl_v = {vrefl:.6f}\nvrefh_v = {vrefh:.6f}\n"
-        f"code_0_v = {volts[0]:.7f}\ncode_63_v = {volts[-1]:.7f}\n")
+        f"codes = {len(volts)}\nvrefl_v = {vrefl:.6f}\nvrefh_v = {vrefh:.6f}\n"
+        f"code_0_v = {volts[0]:.7f}\n{trim.full_scale_key(len(volts))} = {volts[-1]:.7f}\n")
 
 
 def parts_record(run, out, corner, parts):

@@ -16,7 +16,10 @@ WORD_MID = 16
 
 VREFL = 0.10
 VREFH = 0.40
+
+# code count of each part: feltap and feltap7
 CODES = 64
+CODE_COUNTS = (64, 128)
 
 TEMP_C = 27.0
 TEMP_LIMIT_C = 1.0
@@ -26,8 +29,10 @@ REFERENCE_LIMIT = 0.01
 ZERO_LIMIT_V = 0.040
 SPAN_LIMIT = 0.05
 
-KEYS = ("part", "temp_c", "vdd_v", "trim_word", "vrefl_v", "vrefh_v", "code_0_v", "code_63_v")
+KEYS = ("part", "temp_c", "vdd_v", "trim_word", "codes", "vrefl_v", "vrefh_v", "code_0_v")
+INTEGER_KEYS = ("trim_word", "codes")
 
+CODE_KEY_PATTERN = re.compile(r"code_(0|[1-9]\d*)_v")
 NUMBER_PATTERN = re.compile(r"[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?")
 INTEGER_PATTERN = re.compile(r"[+-]?\d+")
 
@@ -36,10 +41,20 @@ class TesterFileError(ValueError):
     """Tester readings that must not be used for trim."""
 
 
+def full_scale_key(codes):
+    return f"code_{codes - 1}_v"
+
+
+def _check_code_count(codes):
+    if codes not in CODE_COUNTS:
+        raise ValueError(f"no feltap part has {codes} codes (parts have {' or '.join(map(str, CODE_COUNTS))})")
+
+
 # file parsing
 
-def read_tester_file(path):
-    """Parse and check a tester file, returning a dict of readings."""
+def read_tester_file(path, codes=CODES):
+    """Parse and check a tester file of a part with the given code count, returning a dict of readings."""
+    _check_code_count(codes)
     try:
         with open(path, encoding="utf-8") as stream:
             contents = stream.read()
@@ -60,14 +75,14 @@ def read_tester_file(path):
         key, separator, value = (part.strip() for part in text.partition("="))
         if not separator:
             raise TesterFileError(f"{path}: line {number} is not key = value")
-        if key not in KEYS:
+        if key not in KEYS and not CODE_KEY_PATTERN.fullmatch(key):
             raise TesterFileError(f"{path}: line {number} has unknown key {key!r}")
         if key in readings:
             raise TesterFileError(f"{path}: line {number} repeats {key}")
         readings[key] = _parse_value(key, value, f"{path}: line {number}")
 
     try:
-        check_readings(readings)
+        check_readings(readings, codes)
     except TesterFileError as error:
         raise TesterFileError(f"{path}: {error}") from None
     return readings
@@ -78,9 +93,9 @@ def _parse_value(key, text, where):
         raise TesterFileError(f"{where}: {key} has no value")
     if key == "part":
         return text
-    if key == "trim_word":
+    if key in INTEGER_KEYS:
         if not INTEGER_PATTERN.fullmatch(text):
-            raise TesterFileError(f"{where}: trim_word {text!r} is not an integer")
+            raise TesterFileError(f"{where}: {key} {text!r} is not an integer")
         return int(text)
     # Python float() would also take nan, inf and 1_000, so numbers are matched first.
     if not NUMBER_PATTERN.fullmatch(text):
@@ -96,17 +111,29 @@ def _near(value, nominal, limit):
     return abs(value - nominal) <= limit * (1 + 1e-9)
 
 
-def check_readings(readings):
+def check_readings(readings, codes=CODES):
+    _check_code_count(codes)
+    full_scale = full_scale_key(codes)
     missing = [key for key in KEYS if key not in readings]
     if missing:
         raise TesterFileError(f"missing {', '.join(missing)}")
-    unknown = sorted(set(readings) - set(KEYS))
+
+    # The two parts' spans differ by less than the span check allows, so the
+    # file must name its code count and carry the full-scale reading by its code.
+    if readings["codes"] != codes:
+        raise TesterFileError(f"codes is {readings['codes']}, the part under trim has {codes} codes")
+    others = sorted(key for key in readings if key not in KEYS and key != full_scale and CODE_KEY_PATTERN.fullmatch(key))
+    if others:
+        raise TesterFileError(f"{', '.join(others)} is not the full-scale reading of a {codes}-code part ({full_scale})")
+    if full_scale not in readings:
+        raise TesterFileError(f"missing {full_scale}")
+    unknown = sorted(set(readings) - set(KEYS) - {full_scale})
     if unknown:
         raise TesterFileError(f"unknown {', '.join(unknown)}")
 
     if not isinstance(readings["part"], str) or not readings["part"].strip():
         raise TesterFileError("part is empty")
-    for key in KEYS[1:]:
+    for key in (*KEYS[1:], full_scale):
         value = readings[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise TesterFileError(f"{key} is not a finite number")
@@ -121,9 +148,9 @@ def check_readings(readings):
         raise TesterFileError(
             f"vrefh_v {readings['vrefh_v']:g} is not above vrefl_v {readings['vrefl_v']:g}, references swapped"
         )
-    if not readings["code_63_v"] > readings["code_0_v"]:
+    if not readings[full_scale] > readings["code_0_v"]:
         raise TesterFileError(
-            f"code_63_v {readings['code_63_v']:g} is not above code_0_v {readings['code_0_v']:g}, codes swapped"
+            f"{full_scale} {readings[full_scale]:g} is not above code_0_v {readings['code_0_v']:g}, codes swapped"
         )
 
     if not _near(readings["temp_c"], TEMP_C, TEMP_LIMIT_C):
@@ -137,10 +164,10 @@ def check_readings(readings):
     vrefl, vrefh = readings["vrefl_v"], readings["vrefh_v"]
     if not _near(readings["code_0_v"], vrefl, ZERO_LIMIT_V):
         raise TesterFileError(f"code_0_v {readings['code_0_v']:g} is more than 40 mV from vrefl_v {vrefl:g}")
-    span = readings["code_63_v"] - readings["code_0_v"]
-    expected = (CODES - 1) / CODES * (vrefh - vrefl)
+    span = readings[full_scale] - readings["code_0_v"]
+    expected = (codes - 1) / codes * (vrefh - vrefl)
     if not _near(span, expected, SPAN_LIMIT * expected):
-        raise TesterFileError(f"code 0 to 63 span {span:g} V is more than 5 % off {expected:g} V")
+        raise TesterFileError(f"code 0 to {codes - 1} span {span:g} V is more than 5 % off {expected:g} V")
 
 
 # trim word
@@ -153,9 +180,9 @@ def zero_error_v(readings):
     return readings["code_0_v"] - readings["vrefl_v"]
 
 
-def trim_word(readings):
+def trim_word(readings, codes=CODES):
     """Word that cancels the zero-code error measured at mid-scale."""
-    check_readings(readings)
+    check_readings(readings, codes)
     word = WORD_MID - round_half_away(zero_error_v(readings) / STEP_V)
     return min(max(word, WORD_MIN), WORD_MAX)
 
@@ -165,11 +192,13 @@ def trim_word(readings):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m feltap.trim", description="Compute the feltap trim word from a tester file.")
     parser.add_argument("file")
+    parser.add_argument("--codes", type=int, choices=CODE_COUNTS, default=CODES,
+                        help="code count of the part under trim: 64 for feltap, 128 for feltap7 (default 64)")
     options = parser.parse_args(argv)
 
     try:
-        readings = read_tester_file(options.file)
-        word = trim_word(readings)
+        readings = read_tester_file(options.file, options.codes)
+        word = trim_word(readings, options.codes)
     except TesterFileError as error:
         print(f"feltap.trim: refused: {error}", file=sys.stderr)
         return 1

@@ -67,7 +67,7 @@ def test_fit_recovers_gradient_and_errors():
 def test_offset_and_step_give_their_trim_word(tmp_path):
     part = buffer(offset=3.2e-3, step=1.26e-3)
     volts = model.transfer(string(), part)
-    readings = {"part": "p1", "temp_c": 27.0, "vdd_v": 1.2, "trim_word": 16, "vrefl_v": VREFL,
+    readings = {"part": "p1", "temp_c": 27.0, "vdd_v": 1.2, "trim_word": 16, "codes": 64, "vrefl_v": VREFL,
                 "vrefh_v": VREFH, "code_0_v": volts[0], "code_63_v": volts[63]}
     path = tmp_path / "tester.txt"
     path.write_text("".join(f"{key} = {value}\n" for key, value in readings.items()))

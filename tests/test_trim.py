@@ -14,24 +14,25 @@ CASES = ROOT / "tests" / "cases"
 SPAN_V = 63 / 64 * 0.3
 
 
-def readings(zero_error_v=0.0, **changes):
+def readings(zero_error_v=0.0, codes=64, **changes):
     values = {
         "part": "S0001",
         "temp_c": 27.0,
         "vdd_v": 1.2,
         "trim_word": 16,
+        "codes": codes,
         "vrefl_v": 0.1,
         "vrefh_v": 0.4,
         "code_0_v": 0.1 + zero_error_v,
-        "code_63_v": 0.1 + zero_error_v + SPAN_V,
+        f"code_{codes - 1}_v": 0.1 + zero_error_v + (codes - 1) / codes * 0.3,
     }
     values.update(changes)
     return values
 
 
-def run_trim(path):
+def run_trim(path, *options):
     return subprocess.run(
-        [sys.executable, "-m", "feltap.trim", str(path)],
+        [sys.executable, "-m", "feltap.trim", str(path), *options],
         cwd=ROOT, capture_output=True, text=True,
     )
 
@@ -44,6 +45,14 @@ def run_trim(path):
 )
 def test_word_for_known_offset(steps, word):
     assert trim_word(readings(steps * STEP_V)) == word
+
+
+@pytest.mark.parametrize(
+    "steps, word",
+    [(0, 16), (3, 13), (-3, 19), (0.49, 16), (0.51, 15), (-0.49, 16), (-0.51, 17), (2.51, 13), (-2.49, 18)],
+)
+def test_word_for_known_offset_7bit(steps, word):
+    assert trim_word(readings(steps * STEP_V, codes=128), codes=128) == word
 
 
 @pytest.mark.parametrize("steps, word", [(20, 0), (-20, 31)])
@@ -86,6 +95,27 @@ def test_readings_refused(changes):
         trim_word(readings(**changes))
 
 
+# The two spans differ by 0.8 %, inside the 5 % span check, so only the
+# named code count tells the parts apart.
+@pytest.mark.parametrize("given, expected", [(128, 64), (64, 128)])
+def test_other_part_refused(given, expected):
+    values = readings(codes=given)
+    with pytest.raises(trim.TesterFileError, match=f"codes is {given}"):
+        trim_word(values, codes=expected)
+
+
+def test_wrong_full_scale_key_refused():
+    values = readings(codes=128)
+    values["code_63_v"] = values.pop("code_127_v")
+    with pytest.raises(trim.TesterFileError, match="code_63_v is not the full-scale reading"):
+        trim_word(values, codes=128)
+
+
+def test_unknown_code_count_is_a_caller_error():
+    with pytest.raises(ValueError, match="no feltap part has 256 codes"):
+        trim_word(readings(), codes=256)
+
+
 def test_limits_are_inclusive():
     assert trim_word(readings(temp_c=28.0, vdd_v=1.206)) == 16
 
@@ -126,11 +156,38 @@ def test_good_file():
         ("tester_binary.bin", "cannot read"),
         ("missing.txt", "cannot read"),
         ("ramp.txt", "not key = value"),
+        ("tester_no_codes.txt", "missing codes"),
+        ("tester_code127.txt", "code_127_v is not the full-scale reading of a 64-code part (code_63_v)"),
+        ("tester7_good.txt", "codes is 128, the part under trim has 64 codes"),
     ],
 )
 def test_file_refused(name, fault):
     with pytest.raises(trim.TesterFileError) as caught:
         read_tester_file(CASES / name)
+    assert name in str(caught.value)
+    assert fault in str(caught.value)
+
+
+def test_good_7bit_file():
+    values = read_tester_file(CASES / "tester7_good.txt", codes=128)
+    assert values["codes"] == 128
+    assert values["code_127_v"] == pytest.approx(0.39640)
+    # 1.26 mV low, one word up at the nominal step
+    assert trim_word(values, codes=128) == 16 - round_half_away(-1.26e-3 / STEP_V)
+
+
+@pytest.mark.parametrize(
+    "name, fault",
+    [
+        ("tester_good.txt", "codes is 64, the part under trim has 128 codes"),
+        ("tester_no_codes.txt", "missing codes"),
+        ("tester7_code63.txt", "code_63_v is not the full-scale reading of a 128-code part (code_127_v)"),
+        ("tester7_short_span.txt", "code 0 to 127 span"),
+    ],
+)
+def test_7bit_file_refused(name, fault):
+    with pytest.raises(trim.TesterFileError) as caught:
+        read_tester_file(CASES / name, codes=128)
     assert name in str(caught.value)
     assert fault in str(caught.value)
 
@@ -144,11 +201,33 @@ def test_cli_good_file():
     assert result.stdout.splitlines() == [f"trim_word = {word}", "zero_error_mv = 2.13"]
 
 
+def test_cli_good_7bit_file():
+    result = run_trim(CASES / "tester7_good.txt", "--codes", "128")
+    assert result.returncode == 0, result.stderr
+    word = 16 - round_half_away(-1.26e-3 / STEP_V)
+    assert result.stdout.splitlines() == [f"trim_word = {word}", "zero_error_mv = -1.26"]
+
+
 @pytest.mark.parametrize(
-    "name", ["tester_garbled.txt", "tester_word0.txt", "tester_swapped_refs.txt", "tester_cut.txt", "missing.txt"]
+    "name, options",
+    [
+        ("tester_garbled.txt", ()),
+        ("tester_word0.txt", ()),
+        ("tester_swapped_refs.txt", ()),
+        ("tester_cut.txt", ()),
+        ("missing.txt", ()),
+        ("tester7_good.txt", ()),
+        ("tester_good.txt", ("--codes", "128")),
+    ],
 )
-def test_cli_refuses(name):
-    result = run_trim(CASES / name)
+def test_cli_refuses(name, options):
+    result = run_trim(CASES / name, *options)
     assert result.returncode == 1
     assert result.stdout == ""
     assert name in result.stderr
+
+
+def test_cli_refuses_unknown_code_count():
+    result = run_trim(CASES / "tester_good.txt", "--codes", "100")
+    assert result.returncode == 2
+    assert result.stdout == ""

@@ -148,21 +148,26 @@ part = S0001
 temp_c = 27.0
 vdd_v = 1.200
 trim_word = 16
+codes = 64
 vrefl_v = 0.100
 vrefh_v = 0.400
 code_0_v = 0.10213
 code_63_v = 0.39711
 ```
 
-`python3 -m feltap.trim FILE` prints the word, 16 less the zero-code error in steps of 1.26 mV, rounded half away from zero and held to 0 to 31. It refuses a file taken at any other word or at other conditions, and a file with a missing, repeated, unknown or garbled entry. It also refuses an empty, truncated or unreadable file, and a file whose references or whose code 0 and code 63 readings are exchanged. Every refusal names the file and the fault.
+`python3 -m feltap.trim FILE` prints the word, 16 less the zero-code error in steps of 1.26 mV, rounded half away from zero and held to 0 to 31. It refuses a file taken at any other word or at other conditions, and a file with a missing, repeated, unknown or garbled entry. It also refuses an empty, truncated or unreadable file, and a file whose references or whose code 0 and full-scale readings are exchanged. Every refusal names the file and the fault.
+
+The test flow knows which macro it trims and says so with `--codes` (64 for feltap, the default, and 128 for feltap7). A feltap7 file carries `codes = 128` and its full-scale reading as `code_127_v`. The procedure refuses a file whose code count differs from the one given, whose full-scale key is not the one of its count, or whose span does not fit. The count must be named because the two spans (295.3 and 297.7 mV) are only 0.8 % apart, well inside the 5 % span check, so a mislabelled file would otherwise be trimmed as the wrong part.
 
 | key | meaning |
 |---|---|
 | part | part name, any text |
 | temp_c, vdd_v | test conditions, 27 ± 1 C and 1.2 V ± 6 mV |
 | trim_word | word on the trim pins during the readings, must be 16 |
+| codes | code count of the part, 64 (feltap) or 128 (feltap7), must match `--codes` |
 | vrefl_v, vrefh_v | reference voltages applied, each within 1 % of 0.10 and 0.40 V |
-| code_0_v, code_63_v | OUT at codes 0 and 63, code 0 within 40 mV of VREFL and the span within 5 % of 63 LSB |
+| code_0_v | OUT at code 0, within 40 mV of VREFL |
+| code_63_v or code_127_v | OUT at the full-scale code of the part, the span from code 0 within 5 % of 63 or 127 LSB |
 
 The file must end with a newline, and lines starting with `#` are comments. The trim bench of the signoff run writes such a file for every sample from the transistors, trims it with `feltap/trim.py` and reads the part again at the corner's supply and temperature.
 
