@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Trim bench: tester readings, the production trim procedure and the trimmed part, in one ngspice session."""
 
+import argparse
+import dataclasses
 import functools
 import os
 import sys
@@ -14,20 +16,37 @@ from feltap import trim  # noqa: E402
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
-BITS = 6
 TRIM_BITS = 5
 
 
-def deck_text(header, netlist):
-    sources = [f"vd{bit} d{bit}_drive 0 0" for bit in range(BITS)]
+@dataclasses.dataclass(frozen=True)
+class Macro:
+    name: str
+    bits: int
+    fixture: str
+
+    @property
+    def codes(self):
+        return 1 << self.bits
+
+
+MACROS = {
+    "feltap": Macro("feltap", 6, "bench/fixture.sp"),
+    "feltap7": Macro("feltap7", 7, "bench/feltap7/fixture.sp"),
+}
+
+
+def deck_text(macro, header, netlist):
+    sources = [f"vd{bit} d{bit}_drive 0 0" for bit in range(macro.bits)]
     sources += [f"vtrim{bit} trim{bit}_drive 0 0" for bit in range(TRIM_BITS)]
+    codes = " ".join(f"d{bit}" for bit in reversed(range(macro.bits)))
     return "\n".join([
-        "* feltap trim bench",
+        f"* {macro.name} trim bench",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/ip/feltap.sp",
-        f".include {ROOT}/bench/fixture.sp",
-        "xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 pd out feltap",
+        f".include {ROOT}/ip/{macro.name}.sp",
+        f".include {ROOT}/{macro.fixture}",
+        f"xdut vdd 0 vrefh vrefl ibias {codes} trim4 trim3 trim2 trim1 trim0 pd out {macro.name}",
         "cload out 0 {cload}",
         *sources,
         "vpd pd_drive 0 0",
@@ -42,11 +61,11 @@ def deck_text(header, netlist):
 # The procedure asks for some points twice (word 16 at code 0 is both a reading and a step's
 # end), and each takes a second on the whole DAC, so a point is solved once a session.
 @functools.cache
-def operating_point(session, supply, temperature, code, word):
+def operating_point(session, macro, supply, temperature, code, word):
     """Operating point at one supply, temperature, code and trim word. Returns V(OUT)."""
     session.command(f"alter vdd dc = {supply}")
     session.command(f"alter vbench dc = {supply}")
-    for bit in range(BITS):
+    for bit in range(macro.bits):
         session.command(f"alter vd{bit} dc = {supply * ((code >> bit) & 1)}")
     for bit in range(TRIM_BITS):
         session.command(f"alter vtrim{bit} dc = {supply * ((word >> bit) & 1)}")
@@ -55,39 +74,45 @@ def operating_point(session, supply, temperature, code, word):
     return session.voltage("out")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim bench of feltap or feltap7.")
+    parser.add_argument("--macro", choices=sorted(MACROS), default="feltap")
+    macro = MACROS[parser.parse_args(argv).macro]
+    top = macro.codes - 1
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     vrefl, vrefh = float(os.environ["SIGNOFF_VREFL"]), float(os.environ["SIGNOFF_VREFH"])
-    lsb = (vrefh - vrefl) / 64
+    lsb = (vrefh - vrefl) / macro.codes
 
     deck = folder / "trim_deck.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    deck.write_text(deck_text(macro, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     session = Session(deck)
+    point = functools.partial(operating_point, session, macro)
 
     # tester readings at mid-scale word
-    code_0 = operating_point(session, TESTER_VDD, TESTER_TEMP, 0, trim.WORD_MID)
-    code_63 = operating_point(session, TESTER_VDD, TESTER_TEMP, 63, trim.WORD_MID)
+    code_0 = point(TESTER_VDD, TESTER_TEMP, 0, trim.WORD_MID)
+    code_top = point(TESTER_VDD, TESTER_TEMP, top, trim.WORD_MID)
     tester = folder / "tester.txt"
     tester.write_text(
-        "# feltap tester readings\n"
+        f"# {macro.name} tester readings\n"
         f"part = seed{os.environ.get('SIGNOFF_SEED') or 'none'}\n"
         f"temp_c = {TESTER_TEMP:.1f}\nvdd_v = {TESTER_VDD:.3f}\ntrim_word = {trim.WORD_MID}\n"
-        f"vrefl_v = {vrefl:.6f}\nvrefh_v = {vrefh:.6f}\n"
-        f"code_0_v = {code_0:.7f}\ncode_63_v = {code_63:.7f}\n"
+        f"codes = {macro.codes}\nvrefl_v = {vrefl:.6f}\nvrefh_v = {vrefh:.6f}\n"
+        f"code_0_v = {code_0:.7f}\n{trim.full_scale_key(macro.codes)} = {code_top:.7f}\n"
     )
-    word = trim.trim_word(trim.read_tester_file(tester))
+    word = trim.trim_word(trim.read_tester_file(tester, macro.codes), macro.codes)
 
     # part at the corner's supply and temperature
-    untrimmed = operating_point(session, supply, temperature, 0, trim.WORD_MID)
-    trimmed_0 = operating_point(session, supply, temperature, 0, word)
-    trimmed_63 = operating_point(session, supply, temperature, 63, word)
+    untrimmed = point(supply, temperature, 0, trim.WORD_MID)
+    trimmed_0 = point(supply, temperature, 0, word)
+    trimmed_top = point(supply, temperature, top, word)
 
     # step of one word above mid-scale, and the mid-scale carry below it, where
     # the 16-unit group is traded for the other four
     steps = {}
     for name, conditions in (("", (TESTER_VDD, TESTER_TEMP)), ("_corner", (supply, temperature))):
-        words = {setting: operating_point(session, *conditions, 0, setting) for setting in (15, 16, 17)}
+        words = {setting: point(*conditions, 0, setting) for setting in (15, 16, 17)}
         steps[f"trim_step{name}_mv"] = (words[17] - words[16]) * 1e3
         steps[f"carry_step{name}_mv"] = (words[16] - words[15]) * 1e3
 
@@ -95,7 +120,7 @@ def main():
     print(f"trim_word = {word}")
     print(f"zero_error_untrimmed_mv = {(untrimmed - vrefl) * 1e3:.6g}")
     print(f"zero_error_trimmed_mv = {(trimmed_0 - vrefl) * 1e3:.6g}")
-    print(f"full_scale_error_trimmed_lsb = {(trimmed_63 - vrefl - 63 * lsb) / lsb:.6g}")
+    print(f"full_scale_error_trimmed_lsb = {(trimmed_top - vrefl - top * lsb) / lsb:.6g}")
     for name, millivolts in steps.items():
         print(f"{name} = {millivolts:.6g}")
     print(f"carry_error_mv = {steps['carry_step_mv'] - steps['trim_step_mv']:.6g}")
