@@ -34,6 +34,17 @@ def header(name, ports):
     return lines + [line]
 
 
+def header(name, ports):
+    """A .subckt line, wrapped, because ngspice cuts lines of about 512 characters once a deck has a .param."""
+    lines, line = [], f".subckt {name}"
+    for port in ports.split():
+        if len(line) + len(port) + 1 > 100:
+            lines.append(line)
+            line = "+"
+        line += f" {port}"
+    return lines + [line]
+
+
 def junctions(width):
     area = width * DIFFUSION
     perimeter = 2 * (width + DIFFUSION)
