@@ -41,6 +41,8 @@ INPUTS := D0 D1 D2 D3 D4 D5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD
 
 antenna: layout
 	python3 -m feltap.antenna build/gds/feltap.gds --run-dir build/antenna/drawn
+	python3 -m feltap.antenna build/gds/feltap7_core.gds --run-dir build/antenna/feltap7_core
+	python3 -m feltap.antenna build/gds/feltap7_string.gds --run-dir build/antenna/feltap7_string
 	python3 -m feltap.antenna build/gds/feltap.gds --run-dir build/antenna/stubbed --pins $(INPUTS) --stub 500
 
 # the committed LEF, after a change of the drawing
@@ -61,11 +63,11 @@ test:
 	python3 -m pytest -q tests
 
 # Every configuration runs side by side, and each log is printed whole once all have ended.
-# The whole DAC's run takes nearly all of the time, so it starts first and gets a job for
-# every core. The macro's three settle runs take minutes each, so it gets two jobs, and each
-# other block gets one. Those end within the first few minutes, so the cores are shared out
+# The two whole DACs' runs take nearly all of the time, so they start first and each gets a
+# job for every core. The macro's three settle runs take minutes each, so it gets two jobs,
+# and each other block gets one. Those end within the first few minutes, so the cores are shared out
 # only briefly and none is idle later on.
-ORDER := signoff/feltap.toml signoff/feltap_macro.toml
+ORDER := signoff/feltap.toml signoff/feltap7.toml signoff/feltap_macro.toml
 CONFIGS := $(ORDER) $(filter-out $(ORDER),$(CONFIGS))
 JOBS ?= $(shell nproc)
 
@@ -73,7 +75,7 @@ check: netlists layout rules antenna integrate test
 	@mkdir -p build/check; pids=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		case $$name in feltap) jobs=$(JOBS);; feltap_macro) jobs=2;; *) jobs=1;; esac; \
+		case $$name in feltap|feltap7) jobs=$(JOBS);; feltap_macro) jobs=2;; *) jobs=1;; esac; \
 		echo "signoff run $$config -j $$jobs"; \
 		$(SIGNOFF) run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
