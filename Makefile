@@ -101,6 +101,8 @@ dr6: layout
 crossings: netlists layout
 	$(SIGNOFF) sim bench/crossings.toml inl dr2_switch stability trim power wakeup settle \
 		--corner ff_low_hot,ss_bcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings
+	$(SIGNOFF) sim bench/crossings7.toml inl stability trim power wakeup settle \
+		--corner ff_low_hot,ss_bcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings7
 
 # The model bench on a copy of the project with the string fault planted, outside CI. The
 # fault's own row is the string's tap error, so this is where the model is seen to follow it.
