@@ -29,24 +29,27 @@ xdrive3_bp DB3 D3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.9
 xdrive3_tn DT3 DB3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xdrive3_tp DT3 DB3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 
-* decoder inputs, each line into four NAND gates
-xdrive4_bn DB4 D4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdrive4_bp DB4 D4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xdrive4_tn DT4 DB4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdrive4_tp DT4 DB4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xdrive5_bn DB5 D5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdrive5_bp DB5 D5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xdrive5_tn DT5 DB5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdrive5_tp DT5 DB5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xdrive6_bn DB6 D6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdrive6_bp DB6 D6 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-xdrive6_tn DT6 DB6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdrive6_tp DT6 DB6 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+* decoder inputs, each line into four NAND gates over about 200 um of wire
+* DT lags DB by one stage, and a segment left on DT alone (7 to 6, 7 to 0) is released
+* that much late, so these inverters are twice the minimum, as D0's, to shorten the lag.
+xdrive4_bn DB4 D4 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xdrive4_bp DB4 D4 VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+xdrive4_tn DT4 DB4 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xdrive4_tp DT4 DB4 VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+xdrive5_bn DB5 D5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xdrive5_bp DB5 D5 VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+xdrive5_tn DT5 DB5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xdrive5_tp DT5 DB5 VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+xdrive6_bn DB6 D6 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xdrive6_bp DB6 D6 VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+xdrive6_tn DT6 DB6 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+xdrive6_tp DT6 DB6 VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
 
 * one-hot decoder of D6..D4, a NAND3 and an inverter a segment
 * Break-before-make comes from the sizing: a deselected gate G falls through the
 * NAND's single PMOS and a wide NMOS, while a selected one rises through three NMOS
-* in series and a long, narrow PMOS, about a nanosecond later.
+* in series and a 3 um long PMOS. With a 0.5 um long one the new gate rose before the
+* old one fell at 7 to 6 and 7 to 0, where the old segment waits for the late DT lines.
 * segment 0, taps 0 to 15
 xnand0_n6 SB0 DB6 NA0 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
 xnand0_n5 NA0 DB5 NB0 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
@@ -55,7 +58,7 @@ xnand0_p6 SB0 DB6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.7
 xnand0_p5 SB0 DB5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xnand0_p4 SB0 DB4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xgate0_n G0 SB0 VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xgate0_p G0 SB0 VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xgate0_p G0 SB0 VDD VDD sg13_lv_pmos w=0.5u l=3.0u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * segment 1, taps 16 to 31
 xnand1_n6 SB1 DB6 NA1 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
 xnand1_n5 NA1 DB5 NB1 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
@@ -64,7 +67,7 @@ xnand1_p6 SB1 DB6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.7
 xnand1_p5 SB1 DB5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xnand1_p4 SB1 DT4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xgate1_n G1 SB1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xgate1_p G1 SB1 VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xgate1_p G1 SB1 VDD VDD sg13_lv_pmos w=0.5u l=3.0u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * segment 2, taps 32 to 47
 xnand2_n6 SB2 DB6 NA2 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
 xnand2_n5 NA2 DT5 NB2 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
@@ -73,7 +76,7 @@ xnand2_p6 SB2 DB6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.7
 xnand2_p5 SB2 DT5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xnand2_p4 SB2 DB4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xgate2_n G2 SB2 VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xgate2_p G2 SB2 VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xgate2_p G2 SB2 VDD VDD sg13_lv_pmos w=0.5u l=3.0u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * segment 3, taps 48 to 63
 xnand3_n6 SB3 DB6 NA3 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
 xnand3_n5 NA3 DT5 NB3 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
@@ -82,7 +85,7 @@ xnand3_p6 SB3 DB6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.7
 xnand3_p5 SB3 DT5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xnand3_p4 SB3 DT4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xgate3_n G3 SB3 VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xgate3_p G3 SB3 VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xgate3_p G3 SB3 VDD VDD sg13_lv_pmos w=0.5u l=3.0u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * segment 4, taps 64 to 79
 xnand4_n6 SB4 DT6 NA4 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
 xnand4_n5 NA4 DB5 NB4 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
@@ -91,7 +94,7 @@ xnand4_p6 SB4 DT6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.7
 xnand4_p5 SB4 DB5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xnand4_p4 SB4 DB4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xgate4_n G4 SB4 VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xgate4_p G4 SB4 VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xgate4_p G4 SB4 VDD VDD sg13_lv_pmos w=0.5u l=3.0u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * segment 5, taps 80 to 95
 xnand5_n6 SB5 DT6 NA5 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
 xnand5_n5 NA5 DB5 NB5 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
@@ -100,7 +103,7 @@ xnand5_p6 SB5 DT6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.7
 xnand5_p5 SB5 DB5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xnand5_p4 SB5 DT4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xgate5_n G5 SB5 VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xgate5_p G5 SB5 VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xgate5_p G5 SB5 VDD VDD sg13_lv_pmos w=0.5u l=3.0u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * segment 6, taps 96 to 111
 xnand6_n6 SB6 DT6 NA6 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
 xnand6_n5 NA6 DT5 NB6 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
@@ -109,7 +112,7 @@ xnand6_p6 SB6 DT6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.7
 xnand6_p5 SB6 DT5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xnand6_p4 SB6 DB4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xgate6_n G6 SB6 VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xgate6_p G6 SB6 VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xgate6_p G6 SB6 VDD VDD sg13_lv_pmos w=0.5u l=3.0u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * segment 7, taps 112 to 127
 xnand7_n6 SB7 DT6 NA7 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
 xnand7_n5 NA7 DT5 NB7 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
@@ -118,7 +121,7 @@ xnand7_p6 SB7 DT6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.7
 xnand7_p5 SB7 DT5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xnand7_p4 SB7 DT4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xgate7_n G7 SB7 VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-xgate7_p G7 SB7 VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xgate7_p G7 SB7 VDD VDD sg13_lv_pmos w=0.5u l=3.0u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * pass switches W=2.0u L=0.3u, LSB at the leaves, as in feltap_core
 * level 1, D0

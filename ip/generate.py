@@ -121,13 +121,18 @@ def core7():
             mos(f"xdrive{bit}_tp", f"DT{bit}", f"DB{bit}", "VDD", "pmos", p, 0.13),
         ]
 
-    lines += ["", "* decoder inputs, each line into four NAND gates"]
+    lines += [
+        "",
+        "* decoder inputs, each line into four NAND gates over about 200 um of wire",
+        "* DT lags DB by one stage, and a segment left on DT alone (7 to 6, 7 to 0) is released",
+        "* that much late, so these inverters are twice the minimum, as D0's, to shorten the lag.",
+    ]
     for bit in range(SEGMENT_BITS, 7):
         lines += [
-            mos(f"xdrive{bit}_bn", f"DB{bit}", f"D{bit}", "VSS", "nmos", 0.6, 0.13),
-            mos(f"xdrive{bit}_bp", f"DB{bit}", f"D{bit}", "VDD", "pmos", 1.2, 0.13),
-            mos(f"xdrive{bit}_tn", f"DT{bit}", f"DB{bit}", "VSS", "nmos", 0.6, 0.13),
-            mos(f"xdrive{bit}_tp", f"DT{bit}", f"DB{bit}", "VDD", "pmos", 1.2, 0.13),
+            mos(f"xdrive{bit}_bn", f"DB{bit}", f"D{bit}", "VSS", "nmos", 1.2, 0.13),
+            mos(f"xdrive{bit}_bp", f"DB{bit}", f"D{bit}", "VDD", "pmos", 2.4, 0.13),
+            mos(f"xdrive{bit}_tn", f"DT{bit}", f"DB{bit}", "VSS", "nmos", 1.2, 0.13),
+            mos(f"xdrive{bit}_tp", f"DT{bit}", f"DB{bit}", "VDD", "pmos", 2.4, 0.13),
         ]
 
     lines += [
@@ -135,7 +140,8 @@ def core7():
         "* one-hot decoder of D6..D4, a NAND3 and an inverter a segment",
         "* Break-before-make comes from the sizing: a deselected gate G falls through the",
         "* NAND's single PMOS and a wide NMOS, while a selected one rises through three NMOS",
-        "* in series and a long, narrow PMOS, about a nanosecond later.",
+        "* in series and a 3 um long PMOS. With a 0.5 um long one the new gate rose before the",
+        "* old one fell at 7 to 6 and 7 to 0, where the old segment waits for the late DT lines.",
     ]
     for segment in range(SEGMENTS):
         inputs = [f"{'DT' if segment >> (bit - SEGMENT_BITS) & 1 else 'DB'}{bit}" for bit in range(SEGMENT_BITS, 7)]
@@ -149,7 +155,7 @@ def core7():
             mos(f"xnand{segment}_p5", select, inputs[1], "VDD", "pmos", 0.6, 0.13),
             mos(f"xnand{segment}_p4", select, inputs[0], "VDD", "pmos", 0.6, 0.13),
             mos(f"xgate{segment}_n", gate, select, "VSS", "nmos", 1.0, 0.13),
-            mos(f"xgate{segment}_p", gate, select, "VDD", "pmos", 0.5, 0.5),
+            mos(f"xgate{segment}_p", gate, select, "VDD", "pmos", 0.5, 3.0),
         ]
 
     lines += ["", f"* pass switches W={SWITCH_W}u L={SWITCH_L}u, LSB at the leaves, as in feltap_core"]
