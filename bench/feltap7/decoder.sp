@@ -57,116 +57,85 @@ tran 10p 140n
 * A pass switch conducts from its gate's rise above the lower of its two terminals, so
 * each gate is taken against min(S, TOUT) of its own switch: at a step down the new
 * segment's S lies below TOUT and its switch turns on before its gate clears TOUT.
-let on0 = v(xcore.g0) - (v(xcore.s0) + v(tout) - abs(v(xcore.s0) - v(tout))) / 2
-let on3 = v(xcore.g3) - (v(xcore.s3) + v(tout) - abs(v(xcore.s3) - v(tout))) / 2
-let on4 = v(xcore.g4) - (v(xcore.s4) + v(tout) - abs(v(xcore.s4) - v(tout))) / 2
-let on6 = v(xcore.g6) - (v(xcore.s6) + v(tout) - abs(v(xcore.s6) - v(tout))) / 2
-let on7 = v(xcore.g7) - (v(xcore.s7) + v(tout) - abs(v(xcore.s7) - v(tout))) / 2
-let above0 = v(xcore.g0) - v(tout)
-let above3 = v(xcore.g3) - v(tout)
-let above4 = v(xcore.g4) - v(tout)
-let above6 = v(xcore.g6) - v(tout)
-let above7 = v(xcore.g7) - v(tout)
+let over0 = v(xcore.g0) - (v(xcore.s0) + v(tout) - abs(v(xcore.s0) - v(tout))) / 2
+let over3 = v(xcore.g3) - (v(xcore.s3) + v(tout) - abs(v(xcore.s3) - v(tout))) / 2
+let over4 = v(xcore.g4) - (v(xcore.s4) + v(tout) - abs(v(xcore.s4) - v(tout))) / 2
+let over6 = v(xcore.g6) - (v(xcore.s6) + v(tout) - abs(v(xcore.s6) - v(tout))) / 2
+let over7 = v(xcore.g7) - (v(xcore.s7) + v(tout) - abs(v(xcore.s7) - v(tout))) / 2
 
-* a failed meas keeps no value, so every time starts at -1 and is checked below
-let off_a = -1
-let on_a = -1
-let off_b = -1
-let on_b = -1
-let off_c = -1
-let on_c = -1
-let off_d = -1
-let on_d = -1
-let off_e = -1
-let on_e = -1
-let off_f = -1
-let on_f = -1
-meas tran off_a when on3=0.4 fall=1 td=19n
-meas tran on_a when on4=0.4 rise=1 td=19n
-meas tran off_b when on4=0.4 fall=1 td=39n
-meas tran on_b when on3=0.4 rise=1 td=39n
-meas tran off_c when on3=0.4 fall=1 td=59n
-meas tran on_c when on7=0.4 rise=1 td=59n
-meas tran off_d when on7=0.4 fall=1 td=79n
-meas tran on_d when on0=0.4 rise=1 td=79n
-meas tran off_e when on0=0.4 fall=1 td=99n
-meas tran on_e when on7=0.4 rise=1 td=99n
-meas tran off_f when on7=0.4 fall=1 td=119n
-meas tran on_f when on6=0.4 rise=1 td=119n
-
-let tout_off_a = -1
-let tout_on_a = -1
-let tout_off_b = -1
-let tout_on_b = -1
-let tout_off_c = -1
-let tout_on_c = -1
-let tout_off_d = -1
-let tout_on_d = -1
-let tout_off_e = -1
-let tout_on_e = -1
-let tout_off_f = -1
-let tout_on_f = -1
-meas tran tout_off_a when above3=0.4 fall=1 td=19n
-meas tran tout_on_a when above4=0.4 rise=1 td=19n
-meas tran tout_off_b when above4=0.4 fall=1 td=39n
-meas tran tout_on_b when above3=0.4 rise=1 td=39n
-meas tran tout_off_c when above3=0.4 fall=1 td=59n
-meas tran tout_on_c when above7=0.4 rise=1 td=59n
-meas tran tout_off_d when above7=0.4 fall=1 td=79n
-meas tran tout_on_d when above0=0.4 rise=1 td=79n
-meas tran tout_off_e when above0=0.4 fall=1 td=99n
-meas tran tout_on_e when above7=0.4 rise=1 td=99n
-meas tran tout_off_f when above7=0.4 fall=1 td=119n
-meas tran tout_on_f when above6=0.4 rise=1 td=119n
-
-let times = vector(24)
-let times[0] = off_a
-let times[1] = on_a
-let times[2] = off_b
-let times[3] = on_b
-let times[4] = off_c
-let times[5] = on_c
-let times[6] = off_d
-let times[7] = on_d
-let times[8] = off_e
-let times[9] = on_e
-let times[10] = off_f
-let times[11] = on_f
-let times[12] = tout_off_a
-let times[13] = tout_on_a
-let times[14] = tout_off_b
-let times[15] = tout_on_b
-let times[16] = tout_off_c
-let times[17] = tout_on_c
-let times[18] = tout_off_d
-let times[19] = tout_on_d
-let times[20] = tout_off_e
-let times[21] = tout_on_e
-let times[22] = tout_off_f
-let times[23] = tout_on_f
+* The gap is taken at 0.4 V, about the switch's threshold, and again at 0.25 V, further
+* down the old switch's subthreshold tail. TOUT alone as the reference follows at 0.4 V
+* for comparison.
+let gap = vector(3)
 let failed_measurements = 0
-let index = 0
-while index < 24
-  if times[index] < 0
-    let failed_measurements = failed_measurements + 1
+let pass = 0
+foreach kind over0.4 over0.25 tout0.4
+  if pass < 2
+    let old_a = over3
+    let new_a = over4
+    let old_b = over4
+    let new_b = over3
+    let new_c = over7
+    let old_d = over7
+    let new_d = over0
+    let old_e = over0
+    let new_f = over6
+  else
+    let old_a = v(xcore.g3) - v(tout)
+    let new_a = v(xcore.g4) - v(tout)
+    let old_b = new_a
+    let new_b = old_a
+    let new_c = v(xcore.g7) - v(tout)
+    let old_d = new_c
+    let new_d = v(xcore.g0) - v(tout)
+    let old_e = new_d
+    let new_f = v(xcore.g6) - v(tout)
   end
-  let index = index + 1
+  let old_c = old_a
+  let new_e = new_c
+  let old_f = new_c
+  let level = 0.4
+  if pass = 1
+    let level = 0.25
+  end
+  let times = vector(12) - 1
+  let index = 0
+  foreach step a b c d e f
+    let t_off = -1
+    let t_on = -1
+    let start = 19n + 20n * index
+    meas tran t_off when old_$step=$&level fall=1 td=$&start
+    meas tran t_on when new_$step=$&level rise=1 td=$&start
+    let times[2 * index] = t_off
+    let times[2 * index + 1] = t_on
+    let index = index + 1
+  end
+  let gaps = vector(6)
+  let index = 0
+  while index < 6
+    if times[2 * index] < 0
+      let failed_measurements = failed_measurements + 1
+    end
+    if times[2 * index + 1] < 0
+      let failed_measurements = failed_measurements + 1
+    end
+    let gaps[index] = (times[2 * index + 1] - times[2 * index]) * 1e9
+    let index = index + 1
+  end
+  let gap[pass] = vecmin(gaps)
+  if pass = 0
+    let bbm_3to4_ns = gaps[0]
+    let bbm_4to3_ns = gaps[1]
+    let bbm_3to7_ns = gaps[2]
+    let bbm_7to0_ns = gaps[3]
+    let bbm_0to7_ns = gaps[4]
+    let bbm_7to6_ns = gaps[5]
+  end
+  let pass = pass + 1
 end
-
-let bbm_3to4_ns = (on_a - off_a) * 1e9
-let bbm_4to3_ns = (on_b - off_b) * 1e9
-let bbm_3to7_ns = (on_c - off_c) * 1e9
-let bbm_7to0_ns = (on_d - off_d) * 1e9
-let bbm_0to7_ns = (on_e - off_e) * 1e9
-let bbm_7to6_ns = (on_f - off_f) * 1e9
-let bbm_tout_3to4_ns = (tout_on_a - tout_off_a) * 1e9
-let bbm_tout_4to3_ns = (tout_on_b - tout_off_b) * 1e9
-let bbm_tout_3to7_ns = (tout_on_c - tout_off_c) * 1e9
-let bbm_tout_7to0_ns = (tout_on_d - tout_off_d) * 1e9
-let bbm_tout_0to7_ns = (tout_on_e - tout_off_e) * 1e9
-let bbm_tout_7to6_ns = (tout_on_f - tout_off_f) * 1e9
-let bbm_gap_min_ns = min(bbm_3to4_ns, min(bbm_4to3_ns, min(bbm_3to7_ns, min(bbm_7to0_ns, min(bbm_0to7_ns, bbm_7to6_ns)))))
-let bbm_gap_tout_min_ns = min(bbm_tout_3to4_ns, min(bbm_tout_4to3_ns, min(bbm_tout_3to7_ns, min(bbm_tout_7to0_ns, min(bbm_tout_0to7_ns, bbm_tout_7to6_ns)))))
+let bbm_gap_min_ns = gap[0]
+let bbm_gap_at_025_min_ns = gap[1]
+let bbm_gap_tout_min_ns = gap[2]
 
 * TOUT at the end of each step against the tap it should have chosen, in LSB of the string
 meas tran tout_at_3 find v(tout) at=19.9n
@@ -184,9 +153,8 @@ let segment_error_max_lsb = max(abs(tout_at_3 - tap_53), max(abs(tout_at_4 - tap
 
 print failed_measurements segment_error_max_lsb
 print bbm_3to4_ns bbm_4to3_ns bbm_3to7_ns bbm_7to0_ns bbm_0to7_ns bbm_7to6_ns
-print bbm_tout_3to4_ns bbm_tout_4to3_ns bbm_tout_3to7_ns bbm_tout_7to0_ns bbm_tout_0to7_ns bbm_tout_7to6_ns bbm_gap_tout_min_ns
 if failed_measurements = 0
-  print bbm_gap_min_ns
+  print bbm_gap_at_025_min_ns bbm_gap_tout_min_ns bbm_gap_min_ns
 end
 .endc
 .end
