@@ -764,10 +764,11 @@ def chunk(sequence, first, last):
     # A chunk starts one code early, from an operating point at the last code of
     # the chunk before, so its first window has a real previous code.
     codes = [(CIRCUIT_DWELL * (index - first), sequence[index]) for index in range(first, last + 1)]
-    windows = [
-        (time, time + CIRCUIT_DWELL - 0.002, label(sequence[index - 1], sequence[index]))
-        for (time, _), index in zip(codes[1:], range(first + 1, last + 1))
-    ]
+    windows, seen = [], {}
+    for (time, _), index in zip(codes[1:], range(first + 1, last + 1)):
+        name = label(sequence[index - 1], sequence[index])
+        seen[name] = seen.get(name, 0) + 1
+        windows.append((time, time + CIRCUIT_DWELL - 0.002, name if seen[name] == 1 else f"{name}_{seen[name]}"))
     stop = CIRCUIT_DWELL * (last - first + 1)
     return codes, windows, stop
 

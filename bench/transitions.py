@@ -10,7 +10,7 @@ from pathlib import Path
 from sequences import CHUNKS, FELTAP, FELTAP7, chosen_transitions
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"c(\d+)_to_(\d+)_ns = (\S+)")
+FIGURE = re.compile(r"c(\d+)_to_(\d+)(?:_\d+)?_ns = (\S+)")
 SETTLE_LABEL = re.compile(r"w\d+_c(\d+)_to_(\d+)(_\d+)?")
 
 
@@ -34,11 +34,10 @@ def read_chunk(path):
             raise ValueError(f"{path}: line {number} is not a transition figure: {line!r}")
         pair = int(found.group(1)), int(found.group(2))
         seconds = float(found.group(3))
-        if pair in times:
-            raise ValueError(f"{path}: {pair[0]} to {pair[1]} is given twice")
         if not math.isfinite(seconds):
             raise ValueError(f"{path}: {pair[0]} to {pair[1]} is not finite")
-        times[pair] = seconds
+        # a walk that is no Eulerian circuit may take a transition twice, and the slower time is kept
+        times[pair] = max(seconds, times.get(pair, seconds))
     return times
 
 

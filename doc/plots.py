@@ -28,6 +28,7 @@ DPI = 90
 LIMITS = ROOT / "signoff/feltap.limits.toml"
 GDS = ROOT / "build/gds/feltap_core.gds"
 MACRO_GDS = ROOT / "build/gds/feltap.gds"
+CORE7_GDS = ROOT / "build/gds/feltap7_core.gds"
 
 
 class PlotError(RuntimeError):
@@ -198,7 +199,9 @@ def layout(options):
     import klayout.lay as lay
 
     properties = need(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"), "the kit")
-    for gds, picture, size in ((GDS, "core_layout.png", (300, 1500)), (MACRO_GDS, "macro_layout.png", (750, 1000))):
+    pictures = ((GDS, "core_layout.png", (300, 1500)), (MACRO_GDS, "macro_layout.png", (750, 1000)),
+                (CORE7_GDS, "core7_layout.png", (280, 2000)))
+    for gds, picture, size in pictures:
         view = lay.LayoutView()
         view.load_layout(str(need(gds, "make layout")))
         view.load_layer_props(str(properties))
