@@ -43,9 +43,10 @@ class Macro:
 # slow_cold, every block extracted, at 7de28bc) that its settle codes do not hold.
 FELTAP = Macro("feltap", 6, "bench", [0, 63, 0, 31, 32, 31, 0, 32, 63, 32], extra=[(63, 1), (62, 0), (63, 2)])
 
+# feltap7's from make transitions7 (slow_cold, string and core extracted, at 2d29db3)
 FELTAP7 = Macro(
     "feltap7", 7, "bench/feltap7", [0, 127, 0, 63, 64, 63, 0, 64, 127, 64],
-    segment_steps=[(15, 16), (16, 15), (111, 112)],
+    segment_steps=[(15, 16), (16, 15), (111, 112)], extra=[(127, 1), (126, 0), (127, 2)],
 )
 
 MACROS = (FELTAP, FELTAP7)
