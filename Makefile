@@ -101,7 +101,7 @@ dr6: layout
 crossings: netlists layout
 	$(SIGNOFF) sim bench/crossings.toml inl dr2_switch stability trim power wakeup settle \
 		--corner ff_low_hot,ss_bcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings
-	$(SIGNOFF) sim bench/crossings7.toml inl stability trim power wakeup settle \
+	$(SIGNOFF) sim bench/crossings7.toml inl dr2_switch stability trim power wakeup settle \
 		--corner ff_low_hot,ss_bcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings7
 
 # The model bench on a copy of the project with the string fault planted, outside CI. The
