@@ -28,7 +28,7 @@ TEST_CURRENT = 1e-6
 PROBE_FREQUENCY = 1e5
 NOISE_START, NOISE_STOP = 1e3, 10e6
 # points a code of the whole circuit's code sweep
-SWEEP_POINTS = 10
+SWEEP_POINTS = 5
 
 # buffer step test, rising at 50 ns and falling 0.3 us later
 # The transient starts at the operating point, so the wait before the first edge only has to
@@ -113,7 +113,7 @@ def core_deck(header, netlist, vrefl, vrefh):
 def circuit_deck(header, netlist, solver):
     """Whole circuit: operating points by the sources' dc values, the settle block by their pwl.
     KLU is about three times faster on the extracted macro, but .noise runs only with Sparse."""
-    codes, _ = sequences.block(0.0, WORD)
+    codes, _ = sequences.block(sequences.FELTAP, 0.0, WORD)
     lines = header_lines("* feltap model bench, whole circuit", header, netlist) + [
         f".include {ROOT}/bench/fixture.sp",
         "xdut vdd 0 vrefh vrefl ibias d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 pd out feltap",
@@ -320,7 +320,7 @@ def circuit_noise(session, supply):
 
 def circuit_settling(session, windows, tolerance):
     session.command("save v(out)")
-    session.command(f"tran 1n {sequences.microseconds(sequences.block_length())}u")
+    session.command(f"tran 1n {sequences.microseconds(sequences.block_length(sequences.FELTAP))}u")
     time, out = session.vector("time"), session.vector("v(out)")
     return [measure.settle_time(time, out, start * 1e-6, end * 1e-6, tolerance) for start, end, _ in windows]
 
@@ -356,7 +356,7 @@ def main(argv=None):
     taps, tout, out, string_resistance, trim_step = circuit_levels(session, supply)
     session.command(f"source {decks['noise']}")
     noise_frequency, noise_circuit = circuit_noise(session, supply)
-    _, windows = sequences.block(0.0, WORD)
+    _, windows = sequences.block(sequences.FELTAP, 0.0, WORD)
     circuit_times = None
     if options.circuit_settling:
         session.command(f"source {decks['circuit']}")

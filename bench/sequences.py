@@ -43,7 +43,7 @@ class Macro:
 # slow_cold, every block extracted, at 7de28bc) that its settle codes do not hold.
 FELTAP = Macro("feltap", 6, "bench", [0, 63, 0, 31, 32, 31, 0, 32, 63, 32], extra=[(63, 1), (62, 0), (63, 2)])
 
-# feltap7's from make transitions7 (slow_cold, string and core extracted, at 2d29db3)
+# feltap7's from make transitions7 (slow_cold, string and core extracted, decks of 07b893a)
 FELTAP7 = Macro(
     "feltap7", 7, "bench/feltap7", [0, 127, 0, 63, 64, 63, 0, 64, 127, 64],
     segment_steps=[(15, 16), (16, 15), (111, 112)], extra=[(127, 1), (126, 0), (127, 2)],
@@ -247,13 +247,13 @@ def inl(macro):
         ".option noopiter gminfactor=3 itl2=20",
         "",
         ".control",
-        "* 10 points a code, which took less time than 20 or 40 although more of them fell back.",
+        "* 5 points a code, which took a third less time than 10 with the same levels to 50 pV.",
         f"* The sweep ends half a step past code {macro.top}, so that rounding can't drop its last point.",
-        f"dc vx 0 {macro.top}.05 0.1",
+        f"dc vx 0 {macro.top}.1 0.2",
         f"let level = vector({macro.count})",
         "let k = 0",
         f"while k < {macro.count}",
-        "  let level[k] = v(out)[10 * k]",
+        "  let level[k] = v(out)[5 * k]",
         "  let k = k + 1",
         "end",
         "",

@@ -254,3 +254,45 @@ Corner crossings
      - 0.076
      - 0.0006
      - 0.132
+
+The 7-bit mode
+--------------
+
+feltap7 was built from the plan's section on the 7-bit mode, with the review's findings DR8 and DR12 to DR15 on it. Two more came up while building it (R6.1 and R6.2). Unless a row names another run, its figures come from ``signoff run signoff/feltap7.toml -j 8`` at 21ed625 on this machine alone, with the 7-bit string and core drawn and extracted as well as the three blocks of feltap. That run ended OPEN, with model_agreement as the only open item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, and what it gave
+   * - DR8
+     - With feltap7 and its block configurations beside feltap's, a CI run no longer fits in 30 minutes at feltap's old CPU time.
+     - ``make check`` starts both whole DACs' runs first, each with a job for every core, and every other configuration beside them. The model bench of feltap7 waits for the 7-bit model. The inl benches and feltap's model bench sweep the codes at 5 points a code instead of 10, which gave the same levels to 50 pV (feltap7 at typical and fast_hot, two samples each) and took a third less time. No row, corner, sample count or fault was dropped.
+     - feltap7's configuration alone took 1014 s of wall time and 94.7 CPU minutes on 8 cores at 21ed625, before the sweep change (README, with the time of each bench). The wall time of the whole clean-clone ``.ci/run`` is in the README.
+   * - DR12
+     - The buffer's input-range error at the top code is about -0.8 LSB of 7 bits after trim, which an offset trim can't remove.
+     - None in this step. The stretch row prints it as missed, and ``signoff/pending`` lists it. More loop gain at the top code is where it would be won.
+     - ``full_scale_trimmed``, a stretch row, missed: -0.825, -0.755 and -0.886 LSB at worst at typical, slow_cold and fast_hot (fast_hot at 85 C, sample 2), 24 of the 90 values outside ±0.5 LSB.
+   * - DR13
+     - 128 units of 250 ohm make the 6-bit string's 32 kohm, so the 7-bit string draws over 10 uA at fast_hot.
+     - The 7-bit unit is 2 um by 1.66 um of rppd, 249.5 ohm at typical, so both strings draw the same current. The datasheet states it for both.
+     - ``signoff/feltap7_string.toml`` prints the VREFH current at every corner: 9.30 to 9.32 uA at typical, 8.56 to 8.58 uA at slow_cold and 10.16 to 10.18 uA at fast_hot over 10 samples. The power bench of feltap7 reads 9.38 uA at typical and 10.22 uA at fast_hot, the corners at which it runs.
+   * - DR14
+     - A resolution parameter alone gives the model a 7-level path where feltap7 has 5 switches.
+     - Not built in this step. The 7-bit model, with the segment size, the subtree, the segment switches and the decoder's delays, comes with the assembled macro.
+     - Open. ``feltap7:spec:model_agreement`` and the model's ranking of the transitions are in ``signoff/pending``.
+   * - DR15
+     - The two parts' spans differ by 0.8 %, inside the ±5 % span check, so a mislabelled tester file would be trimmed as the wrong part.
+     - The tester file names the part's code count (``codes = 64`` or ``128``) and carries the full-scale reading under its code (``code_63_v`` or ``code_127_v``). ``feltap/trim.py`` takes the count of the part under trim and refuses, naming the file, a file without the count, with another count, with the other part's full-scale key, or with a span that doesn't fit.
+     - ``tests/test_trim.py``: a 7-bit file given as a 6-bit part and the reverse are both refused with the file named, on the command line too, and known offsets on a 7-bit part land on the nearest word. In the signoff run, ``zero_code_trimmed`` reads -0.97 to 0.95 mV over 90 values, and the trim step at 27 C and 1.2 V 1.17 to 1.27 mV over the three corners.
+   * - R6.1
+     - The first 7-bit staircase sat at 0.74 V. ngspice 45 leaves an instance's node unconnected when it stands past about the 98th place and has the name of a ``.param`` of the deck, and every bench sets ``.param vdd`` and ``.param vrefl``. The core's VDD was its 137th port and T0 (VREFL) its 138th.
+     - feltap7_core takes VDD, VSS, the code pins, TOUT and T0 first, and its other taps upward (design notes).
+     - The staircase rows: ``function_typical`` 0.498 LSB, ``function_corners`` 0.566 LSB at worst (fast_hot).
+   * - R6.2
+     - The first decoder made before it broke at 7 to 6 and 7 to 0: the old segment's gate fell 0.29 to 0.50 ns after the new one rose at typical, because the true lines of D6 to D4 lag their complements by an inverter on about 200 um of line.
+     - The decoder's input inverters are doubled to 1.2u/2.4u, as D0's, and each gate's pull-up is 0.5u/3u.
+     - ``break_before_make`` of ``signoff/feltap7_core.toml``: at least 0.78, 0.90 and 0.69 ns between the old switch turning off and the new one turning on at typical, slow_cold and fast_hot, each gate taken against the lower end of its own switch.

@@ -238,3 +238,33 @@ Each block is drawn by a short klayout.db script in `ip/layout/` that places the
 The core's own configuration also gives 479 fF of extracted wiring capacitance and a largest switch on-resistance of 1.80 kohm at slow_cold (1.08 kohm at typical, 0.94 kohm at fast_hot) against 3 kohm.
 
 ![The drawn core, taps on the left, drivers at the bottom](core_layout.png)
+
+## feltap7, the 7-bit mode
+
+feltap7 sets a second slicer threshold with 7 bits over the same 0.10 to 0.40 V span, so one LSB is 2.34375 mV and code 127 gives 0.3977 V. It uses feltap's buffer, trim and bias as drawn, with a string and a switch tree of its own. Its macro, LEF and full datasheet come in a later step. The blocks are drawn and signed off on their own, and the 7-bit configuration `signoff/feltap7.toml` simulates all five extracted.
+
+| block | contents |
+|---|---|
+| feltap7_string | 128 rppd units of 2 x 1.66 um (249.5 ohm at typical, 0.85 % sigma in the kit's mismatch model) with a dummy at each end, drawn by the string script at feltap's 3 um tap pitch, 5.56 x 393.0 um. It draws what feltap's string draws: 9.38 uA at typical and 10.26 uA at fast_hot without mismatch. |
+| feltap7_core | 8 segments of 16 taps. In each segment a 4-level subtree of 2u/0.3u NMOS switches on D3 to D0 picks a tap, and 8 segment switches join the segment outputs to TOUT, driven one-hot by a static CMOS 3-to-8 decoder of D6 to D4 that breaks before it makes. A tap reaches TOUT through 5 switches. 54.7 x 390.6 um, 356 drawn devices, 1.00 pF of extracted wiring. |
+
+The code pins are D6 (MSB) to D0. The other ports are those of feltap. Every subtree follows D3 to D0, so a change of D6 to D4 alone finds the new segment's output already at its tap, and only the segment switch and TOUT move. The level-1 lines carry 64 switch gates each, so D0's inverters are twice the others. The decoder's outputs each run 1.65 um into one switch gate, and each gate's pull-up is 0.5u/3u, so a new segment's switch turns on at least 0.69 ns after the old one turns off (fast_hot).
+
+### Settling
+
+`make transitions7` runs the transitions that bound feltap7's settling at slow_cold, word 16, 250 ns a code, with the string and core extracted: every transition into and out of codes 0 and 127 (506), the 14 steps across the segment edges, and 500 more drawn at random with seed 7 from the rest. The walk through them takes 1228 code moves, 1212 distinct transitions, in 8 chunks side by side. Its run on the decks of 07b893a took about 10 minutes of wall time a chunk, with three other benches on the machine. The posts of that run were made again on its own waveforms once the window labels of a transition taken twice were numbered (2d29db3). All 1020 chosen transitions were measured. The slowest:
+
+| from | to | settling (ns) |
+|---|---|---|
+| 127 | 0 | 66.2 |
+| 127 | 1 | 65.4 |
+| 126 | 0 | 65.3 |
+| 0 | 127 | 65.1 |
+| 127 | 2 | 64.9 |
+| 125 | 0 | 64.8 |
+| 1 | 127 | 64.6 |
+| 0 | 126 | 64.4 |
+| 2 | 127 | 64.3 |
+| 127 | 3 | 64.0 |
+
+The 14 segment-edge steps took 39.4 ns (111 to 112) to 52.1 ns (64 to 63), and the median of all 1212 was 40.4 ns. The settle bench of `signoff/feltap7.toml` holds the full-scale steps, the mid-scale carry (63 to 64 and back), the segment changes 15 to 16, 16 to 15 and 111 to 112, and the three slowest above that it did not hold already (127 to 1, 126 to 0, 127 to 2), at trim words 0, 16 and 31. The model's ranking of every transition comes with the 7-bit model.
