@@ -65,8 +65,8 @@ test:
 # Every configuration runs side by side, and each log is printed whole once all have ended.
 # The two whole DACs' runs take nearly all of the time, so they start first and each gets a
 # job for every core. The macro's three settle runs take minutes each, so it gets two jobs,
-# and each other block gets one. Those end within the first few minutes, so the cores are shared out
-# only briefly and none is idle later on.
+# and each other block gets one. The blocks end within the first ten minutes, so the cores
+# are shared out only briefly and none is idle later on.
 ORDER := signoff/feltap.toml signoff/feltap7.toml signoff/feltap_macro.toml
 CONFIGS := $(ORDER) $(filter-out $(ORDER),$(CONFIGS))
 JOBS ?= $(shell nproc)

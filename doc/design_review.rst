@@ -195,7 +195,7 @@ The macro with every block drawn was read again as at a design review, placed by
    * - DR20
      - 120 CPU minutes for feltap alone would not fit two macros in 30 minutes of CI.
      - The aim is 90 CPU minutes for feltap alone, with the longest runs started first and the wall time of the whole side-by-side run as the gate.
-     - ``.ci/run`` on a clean clone with an empty HOME: 677 s and 79.5 CPU minutes at 8a3d628, 777 s and 91.7 minutes at 62a4d32, 797 s and 94.6 minutes at 676985e and 802 s and 95.2 minutes at 2199f50, the whole DAC's configuration started first each time. The wall time is under 15 minutes in all four, the CPU time over 90 minutes in the last three, listed in ``signoff/pending``. The CPU time of feltap7's configuration is not known yet.
+     - ``.ci/run`` on a clean clone with an empty HOME: 677 s and 79.5 CPU minutes at 8a3d628, 777 s and 91.7 minutes at 62a4d32, 797 s and 94.6 minutes at 676985e and 802 s and 95.2 minutes at 2199f50, the whole DAC's configuration started first each time. The wall time is under 15 minutes in all four, the CPU time over 90 minutes in the last three, which stood in ``signoff/pending`` until fb4b880, where feltap's configurations took 57.1 CPU minutes alone (README). feltap7's configuration was timed later (DR8 in the table of the 7-bit mode).
 
 Corner crossings
 ----------------
@@ -271,7 +271,7 @@ feltap7 was built from the plan's section on the 7-bit mode, with the review's f
    * - DR8
      - With feltap7 and its block configurations beside feltap's, a CI run no longer fits in 30 minutes at feltap's old CPU time.
      - ``make check`` starts both whole DACs' runs first, each with a job for every core, and every other configuration beside them. The model bench of feltap7 waits for the 7-bit model. The inl benches and feltap's model bench sweep the codes at 5 points a code instead of 10, which gave the same levels to 50 pV (feltap7 at typical and fast_hot, two samples each) and took a third less time. No row, corner, sample count or fault was dropped.
-     - feltap7's configuration alone took 1014 s of wall time and 94.7 CPU minutes on 8 cores at 21ed625, before the sweep change (README, with the time of each bench). The wall time of the whole clean-clone ``.ci/run`` is in the README.
+     - feltap7's configuration alone took 1014 s of wall time and 94.7 CPU minutes on 8 cores at 21ed625, before the sweep change (README, with the time of each bench). The whole ``.ci/run`` on a clean clone of fb4b880 with an empty HOME, every configuration of both macros side by side, took 1418 s of wall time and 148.6 CPU minutes, against 1800 s, every row's figure the same as in the run alone.
    * - DR12
      - The buffer's input-range error at the top code is about -0.8 LSB of 7 bits after trim, which an offset trim can't remove.
      - None in this step. The stretch row prints it as missed, and ``signoff/pending`` lists it. More loop gain at the top code is where it would be won.
@@ -296,3 +296,65 @@ feltap7 was built from the plan's section on the 7-bit mode, with the review's f
      - The first decoder made before it broke at 7 to 6 and 7 to 0: the old segment's gate fell 0.29 to 0.50 ns after the new one rose at typical, because the true lines of D6 to D4 lag their complements by an inverter on about 200 um of line.
      - The decoder's input inverters are doubled to 1.2u/2.4u, as D0's, and each gate's pull-up is 0.5u/3u.
      - ``break_before_make`` of ``signoff/feltap7_core.toml``: at least 0.78, 0.90 and 0.69 ns between the old switch turning off and the new one turning on at typical, slow_cold and fast_hot, each gate taken against the lower end of its own switch.
+
+feltap7 at the corner crossings
+-------------------------------
+
+``make crossings`` also runs feltap7's benches once without mismatch at the same three crossings, from ``bench/crossings7.toml``, with the 7-bit string and core and the three blocks of feltap extracted. The figures are from its run at ac511ee (the circuit of 21ed625). Every row held, apart from the two stretch rows that miss at the CI corners too: the overshoot of the release to code 0, and the full-scale error after trim, which the nominal part meets at the crossings (-0.49 LSB at worst) but the mismatch samples miss at the CI corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ff_low_hot
+     - ss_bcs_cold
+     - ff_wcs_hot
+   * - switch on-resistance at code 127, largest switch (kohm)
+     - 1.51
+     - 1.83
+     - 0.94
+   * - INL without mismatch (LSB)
+     - 0.039
+     - 0.024
+     - 0.132
+   * - worst settling (ns)
+     - 81.3
+     - 68.5
+     - 73.7
+   * - wake-up, worst window (ns)
+     - 183.1
+     - 200.6
+     - 193.0
+   * - BN within 1 % of its final value (ns)
+     - 146.4
+     - 153.5
+     - 150.5
+   * - start-up hold (ns)
+     - 122.9
+     - 153.0
+     - 124.4
+   * - overshoot on release, worst window, the release to code 0 included (LSB)
+     - 5.31
+     - 6.84
+     - 5.70
+   * - phase margin, worst of nine loops (deg)
+     - 70.4
+     - 69.0
+     - 75.1
+   * - zero-code error after trim, nominal part (mV)
+     - -0.11
+     - 0.08
+     - -0.11
+   * - full-scale error after trim, nominal part (LSB)
+     - -0.49
+     - -0.23
+     - -0.49
+   * - active power (uW)
+     - 100.1
+     - 88.0
+     - 132.0
+   * - power-down current (uA)
+     - 0.131
+     - 0.001
+     - 0.237

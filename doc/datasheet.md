@@ -93,6 +93,8 @@ Active power counts VDD x (I(VDD) + I(IBIAS)), because a system draws the refere
 
 IBIAS is sunk only while the macro is active. The string stays connected to VREFH and VREFL in power-down, so that wake-up needs no string settling, and a system designer must budget its current in both states: 9.36 uA at typical and 10.24 uA at fast_hot (power bench, the same within 1 nA in both windows), and 8.56 to 8.58 uA at slow_cold (the string's own bench, 10 samples, in the same CI run).
 
+feltap7's 128-unit string has the same 32 kohm and draws the same: 9.38 uA at typical and 10.22 uA at fast_hot in its power bench, and 8.56 to 8.58 uA at slow_cold over the 10 samples of its own bench (signoff run of `signoff/feltap7.toml` at 21ed625 and of `signoff/feltap7_string.toml`).
+
 ## Settling
 
 The worst transitions are the full-scale steps and those next to them, where the buffer slews for most of the 0.3 V. `make transitions` runs every one of the 4032 ordered code transitions at slow_cold, word 16, at 250 ns a code, with every block extracted. Its last run, at 7de28bc (the same circuit as 8a3d628), took 142 CPU minutes, and its ten slowest were:

@@ -134,6 +134,12 @@ Failures met while building the first cut, each with its cause and fix.
 
 **A port cut off by a parameter's name.** The first 7-bit staircase sat at 0.74 V. Every gate of the core read 0 V in the operating point, although the core alone switched as it should. ngspice 45 leaves an instance's node unconnected when it stands past about the 98th place of the instance line and has the name of a `.param` of the deck. Every bench sets `.param vdd`, and the core's VDD was its 137th port. With the supplies first, T0 (VREFL, also a parameter's name) at the end was cut off the same way, and the whole tree floated at code 0. feltap7_core now takes VDD, VSS, the code pins, TOUT and T0 ahead of the other taps, which run upward. The 6-bit core has only 73 ports and is not affected.
 
+**Made before broken.** The first decoder switched the new segment on before the old one off at 7 to 6 and 7 to 0, by 0.50 and 0.29 ns at typical. The old segment is released when its true lines fall, while the new one is selected by a complement line rising, and the true lines of D6 to D4 lag their complements by one inverter on about 200 um of line. The 0.5u/0.5u pull-up on each gate held the rise back by only about 0.2 ns. The decoder's input inverters are now 1.2u/2.4u, as D0's, and each pull-up is 0.5u/3u, which leaves at least 0.69 ns between the two at every corner.
+
+**Two segment outputs joined.** The first drawing of the core centred the decoder's rows on the tree's mid-height, which put row 0's S wire at the height of segment 3's, and LVS found S0 and S3 shorted. The rows now start half a tap pitch above segment 3's S wire.
+
+**A reference entering on the sense stack.** The string script let VREFL and VREFH into their end links at a fixed 4.0 um. With the 1.66 um units of feltap7_string that point lands on the VREFL sense stack, so the string current would have run through the via that senses tap 0. The entry is now midway along the unit bodies, still 4.0 um for feltap_string, whose GDS is unchanged by XOR.
+
 ## Model
 
 **Tap 0 has no source resistance.** The first tree ladder took the tap's Thevenin resistance from the string, which is zero at code 0, and divided by it. The string and tree are now one network whose ends are the driven VREFL and VREFH pins, so no tap is a special case.
