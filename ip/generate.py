@@ -24,18 +24,7 @@ UNIT7_NOTE = "250 ohm units, 2 um by 1.66 um, 0.85% sigma in the kit's mismatch 
 
 
 def header(name, ports):
-    """A .subckt line, wrapped, because ngspice cuts lines of about 512 characters once a deck has a .param."""
-    lines, line = [], f".subckt {name}"
-    for port in ports.split():
-        if len(line) + len(port) + 1 > 100:
-            lines.append(line)
-            line = "+"
-        line += f" {port}"
-    return lines + [line]
-
-
-def header(name, ports):
-    """A .subckt line, wrapped, because ngspice cuts lines of about 512 characters once a deck has a .param."""
+    """A .subckt line, wrapped at 100 characters."""
     lines, line = [], f".subckt {name}"
     for port in ports.split():
         if len(line) + len(port) + 1 > 100:

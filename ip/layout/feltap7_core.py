@@ -5,7 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from feltap_core import Core  # noqa: E402  the 6-bit core's shapes, vias and PCell placement
 
 ROOT = Path(__file__).resolve().parents[2]
 OUTPUT = ROOT / "build" / "gds" / "feltap7_core.gds"
@@ -57,68 +58,6 @@ ROW_GATE_Y = 2.7
 ROW_NMOS_Y = 3.1
 ROW_PTAP_Y = 4.5
 SWITCH_Y = ROW_GATE_Y - 2 * HALF_HEIGHT - 0.31
-
-
-class Core:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("feltap7_core")
-        self.layers = {}
-        self.cells = {}
-
-    def layer(self, name):
-        numbers = {
-            "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
-            "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Via2": (29, 0),
-            "Metal3": (30, 0), "Metal3.text": (30, 25), "NWell": (31, 0),
-        }
-        if name not in self.layers:
-            self.layers[name] = self.layout.layer(*numbers[name])
-        return self.layers[name]
-
-    def box(self, name, left, bottom, right, top):
-        self.top.shapes(self.layer(name)).insert(db.DBox(left, bottom, right, top))
-
-    def label(self, name, text, x, y):
-        self.top.shapes(self.layer(name + ".text")).insert(db.DText(text, db.DTrans(x, y)))
-
-    def device(self, kind, parameters, x, y, rotation=0):
-        key = (kind, tuple(sorted(parameters.items())))
-        if key not in self.cells:
-            self.cells[key] = self.layout.create_cell(kind, "SG13_dev", parameters)
-            if self.cells[key] is None:
-                # klayout -r drops the text of sys.exit(text) and exits 0, so print it and exit 1
-                print(f"feltap7_core layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)", file=sys.stderr)
-                sys.exit(1)
-        placement = db.DCplxTrans(1, rotation, False, x, y)
-        self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), placement))
-
-    # vias, each with its own pads so that every pad meets the enclosure rules alone
-    def via1(self, x, y, vertical=False):
-        half_long, half_short = 0.145, 0.105
-        hx, hy = (half_short, half_long) if vertical else (half_long, half_short)
-        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box("Metal1", x - hx, y - hy, x + hx, y + hy)
-        self.box("Metal2", x - hx, y - hy, x + hx, y + hy)
-
-    def via2(self, x, y):
-        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box("Metal2", x - 0.145, y - 0.12, x + 0.145, y + 0.12)
-        self.box("Metal3", x - 0.145, y - 0.12, x + 0.145, y + 0.12)
-
-    def stack(self, x, y):
-        """Metal1 to Metal3 on a source stripe, with a Metal2 pad large enough for its minimum area."""
-        self.via1(x, y, vertical=True)
-        self.box("Metal2", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-        self.via2(x, y)
-
-    def hline(self, name, x1, x2, y):
-        self.box(name, min(x1, x2), y - WIRE / 2, max(x1, x2), y + WIRE / 2)
-
-    def vline(self, name, x, y1, y2):
-        self.box(name, x - WIRE / 2, min(y1, y2), x + WIRE / 2, max(y1, y2))
 
 
 def column_x(level):
@@ -393,7 +332,7 @@ def draw_ties(core):
 
 
 def main():
-    core = Core()
+    core = Core("feltap7_core")
     right = core_right()
     for segment in range(SEGMENTS):
         draw_segment(core, segment)

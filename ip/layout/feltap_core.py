@@ -38,11 +38,12 @@ TIE_X = 2.4
 
 
 class Core:
-    def __init__(self):
+    def __init__(self, name="feltap_core"):
+        self.name = name
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("feltap_core")
+        self.top = self.layout.create_cell(name)
         self.layers = {}
         self.cells = {}
 
@@ -68,7 +69,7 @@ class Core:
             self.cells[key] = self.layout.create_cell(kind, "SG13_dev", parameters)
             if self.cells[key] is None:
                 # klayout -r drops the text of sys.exit(text) and exits 0, so print it and exit 1
-                print(f"feltap_core layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)", file=sys.stderr)
+                print(f"{self.name} layout: the kit's {kind} PCell did not load (KLAYOUT_PATH)", file=sys.stderr)
                 sys.exit(1)
         placement = db.DCplxTrans(1, rotation, False, x, y)
         self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), placement))
