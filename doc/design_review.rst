@@ -271,7 +271,7 @@ feltap7 was built from the plan's section on the 7-bit mode, with the review's f
    * - DR8
      - With feltap7 and its block configurations beside feltap's, a CI run no longer fits in 30 minutes at feltap's old CPU time.
      - ``make check`` starts both whole DACs' runs first, each with a job for every core, and every other configuration beside them. The model bench of feltap7 waits for the 7-bit model. The inl benches and feltap's model bench sweep the codes at 5 points a code instead of 10, which gave the same levels to 50 pV (feltap7 at typical and fast_hot, two samples each) and took a third less time. No row, corner, sample count or fault was dropped.
-     - feltap7's configuration alone took 1014 s of wall time and 94.7 CPU minutes on 8 cores at 21ed625, before the sweep change (README, with the time of each bench). The whole ``.ci/run`` on a clean clone of fb4b880 with an empty HOME, every configuration of both macros side by side, took 1418 s of wall time and 148.6 CPU minutes, against 1800 s, every row's figure the same as in the run alone.
+     - feltap7's configuration alone took 1014 s of wall time and 94.7 CPU minutes on 8 cores at 21ed625, before the sweep change (README, with the time of each bench). The whole ``.ci/run`` on a clean clone of fb4b880 with an empty HOME, every configuration of both macros side by side, took 1418 s of wall time and 148.6 CPU minutes, against 1800 s, every row's figure the same as in the run alone. A second one on af26305 took 1407 s and 145.4 CPU minutes.
    * - DR12
      - The buffer's input-range error at the top code is about -0.8 LSB of 7 bits after trim, which an offset trim can't remove.
      - None in this step. The stretch row prints it as missed, and ``signoff/pending`` lists it. More loop gain at the top code is where it would be won.

@@ -125,7 +125,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots` | the trim-word sweep, the datasheet curves from the last `make check` and the layout pictures (needs matplotlib) |
 | `.ci/run` | installs what CI uses, runs `make check`, prints `signoff/pending`, and fails on SIGNOFF FAIL or a failing test |
 
-A whole `.ci/run` on a clean clone of fb4b880 with an empty HOME, with the configurations of both whole DACs, of the assembled macro and of the seven drawn blocks side by side, took 1418 s of wall time and 148.6 minutes of CPU time on this machine's 8 cores, against the 1800 s that a CI run may take. feltap's configuration ended after 16.3 minutes and feltap7's after 22.7. Every configuration ended in SIGNOFF PASS, except feltap7's, which ended OPEN on its model row alone, and every row's figure was the same as in feltap's run at 8a3d628 and feltap7's run alone at 21ed625. `.ci/run` prints the wall and CPU time.
+A whole `.ci/run` on a clean clone of fb4b880 with an empty HOME, with the configurations of both whole DACs, of the assembled macro and of the seven drawn blocks side by side, took 1418 s of wall time and 148.6 minutes of CPU time on this machine's 8 cores, against the 1800 s that a CI run may take. feltap's configuration ended after 16.3 minutes and feltap7's after 22.7. Every configuration ended in SIGNOFF PASS, except feltap7's, which ended OPEN on its model row alone, and every row's figure was the same as in feltap's run at 8a3d628 and feltap7's run alone at 21ed625. `.ci/run` prints the wall and CPU time. A second clean-clone run, on af26305, after the 7-bit core's drawing took the 6-bit core's drawing helpers (the same GDS of both cores by XOR), took 1407 s and 145.4 CPU minutes and gave the same figure for every row.
 
 Before feltap7 joined, a whole `.ci/run` on a clean clone of 8a3d628 with an empty HOME took 677 s of wall time and 79.5 minutes of CPU time, every configuration ending in SIGNOFF PASS. The aim was at most 15 minutes and 90 CPU minutes for this macro alone, so that a second macro's configuration fits beside it in 30 minutes. The run on bcec0ed, before the lean bias, took 1659 s and 183 CPU minutes. Two later clean-clone runs took 777 s and 91.7 CPU minutes (62a4d32, which changed only the documents) and 797 s and 94.6 CPU minutes (676985e, with the sweeps below at 10 points a code, every row's figure the same as at 8a3d628). A fourth, on 2199f50, which changed only the documents again, took 802 s and 95.2 CPU minutes. The machine had slowed meanwhile: one ngspice run of the inl bench's deck took 12.6 s of CPU time alone on the idle machine before the first run and 16.1 to 19.1 s after the third. The wall time stayed under 15 minutes in all four, and the CPU time over 90 minutes in the last three stood in `signoff/pending` until fb4b880. There, with the code sweeps at 5 points a code, `signoff run signoff/feltap.toml -j 8` alone on the idle machine took 45.8 CPU minutes (365 s of wall time), and the configurations of its five blocks and of the assembled macro 11.3 CPU minutes more, run side by side, 57.1 minutes in all against the 90 minute aim.
 
