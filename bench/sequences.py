@@ -426,12 +426,6 @@ def stability(macro):
     return "\n".join(lines)
 
 
-def stability_files(macro):
-    """The loop files and their labels, as the stability bench's post command takes them."""
-    labels = [f"w{word}_c{code}" for word in (0, 16, 31) for code in (0, macro.mid, macro.top)]
-    return labels
-
-
 # wake-up
 
 def wakeup(macro):
@@ -642,12 +636,12 @@ def schedule(macro):
     return codes, words, windows, len(WORDS) * block_length(macro)
 
 
-def deck_lines(macro, title, codes, words, stop, output, code_note, word_note, fixture_path=None):
+def deck_lines(macro, title, codes, words, stop, output, code_note, word_note):
     lines = [
         title,
         "* typed out by bench/sequences.py",
         f".include ip/{macro.name}.sp",
-        f".include {fixture_path or macro.path('fixture.sp')}",
+        f".include {macro.path('fixture.sp')}",
         "",
         "* macro and slicer load",
         dut(macro),

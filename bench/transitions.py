@@ -10,7 +10,7 @@ from pathlib import Path
 from sequences import CHUNKS, FELTAP, FELTAP7, chosen_transitions
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"c(\d+)_to_(\d+)(?:_\d+)?_ns = (\S+)")
+FIGURE = re.compile(r"(c(\d+)_to_(\d+)(?:_\d+)?)_ns = (\S+)")
 SETTLE_LABEL = re.compile(r"w\d+_c(\d+)_to_(\d+)(_\d+)?")
 
 
@@ -25,20 +25,21 @@ def chunk_log(config, corner, number):
 def read_chunk(path):
     if not path.is_file():
         raise ValueError(f"{path} is missing, so that chunk did not finish")
-    times = {}
+    figures, labels = [], set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if line.startswith("worst_settle_ns"):
             continue
         found = FIGURE.fullmatch(line.strip())
         if not found:
             raise ValueError(f"{path}: line {number} is not a transition figure: {line!r}")
-        pair = int(found.group(1)), int(found.group(2))
-        seconds = float(found.group(3))
+        label, pair, seconds = found.group(1), (int(found.group(2)), int(found.group(3))), float(found.group(4))
+        if label in labels:
+            raise ValueError(f"{path}: {label} is given twice")
         if not math.isfinite(seconds):
             raise ValueError(f"{path}: {pair[0]} to {pair[1]} is not finite")
-        # a walk that is no Eulerian circuit may take a transition twice, and the slower time is kept
-        times[pair] = max(seconds, times.get(pair, seconds))
-    return times
+        labels.add(label)
+        figures.append((pair, seconds))
+    return figures
 
 
 def settle_deck_pairs(macro):
@@ -59,12 +60,13 @@ def main():
     options = parser.parse_args()
     macro, config = MACROS[options.macro]
 
-    # A walk that is no Eulerian circuit takes some transitions twice, and the slower time is kept.
+    # feltap's walk is an Eulerian circuit, which takes each transition once. feltap7's walk
+    # takes some twice, and the slower time is kept.
     times = {}
     for number in range(CHUNKS):
-        for pair, seconds in read_chunk(chunk_log(config, options.corner, number)).items():
+        for pair, seconds in read_chunk(chunk_log(config, options.corner, number)):
             if pair in times and macro is FELTAP:
-                raise ValueError(f"{pair[0]} to {pair[1]} is measured in two chunks")
+                raise ValueError(f"{pair[0]} to {pair[1]} is measured twice")
             times[pair] = max(seconds, times.get(pair, seconds))
 
     every = {(before, after) for before in range(macro.count) for after in range(macro.count) if before != after}
