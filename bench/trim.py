@@ -2,7 +2,6 @@
 """Trim bench: tester readings, the production trim procedure and the trimmed part, in one ngspice session."""
 
 import argparse
-import dataclasses
 import functools
 import os
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bench.sequences import FELTAP, FELTAP7  # noqa: E402
 from bench.session import Session  # noqa: E402
 from feltap import trim  # noqa: E402
 
@@ -19,21 +19,7 @@ TESTER_TEMP = 27.0
 TRIM_BITS = 5
 
 
-@dataclasses.dataclass(frozen=True)
-class Macro:
-    name: str
-    bits: int
-    fixture: str
-
-    @property
-    def codes(self):
-        return 1 << self.bits
-
-
-MACROS = {
-    "feltap": Macro("feltap", 6, "bench/fixture.sp"),
-    "feltap7": Macro("feltap7", 7, "bench/feltap7/fixture.sp"),
-}
+MACROS = {macro.name: macro for macro in (FELTAP, FELTAP7)}
 
 
 def deck_text(macro, header, netlist):
@@ -45,7 +31,7 @@ def deck_text(macro, header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/ip/{macro.name}.sp",
-        f".include {ROOT}/{macro.fixture}",
+        f".include {ROOT}/{macro.path('fixture.sp')}",
         f"xdut vdd 0 vrefh vrefl ibias {codes} trim4 trim3 trim2 trim1 trim0 pd out {macro.name}",
         "cload out 0 {cload}",
         *sources,
@@ -61,11 +47,11 @@ def deck_text(macro, header, netlist):
 # The procedure asks for some points twice (word 16 at code 0 is both a reading and a step's
 # end), and each takes a second on the whole DAC, so a point is solved once a session.
 @functools.cache
-def operating_point(session, macro, supply, temperature, code, word):
+def operating_point(session, bits, supply, temperature, code, word):
     """Operating point at one supply, temperature, code and trim word. Returns V(OUT)."""
     session.command(f"alter vdd dc = {supply}")
     session.command(f"alter vbench dc = {supply}")
-    for bit in range(macro.bits):
+    for bit in range(bits):
         session.command(f"alter vd{bit} dc = {supply * ((code >> bit) & 1)}")
     for bit in range(TRIM_BITS):
         session.command(f"alter vtrim{bit} dc = {supply * ((word >> bit) & 1)}")
@@ -78,17 +64,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim bench of feltap or feltap7.")
     parser.add_argument("--macro", choices=sorted(MACROS), default="feltap")
     macro = MACROS[parser.parse_args(argv).macro]
-    top = macro.codes - 1
+    top = macro.top
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     vrefl, vrefh = float(os.environ["SIGNOFF_VREFL"]), float(os.environ["SIGNOFF_VREFH"])
-    lsb = (vrefh - vrefl) / macro.codes
+    lsb = (vrefh - vrefl) / macro.count
 
     deck = folder / "trim_deck.sp"
     deck.write_text(deck_text(macro, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     session = Session(deck)
-    point = functools.partial(operating_point, session, macro)
+    point = functools.partial(operating_point, session, macro.bits)
 
     # tester readings at mid-scale word
     code_0 = point(TESTER_VDD, TESTER_TEMP, 0, trim.WORD_MID)
@@ -98,10 +84,10 @@ def main(argv=None):
         f"# {macro.name} tester readings\n"
         f"part = seed{os.environ.get('SIGNOFF_SEED') or 'none'}\n"
         f"temp_c = {TESTER_TEMP:.1f}\nvdd_v = {TESTER_VDD:.3f}\ntrim_word = {trim.WORD_MID}\n"
-        f"codes = {macro.codes}\nvrefl_v = {vrefl:.6f}\nvrefh_v = {vrefh:.6f}\n"
-        f"code_0_v = {code_0:.7f}\n{trim.full_scale_key(macro.codes)} = {code_top:.7f}\n"
+        f"codes = {macro.count}\nvrefl_v = {vrefl:.6f}\nvrefh_v = {vrefh:.6f}\n"
+        f"code_0_v = {code_0:.7f}\n{trim.full_scale_key(macro.count)} = {code_top:.7f}\n"
     )
-    word = trim.trim_word(trim.read_tester_file(tester, macro.codes), macro.codes)
+    word = trim.trim_word(trim.read_tester_file(tester, macro.count), macro.count)
 
     # part at the corner's supply and temperature
     untrimmed = point(supply, temperature, 0, trim.WORD_MID)
