@@ -6,7 +6,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from feltap_core import Core  # noqa: E402  the 6-bit core's shapes, vias and PCell placement
+# the 6-bit core's shapes, vias and PCell placement, and its switch, pitch and tree columns,
+# which the subtrees repeat so that both cores take the string at the same pitch
+from feltap_core import (  # noqa: E402
+    DRAIN_X, DRIVER_Y, GATE_X, HALF_HEIGHT, LINE_X, RIGHT_MARGIN, SOURCE_X, SWITCH, TAP_PITCH, TIE_X, WIRE,
+    Core, column_x, switch_y,
+)
 
 ROOT = Path(__file__).resolve().parents[2]
 OUTPUT = ROOT / "build" / "gds" / "feltap7_core.gds"
@@ -17,28 +22,8 @@ SEGMENT_TAPS = 16
 LEVELS = 4
 BITS = 7
 
-# floorplan, um
-TAP_PITCH = 3.0
-COLUMN_PITCH = 6.0
-FIRST_COLUMN = 4.0
-DRIVER_Y = 2.5
-TREE_Y = DRIVER_Y + 5.5
-RIGHT_MARGIN = 3.0
-WIRE = 0.24
-
-# switch, as drawn by the kit's nmos PCell: source stripe, gate, drain stripe
-SWITCH = {"w": "2u", "l": "0.3u", "ng": "1"}
-SOURCE_X = 0.15
-GATE_X = 0.49
-DRAIN_X = 0.83
-HALF_HEIGHT = 1.0
-
-# gate lines left of each column, complement outside
-LINE_X = {"DB": -0.95, "DT": -0.45}
-
 # strips of substrate ties right of these columns keep every N+ area within a few um of a tie
 TIE_COLUMNS = (1, 3)
-TIE_X = 2.4
 
 # Each segment's output S runs east on Metal3 to its own track, up or down on Metal2 to its
 # row of the cluster, and east again into its segment switch. One row a segment holds the
@@ -58,16 +43,6 @@ ROW_GATE_Y = 2.7
 ROW_NMOS_Y = 3.1
 ROW_PTAP_Y = 4.5
 SWITCH_Y = ROW_GATE_Y - 2 * HALF_HEIGHT - 0.31
-
-
-def column_x(level):
-    return FIRST_COLUMN + (level - 1) * COLUMN_PITCH
-
-
-def switch_y(level, index):
-    """Centre of a switch: each level sits midway between the two switches it joins."""
-    span = 2 ** (level - 1)
-    return TREE_Y + (span * index + (span - 1) / 2) * TAP_PITCH
 
 
 def node_name(level, index):
