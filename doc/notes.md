@@ -140,6 +140,10 @@ Failures met while building the first cut, each with its cause and fix.
 
 **A reference entering on the sense stack.** The string script let VREFL and VREFH into their end links at a fixed 4.0 um. With the 1.66 um units of feltap7_string that point lands on the VREFL sense stack, so the string current would have run through the via that senses tap 0. The entry is now midway along the unit bodies, still 4.0 um for feltap_string, whose GDS is unchanged by XOR.
 
+**A label given twice.** The first run of `make transitions7` simulated every chunk, but seven of the eight posts stopped on a window label given twice, because the greedy walk through the chosen transitions takes some of them again on its way between them. The chunk's windows now number a repeat (c3_to_7_2), `bench/transitions.py` keeps the slower time of a transition measured twice in feltap7's walk, and still refuses a label given twice and, for feltap's Eulerian walk, any transition measured twice. The posts were run again on the same waveforms.
+
+**The model bench after the deck writer changed.** Once `bench/sequences.py` typed out the decks of both macros, its settle block took the macro as an argument, and feltap's model bench, which builds its settle block from it, stopped with a TypeError in its first run. The model bench now names feltap's record, and gave the same figures on two samples at typical.
+
 ## Model
 
 **Tap 0 has no source resistance.** The first tree ladder took the tap's Thevenin resistance from the string, which is zero at code 0, and divided by it. The string and tree are now one network whose ends are the driven VREFL and VREFH pins, so no tap is a special case.
