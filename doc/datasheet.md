@@ -173,9 +173,11 @@ The test flow knows which macro it trims and says so with `--codes` (64 for felt
 
 The file must end with a newline, and lines starting with `#` are comments. The trim bench of the signoff run writes such a file for every sample from the transistors, trims it with `feltap/trim.py` and reads the part again at the corner's supply and temperature.
 
-The trim span was read on the `trim_sweep` bench (`make plots`, no mismatch, code 0 at every word), on the revision with only the core drawn. One word moves the zero-code output by 1.27 mV at typical, 1.11 mV at slow_cold and 1.40 mV at fast_hot, and the 31 steps span 39.5, 34.4 and 43.2 mV. A zero-code error of ±17 mV can therefore be trimmed at every corner.
+At 27 C and 1.2 V, where the word is set, one word moves the zero-code output by 1.18 to 1.29 mV on every process corner (trim bench, CI run at 8a3d628), so a zero-code error of ±17 mV can be trimmed on every part. The step is smaller in the cold, 0.94 to 1.03 mV at slow_cold (model bench, same run).
 
-![Zero-code error against trim word](trim_sweep.png)
+The plot is from the `trim_sweep` bench (`make plots`, no mismatch, code 0 at every word 0 to 31).
+
+![Zero-code error against trim word, on the revision with only the core drawn (b7dc2e3), not run again since](trim_sweep.png)
 
 ## Model
 
